@@ -1,0 +1,4 @@
+# fantail-hold: the kit's setup, with every schematic netlisted as a subcircuit
+source $env(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+set top_is_subckt 1
+set undo_type memory
