@@ -1,0 +1,1 @@
+"""fantail-hold measurement and post-processing."""

@@ -1,0 +1,107 @@
+"""Figures of the whole-circuit benches, from the waveforms a deck wrote into $SIGNOFF_DIR.
+
+    python3 -m fantail.post sample    SFDR and SNDR of the held record
+    python3 -m fantail.post step      settling and booster range of the step holds
+"""
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from fantail.measure import (
+    MeasurementError,
+    read_columns,
+    rising_edges,
+    sample_at,
+    settling_time,
+    tone_metrics,
+    worst_settling,
+)
+
+RECORD = 64
+WARM_UP = 8
+BAND = 0.6e-3
+LONG_HOLD = 400e-9
+
+
+def run_folder():
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        raise MeasurementError("SIGNOFF_DIR is not set")
+    return Path(folder)
+
+
+def held_record(time, clock, outp, outn, record=RECORD, warm_up=WARM_UP, lead=0.2e-9):
+    """The held differential output just before each of the last `record` track phases begins."""
+    edges = rising_edges(time, clock, 0.5 * (clock.max() + clock.min()))
+    if edges.size < record + warm_up:
+        raise MeasurementError(f"{edges.size} clock periods, need {record + warm_up}")
+    instants = edges[-record:] - lead
+    return sample_at(time, outp - outn, instants)
+
+
+def sample(folder):
+    time, (clock, outp, outn) = read_columns(folder / "sample.txt", 3)
+    held = held_record(time, clock, outp, outn)
+    metrics = tone_metrics(held)
+    np.savetxt(folder / "held.txt", held)
+    print(f"held_amplitude_v = {metrics['amplitude']:.6g}")
+    print(f"sfdr_db = {metrics['sfdr_db']:.4f}")
+    print(f"sndr_db = {metrics['sndr_db']:.4f}")
+    for order, level in sorted(metrics["harmonics_dbc"].items()):
+        print(f"harmonic{order}_dbc = {level:.2f}")
+
+
+def long_holds(time, phase, threshold, least=LONG_HOLD):
+    """(start, end) of every high stretch of `phase` that lasts at least `least`."""
+    high = phase > threshold
+    starts = rising_edges(time, phase, threshold)
+    ends = rising_edges(time, -phase, -threshold)
+    holds = []
+    for start in starts:
+        later = ends[ends > start]
+        end = later[0] if later.size else (time[-1] if high[-1] else None)
+        if end is not None and end - start >= least:
+            holds.append((start, end))
+    return holds
+
+
+def step(folder):
+    time, (phase, outp, outn, *sources) = read_columns(folder / "step.txt", 7)
+    holds = long_holds(time, phase, 0.5 * (phase.max() + phase.min()))
+    if len(holds) != 3:
+        raise MeasurementError(f"{len(holds)} long holds, expected 3 (reset to +FS, -FS, -FS to +FS)")
+    differential = outp - outn
+    settle = []
+    for start, end in (holds[0], holds[2]):
+        window = time <= end - 1e-9
+        settle.append(settling_time(time[window], differential[window], start, BAND))
+    for name, value in zip(("settle_reset_ns", "settle_full_ns"), settle):
+        print(f"{name} = {value * 1e9:.4f}")
+    print(f"settle_ns = {worst_settling(settle) * 1e9:.4f}")
+
+    negative_end, positive_end = holds[1][1] - 1e-9, holds[2][1] - 1e-9
+    print(f"held_negative_v = {sample_at(time, differential, [negative_end])[0]:.6f}")
+    print(f"held_positive_v = {sample_at(time, differential, [positive_end])[0]:.6f}")
+    shifts = [abs(np.diff(sample_at(time, node, [negative_end, positive_end]))[0]) for node in sources]
+    print(f"boost_shift_mv = {max(shifts) * 1e3:.4f}")
+
+
+BENCHES = {"sample": sample, "step": step}
+
+
+def main(argv):
+    if len(argv) != 2 or argv[1] not in BENCHES:
+        print(f"usage: python3 -m fantail.post {{{'|'.join(BENCHES)}}}", file=sys.stderr)
+        return 2
+    try:
+        BENCHES[argv[1]](run_folder())
+    except MeasurementError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

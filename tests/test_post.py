@@ -1,0 +1,75 @@
+import numpy as np
+import pytest
+
+from fantail import post
+from fantail.measure import MeasurementError
+
+
+def write_columns(path, time, *columns):
+    table = np.column_stack([array for column in columns for array in (time, column)])
+    np.savetxt(path, table)
+
+
+def staircase(periods=80, distortion=-70.0):
+    """Clock high in the first half of each period; output held in the second half."""
+    period = 100e-9
+    time = np.arange(0, periods * period, 0.5e-9)
+    # the held value of period k changes during track, well away from the edges
+    index = ((time - 25e-9) // period).astype(int)
+    clock = np.where(time % period < 50e-9, 1.8, 0.0)
+    held = 0.3 * np.sin(2 * np.pi * 7 * index / 64)
+    held += 0.3 * 10 ** (distortion / 20) * np.sin(2 * np.pi * 21 * index / 64)
+    return time, clock, 0.9 + held / 2, 0.9 - held / 2
+
+
+def test_sample_reads_held_record(tmp_path, capsys):
+    write_columns(tmp_path / "sample.txt", *staircase())
+    post.sample(tmp_path)
+    figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(figures["sfdr_db"]) == pytest.approx(70.0, abs=0.05)
+    assert float(figures["held_amplitude_v"]) == pytest.approx(0.3, rel=1e-3)
+
+
+def test_sample_needs_warm_up(tmp_path):
+    write_columns(tmp_path / "sample.txt", *staircase(periods=70))
+    with pytest.raises(MeasurementError, match="clock periods"):
+        post.sample(tmp_path)
+
+
+def step_waveforms(tau_reset=1e-9, tau_full=2e-9):
+    time = np.arange(0, 2000e-9, 0.02e-9)
+    phase = np.zeros_like(time)
+    differential = np.zeros_like(time)
+    holds = [(100e-9, 650e-9, 0.0, 0.6), (700e-9, 1250e-9, 0.0, -0.6), (1300e-9, 1850e-9, -0.6, 0.6)]
+    taus = [tau_reset, 1e-9, tau_full]
+    for (start, end, begin, target), tau in zip(holds, taus):
+        inside = (time >= start) & (time < end)
+        phase[inside] = 1.8
+        differential[inside] = target + (begin - target) * np.exp(-(time[inside] - start) / tau)
+    sources = [0.3 + 1e-3 * differential, 0.3 - 0.5e-3 * differential, 1.5 + 0.2e-3 * differential, np.full_like(time, 1.5)]
+    return time, phase, 0.9 + differential / 2, 0.9 - differential / 2, *sources
+
+
+@pytest.mark.parametrize("tau_reset, tau_full, worst", [(1e-9, 2e-9, 2e-9), (2e-9, 1e-9, 2e-9)])
+def test_step_takes_worse_hold(tmp_path, capsys, tau_reset, tau_full, worst):
+    write_columns(tmp_path / "step.txt", *step_waveforms(tau_reset, tau_full))
+    post.step(tmp_path)
+    figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    step_size = 0.6 if worst == tau_reset else 1.2
+    assert float(figures["settle_ns"]) == pytest.approx(worst * 1e9 * np.log(step_size / 0.6e-3), rel=5e-3)
+    assert float(figures["boost_shift_mv"]) == pytest.approx(1.2, rel=1e-3)
+
+
+def test_step_needs_three_long_holds(tmp_path):
+    time, phase, *rest = step_waveforms()
+    phase[time > 1290e-9] = 0.0
+    write_columns(tmp_path / "step.txt", time, phase, *rest)
+    with pytest.raises(MeasurementError, match="long holds"):
+        post.step(tmp_path)
+
+
+def test_main_reports_errors(monkeypatch, tmp_path, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert post.main(["post", "sample"]) == 1
+    assert "error" in capsys.readouterr().err
+    assert post.main(["post", "nothing"]) == 2
