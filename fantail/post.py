@@ -2,6 +2,7 @@
 
     python3 -m fantail.post sample    SFDR and SNDR of the held record
     python3 -m fantail.post step      settling and booster range of the step holds
+    python3 -m fantail.post hold_ac   phase margins from Tian's probe runs
 """
 import os
 import sys
@@ -9,6 +10,7 @@ from pathlib import Path
 
 import numpy as np
 
+from fantail.loop import phase_margin, tian
 from fantail.measure import (
     MeasurementError,
     read_columns,
@@ -88,7 +90,44 @@ def step(folder):
     print(f"boost_shift_mv = {max(shifts) * 1e3:.4f}")
 
 
-BENCHES = {"sample": sample, "step": step}
+def read_complex(path, columns):
+    """A wrdata file of complex AC vectors: frequency, then each vector."""
+    try:
+        table = np.loadtxt(path, ndmin=2)
+    except (OSError, ValueError) as error:
+        raise MeasurementError(f"{path}: {error}") from None
+    if table.shape[1] != 3 * columns or table.shape[0] < 2:
+        raise MeasurementError(f"{path}: {table.shape} values, expected rows of {3 * columns}")
+    vectors = [table[:, 3 * k + 1] + 1j * table[:, 3 * k + 2] for k in range(columns)]
+    return table[:, 0], vectors
+
+
+def probe_loop(folder, config, mode):
+    """Loop gain of one configuration from its voltage run and current run."""
+    frequency, (outp, outn, driver_p, driver_n) = read_complex(folder / f"{config}_{mode}_v.txt", 4)
+    frequency_i, (probe_p, probe_n) = read_complex(folder / f"{config}_{mode}_i.txt", 2)
+    if not np.allclose(frequency, frequency_i):
+        raise MeasurementError(f"{config} {mode}: the two runs have different frequencies")
+    sign = -1 if mode == "dm" else 1
+    # the differential current run injects +1 and -1, so each side carries half the difference
+    current = (probe_p + sign * probe_n) / 2
+    loop = tian(outp + sign * outn, driver_p + sign * driver_n, current)
+    return phase_margin(frequency, loop)
+
+
+def hold_ac(folder):
+    margins = {}
+    for config, mode in (("hold", "dm"), ("hold10", "dm"), ("hold", "cm"), ("track", "cm")):
+        margin, crossing = probe_loop(folder, config, mode)
+        margins[config, mode] = margin
+        print(f"pm_{config}_{mode}_deg = {margin:.3f}")
+        print(f"fu_{config}_{mode}_mhz = {crossing / 1e6:.3f}")
+    print(f"pm_deg = {margins['hold', 'dm']:.3f}")
+    print(f"pm_deg_10x = {margins['hold10', 'dm']:.3f}")
+    print(f"cm_pm_deg = {min(margins['hold', 'cm'], margins['track', 'cm']):.3f}")
+
+
+BENCHES = {"sample": sample, "step": step, "hold_ac": hold_ac}
 
 
 def main(argv):

@@ -1,0 +1,109 @@
+fantail-hold hold_ac: differential and common-mode loop gain, Tian's probe at the OTA outputs
+
+*** include
+.include $ROOT/build/clkgen/fantail_clkgen.spice
+.include $ROOT/spice/fantail_ota.spice
+.include $ROOT/bench/next_stage.inc
+
+*** parameters
+* phase: 0 for hold (p2 on, next stage connected), 1 for track (p1 on, next stage off)
+.param phase=0 rbig=1e12
+.param vdm=0 idm=0 vcm_probe=0 icm_probe=0
+
+*** supplies
+Vdd vdd 0 {vdd}
+Vss vss 0 0
+Vdd_bench vdd_bench 0 {vdd}
+
+*** input from 50 ohm, at mid-scale
+Vsrc src 0 0.9
+Rsrc_p src inp 50 noisy=0
+Rsrc_n src inn 50 noisy=0
+
+*** static phases from the generator
+Vclk clk 0 {phase*vdd}
+Vrst rst_n 0 {vdd}
+
+*** device under test, OTA outputs broken by the probes
+Xclk clk rst_n p1 p1e p1r p2 init vdd vss fantail_clkgen
+Xbias vdd vss vbp_tail vbn vbp vref_n vref_p vbn_boost vbp_boost vcm vcmi fantail_bias
+Xota vdd vss sumn sump ota_outp ota_outn cmfb vbp_tail vbn vbp vref_n vref_p vbn_boost vbp_boost fantail_ota
+Xsampler vdd vss inp inn outp outn sump sumn vcmi p1 p1e p1r p2 fantail_sampler
+Xcmfb vdd vss outp outn cmfb vcm vbp p1 p2 init fantail_cmfb
+
+*** Tian probes: the voltage source points from the OTA to the load
+Vprobe_p outp ota_outp DC 0 AC {vdm + vcm_probe}
+Vprobe_n outn ota_outn DC 0 AC {-vdm + vcm_probe}
+Iprobe_p 0 outp DC 0 AC {idm + icm_probe}
+Iprobe_n 0 outn DC 0 AC {-idm + icm_probe}
+
+*** next stage, connected in hold only
+Vns_on ns_on 0 {(1-phase)*vdd}
+Vns_on_b ns_on_b 0 {phase*vdd}
+Xnext_p outp ns_on ns_on_b vdd_bench 0 next_stage
+Xnext_n outn ns_on ns_on_b vdd_bench 0 next_stage
+
+*** DC paths that close both loops at DC only
+* cmfb follows the output common mode less vcm - vbp, as the SC CMFB does in steady state
+Ecm_p cm_p cmfb vcm vbp 1
+Ecm_n cm_n cmfb vcm vbp 1
+Rcm_p outp cm_p {rbig} noisy=0
+Rcm_n outn cm_n {rbig} noisy=0
+* each Cs holds vcm - vcmi at zero input
+Ecs_p cs_p sump vcm vcmi 1
+Ecs_n cs_n sumn vcm vcmi 1
+Rcs_p xsampler.plate_p cs_p {rbig} noisy=0
+Rcs_n xsampler.plate_n cs_n {rbig} noisy=0
+
+.control
+set num_threads=1
+
+* hold at 1 Tohm and 10 Tohm, then track with the next stage disconnected
+foreach config hold hold10 track
+  alterparam phase=0
+  alterparam rbig=1e12
+  if $config eq 'hold10'
+    alterparam rbig=1e13
+  end
+  if $config eq 'track'
+    alterparam phase=1
+  end
+
+  * operating point first: both outputs at vcm
+  alterparam vdm=0
+  alterparam idm=0
+  alterparam vcm_probe=0
+  alterparam icm_probe=0
+  reset
+  op
+  let out_error = 1000*max(abs(v(outp) - v(vcm)), abs(v(outn) - v(vcm)))
+  echo "out_error_mv = $&out_error"
+  if out_error > 10
+    echo "error: the $config outputs sit more than 10 mV from vcm, so no loop gain is read"
+  else
+    if $config ne 'track'
+      alterparam vdm=0.5
+      reset
+      ac dec 40 1e3 1e11
+      wrdata {$config}_dm_v.txt v(outp) v(outn) v(ota_outp) v(ota_outn)
+      alterparam vdm=0
+      alterparam idm=1
+      reset
+      ac dec 40 1e3 1e11
+      wrdata {$config}_dm_i.txt i(Vprobe_p) i(Vprobe_n)
+      alterparam idm=0
+    end
+    alterparam vcm_probe=1
+    reset
+    ac dec 40 1e3 1e11
+    wrdata {$config}_cm_v.txt v(outp) v(outn) v(ota_outp) v(ota_outn)
+    alterparam vcm_probe=0
+    alterparam icm_probe=1
+    reset
+    ac dec 40 1e3 1e11
+    wrdata {$config}_cm_i.txt i(Vprobe_p) i(Vprobe_n)
+  end
+end
+rusage totcputime
+.endc
+.end

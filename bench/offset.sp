@@ -1,0 +1,52 @@
+fantail-hold offset: held output for a zero differential input, one mismatch sample a run
+
+*** include
+.include $ROOT/build/clkgen/fantail_clkgen.spice
+.include $ROOT/spice/fantail_ota.spice
+.include $ROOT/spice/fantail_th.spice
+.include $ROOT/bench/next_stage.inc
+
+*** parameters
+.param period=100n release=100n
+
+*** supplies
+Vdd vdd 0 {vdd}
+Vss vss 0 0
+Vdd_bench vdd_bench 0 {vdd}
+
+*** input from 50 ohm, both sides at 0.9 V
+Vsrc src 0 0.9
+Rsrc_p src inp 50
+Rsrc_n src inn 50
+
+*** clock and reset
+Vclk clk_src 0 PULSE(0 {vdd} 0 100p 100p {period/2 - 100p} {period})
+Rclk clk_src clk 100
+Vrst rst_src 0 PWL(0 0 {release} 0 {release + 200p} {vdd})
+Rrst rst_src rst_n 100
+
+*** device under test
+Xth vdd vss clk rst_n inp inn outp outn fantail_th
+
+*** next stage, sampling in hold
+Vns_on ns_on 0 PULSE(0 {vdd} {period/2 + 2n} 100p 100p {period/2 - 3n} {period})
+Vns_on_b ns_on_b 0 PULSE({vdd} 0 {period/2 + 2n} 100p 100p {period/2 - 3n} {period})
+Xnext_p outp ns_on ns_on_b vdd_bench 0 next_stage
+Xnext_n outn ns_on ns_on_b vdd_bench 0 next_stage
+
+.control
+save outp outn
+* eight periods of warm-up after reset, then the mean of four held values; the T/H has unity gain
+tran 50p 1301n 0 100p
+let held = v(outp) - v(outn)
+meas tran held1 find held at=999.8n
+meas tran held2 find held at=1099.8n
+meas tran held3 find held at=1199.8n
+meas tran held4 find held at=1299.8n
+meas tran held_cm find v(outp) at=1299.8n
+let offset = (held1 + held2 + held3 + held4)/4*1000
+echo "offset_mv = $&offset"
+wrdata offset.txt v(outp) v(outn)
+rusage totcputime
+.endc
+.end

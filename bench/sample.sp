@@ -1,0 +1,70 @@
+fantail-hold sample: 64-sample coherent record of a 1.09375 MHz tone at 10 MS/s
+
+*** include
+.include $ROOT/build/clkgen/fantail_clkgen.spice
+.include $ROOT/spice/fantail_ota.spice
+.include $ROOT/spice/fantail_th.spice
+.include $ROOT/bench/next_stage.inc
+
+*** parameters
+* 7 cycles in 64 samples; 0.3 V a side is 1.2 Vpp differential
+.param fin=1.09375e6 amplitude=0.3 period=100n release=100n
+
+*** supplies
+Vdd vdd 0 {vdd}
+Vss vss 0 0
+Vdd_bench vdd_bench 0 {vdd}
+
+*** input from 50 ohm
+Vsrc_p src_p 0 SIN(0.9 {amplitude} {fin} 0 0 0)
+Vsrc_n src_n 0 SIN(0.9 {amplitude} {fin} 0 0 180)
+Rsrc_p src_p inp 50
+Rsrc_n src_n inn 50
+
+*** clock and reset: track while clk is high, rst_n released at 100 ns
+Vclk clk_src 0 PULSE(0 {vdd} 0 100p 100p {period/2 - 100p} {period})
+Rclk clk_src clk 100
+Vrst rst_src 0 PWL(0 0 {release} 0 {release + 200p} {vdd})
+Rrst rst_src rst_n 100
+
+*** device under test
+Xth vdd vss clk rst_n inp inn outp outn fantail_th
+
+*** next stage, sampling in hold
+Vns_on ns_on 0 PULSE(0 {vdd} {period/2 + 2n} 100p 100p {period/2 - 3n} {period})
+Vns_on_b ns_on_b 0 PULSE({vdd} 0 {period/2 + 2n} 100p 100p {period/2 - 3n} {period})
+Xnext_p outp ns_on ns_on_b vdd_bench 0 next_stage
+Xnext_n outn ns_on ns_on_b vdd_bench 0 next_stage
+
+.include $ROOT/bench/phases.inc
+
+.control
+save clk outp outn vdd i(Vdd) xth.p1 xth.p1e xth.p2
+* release, eight periods of warm-up, then the 64 held samples that end at each rising clock edge
+tran 50p 7301n 0 100p
+
+* power over the record
+meas tran supply_current avg i(Vdd) from=900n to=7301n
+meas tran supply_voltage avg v(vdd) from=900n to=7301n
+let power_mw = -supply_current*supply_voltage*1000
+echo "power_mw = $&power_mw"
+
+* the record is written only if the phases came in order
+let order_ok = 1
+if p1e_lead_ns < 0.3
+  let order_ok = 0
+end
+if gap_fall_ns <= 0
+  let order_ok = 0
+end
+if gap_rise_ns <= 0
+  let order_ok = 0
+end
+if order_ok
+  wrdata sample.txt v(clk) v(outp) v(outn)
+else
+  echo "error: p1e does not lead p1 by 0.3 ns or p1 and p2 overlap, so no record is written"
+end
+rusage totcputime
+.endc
+.end

@@ -1,0 +1,80 @@
+fantail-hold step: full-scale holds with 550 ns hold phases
+
+*** include
+.include $ROOT/build/clkgen/fantail_clkgen.spice
+.include $ROOT/spice/fantail_ota.spice
+.include $ROOT/bench/next_stage.inc
+
+*** supplies
+Vdd vdd 0 {vdd}
+Vss vss 0 0
+Vdd_bench vdd_bench 0 {vdd}
+
+*** input from 50 ohm
+* 0 V differential in warm-up, then +FS, -FS and +FS, each changed in the hold before its track
+Vsrc_p src_p 0 PWL(0 0.9 950n 0.9 951n 1.2 1300n 1.2 1301n 0.6 1900n 0.6 1901n 1.2)
+Vsrc_n src_n 0 PWL(0 0.9 950n 0.9 951n 0.6 1300n 0.6 1301n 1.2 1900n 1.2 1901n 0.6)
+Rsrc_p src_p inp 50
+Rsrc_n src_n inn 50
+
+*** clock and reset
+* ten normal periods, then three tracks each followed by a 550 ns hold, so that the
+* band is centred on a fully settled value and a slow tail shows
+Vclk clk_src 0 PWL(
++ 0 {vdd} 50n {vdd} 50.1n 0 100n 0 100.1n {vdd} 150n {vdd} 150.1n 0 200n 0
++ 200.1n {vdd} 250n {vdd} 250.1n 0 300n 0 300.1n {vdd} 350n {vdd} 350.1n 0 400n 0
++ 400.1n {vdd} 450n {vdd} 450.1n 0 500n 0 500.1n {vdd} 550n {vdd} 550.1n 0 600n 0
++ 600.1n {vdd} 650n {vdd} 650.1n 0 700n 0 700.1n {vdd} 750n {vdd} 750.1n 0 800n 0
++ 800.1n {vdd} 850n {vdd} 850.1n 0 900n 0 900.1n {vdd} 950n {vdd} 950.1n 0 1000n 0
++ 1000.1n {vdd} 1050n {vdd} 1050.1n 0 1600n 0 1600.1n {vdd} 1650n {vdd} 1650.1n 0 2200n 0
++ 2200.1n {vdd} 2250n {vdd} 2250.1n 0)
+Rclk clk_src clk 100
+Vrst rst_src 0 PWL(0 0 100n 0 100.2n {vdd})
+Rrst rst_src rst_n 100
+
+* p1r comes from a second generator whose clock skips the last track, so the outputs
+* are not shorted before the last hold and it moves them from -FS to +FS
+Vclk_short clk_short_src 0 PWL(
++ 0 {vdd} 50n {vdd} 50.1n 0 100n 0 100.1n {vdd} 150n {vdd} 150.1n 0 200n 0
++ 200.1n {vdd} 250n {vdd} 250.1n 0 300n 0 300.1n {vdd} 350n {vdd} 350.1n 0 400n 0
++ 400.1n {vdd} 450n {vdd} 450.1n 0 500n 0 500.1n {vdd} 550n {vdd} 550.1n 0 600n 0
++ 600.1n {vdd} 650n {vdd} 650.1n 0 700n 0 700.1n {vdd} 750n {vdd} 750.1n 0 800n 0
++ 800.1n {vdd} 850n {vdd} 850.1n 0 900n 0 900.1n {vdd} 950n {vdd} 950.1n 0 1000n 0
++ 1000.1n {vdd} 1050n {vdd} 1050.1n 0 1600n 0 1600.1n {vdd} 1650n {vdd} 1650.1n 0)
+Rclk_short clk_short_src clk_short 100
+
+*** device under test
+Xclk clk rst_n p1 p1e p1r_unused p2 init vdd vss fantail_clkgen
+Xclk_short clk_short rst_n p1_unused p1e_unused p1r p2_unused init_unused vdd vss fantail_clkgen
+Xbias vdd vss vbp_tail vbn vbp vref_n vref_p vbn_boost vbp_boost vcm vcmi fantail_bias
+Xota vdd vss sumn sump outp outn cmfb vbp_tail vbn vbp vref_n vref_p vbn_boost vbp_boost fantail_ota
+Xsampler vdd vss inp inn outp outn sump sumn vcmi p1 p1e p1r p2 fantail_sampler
+Xcmfb vdd vss outp outn cmfb vcm vbp p1 p2 init fantail_cmfb
+
+*** next stage, sampling in hold
+Vns_on ns_on 0 PWL(
++ 0 0 52n 0 52.1n {vdd} 99.7n {vdd} 99.8n 0 152n 0 152.1n {vdd} 199.7n {vdd}
++ 199.8n 0 252n 0 252.1n {vdd} 299.7n {vdd} 299.8n 0 352n 0 352.1n {vdd} 399.7n {vdd}
++ 399.8n 0 452n 0 452.1n {vdd} 499.7n {vdd} 499.8n 0 552n 0 552.1n {vdd} 599.7n {vdd}
++ 599.8n 0 652n 0 652.1n {vdd} 699.7n {vdd} 699.8n 0 752n 0 752.1n {vdd} 799.7n {vdd}
++ 799.8n 0 852n 0 852.1n {vdd} 899.7n {vdd} 899.8n 0 952n 0 952.1n {vdd} 999.7n {vdd}
++ 999.8n 0 1052n 0 1052.1n {vdd} 1599.7n {vdd} 1599.8n 0 1652n 0 1652.1n {vdd} 2199.7n {vdd}
++ 2199.8n 0 2252n 0 2252.1n {vdd})
+Vns_on_b ns_on_b 0 PWL(
++ 0 {vdd} 52n {vdd} 52.1n 0 99.7n 0 99.8n {vdd} 152n {vdd} 152.1n 0 199.7n 0
++ 199.8n {vdd} 252n {vdd} 252.1n 0 299.7n 0 299.8n {vdd} 352n {vdd} 352.1n 0 399.7n 0
++ 399.8n {vdd} 452n {vdd} 452.1n 0 499.7n 0 499.8n {vdd} 552n {vdd} 552.1n 0 599.7n 0
++ 599.8n {vdd} 652n {vdd} 652.1n 0 699.7n 0 699.8n {vdd} 752n {vdd} 752.1n 0 799.7n 0
++ 799.8n {vdd} 852n {vdd} 852.1n 0 899.7n 0 899.8n {vdd} 952n {vdd} 952.1n 0 999.7n 0
++ 999.8n {vdd} 1052n {vdd} 1052.1n 0 1599.7n 0 1599.8n {vdd} 1652n {vdd} 1652.1n 0 2199.7n 0
++ 2199.8n {vdd} 2252n {vdd} 2252.1n 0)
+Xnext_p outp ns_on ns_on_b vdd_bench 0 next_stage
+Xnext_n outn ns_on ns_on_b vdd_bench 0 next_stage
+
+.control
+save p2 outp outn xota.xn_p xota.xn_n xota.xp_p xota.xp_n
+tran 20p 2800n 0 50p
+wrdata step.txt v(p2) v(outp) v(outn) v(xota.xn_p) v(xota.xn_n) v(xota.xp_p) v(xota.xp_n)
+rusage totcputime
+.endc
+.end

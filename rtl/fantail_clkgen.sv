@@ -1,0 +1,54 @@
+// Phase generator for the track-and-hold, built from sky130_fd_sc_hd cells so that its
+// timing comes from the transistors. Two cross-coupled NOR gates, each with a delay cell
+// in its loop, turn clk into the non-overlapping track (p1) and hold (p2) phases. The early
+// phase p1e is taken ahead of the p1 delay cell, so it opens the top-plate switches a
+// delay-cell time before the input switches open. While rst_n is low the track request is
+// forced high and init is raised to preset the CMFB.
+
+`default_nettype none
+
+module fantail_clkgen (
+    input  wire clk,
+    input  wire rst_n,
+    output wire p1,
+    output wire p1e,
+    output wire p1r,
+    output wire p2,
+    output wire init
+);
+
+    wire clock_n;
+    wire track;
+    wire track_n;
+    wire early_p1;
+    wire early_p2;
+    wire late_p1;
+    wire late_p2;
+    wire reset;
+
+    // track request, forced by reset
+    sky130_fd_sc_hd__inv_1 u_clock_inv (.A(clk), .Y(clock_n));
+    sky130_fd_sc_hd__nand2_1 u_track (.A(clock_n), .B(rst_n), .Y(track));
+    sky130_fd_sc_hd__inv_1 u_track_inv (.A(track), .Y(track_n));
+
+    // non-overlap latch
+    // Each NOR takes the other phase from its output buffer, so the gap covers the
+    // buffers as well as the delay cells.
+    sky130_fd_sc_hd__nor2_1 u_nor_p1 (.A(track_n), .B(p2), .Y(early_p1));
+    sky130_fd_sc_hd__nor2_1 u_nor_p2 (.A(track), .B(p1), .Y(early_p2));
+    sky130_fd_sc_hd__dlygate4sd3_1 u_delay_p1 (.A(early_p1), .X(late_p1));
+    sky130_fd_sc_hd__dlygate4sd3_1 u_delay_p2 (.A(early_p2), .X(late_p2));
+
+    // phase buffers
+    sky130_fd_sc_hd__buf_4 u_buffer_p1e (.A(early_p1), .X(p1e));
+    sky130_fd_sc_hd__buf_4 u_buffer_p1 (.A(late_p1), .X(p1));
+    sky130_fd_sc_hd__buf_2 u_buffer_p1r (.A(late_p1), .X(p1r));
+    sky130_fd_sc_hd__buf_4 u_buffer_p2 (.A(late_p2), .X(p2));
+
+    // CMFB preset
+    sky130_fd_sc_hd__inv_1 u_reset_inv (.A(rst_n), .Y(reset));
+    sky130_fd_sc_hd__buf_2 u_buffer_init (.A(reset), .X(init));
+
+endmodule
+
+`default_nettype wire
