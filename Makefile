@@ -6,7 +6,7 @@ XSCHEM_HOME := $(abspath $(BUILD)/home)
 NETLISTS := $(CELLS:%=$(BUILD)/xschem/%.spice)
 PYTHON ?= python3
 
-.PHONY: all netlists schematics clkgen test signoff clean
+.PHONY: all netlists schematics clkgen sample test clean
 
 all: netlists clkgen
 
@@ -28,6 +28,10 @@ $(BUILD)/clkgen/fantail_clkgen.spice: rtl/fantail_clkgen.sv rtl/synth.ys rtl/gen
 	@mkdir -p $(@D)
 	TMPDIR=/tmp yosys -q -l $(@D)/yosys.log -s rtl/synth.ys
 	$(PYTHON) rtl/gen_spice.py $(@D)/fantail_clkgen.v $@
+
+# the 64-sample record at tt
+sample: all
+	signoff sim signoff/fantail.toml sample --corner tt --samples 0
 
 test: all
 	$(PYTHON) -m pytest -q tests

@@ -7,7 +7,7 @@ fantail-hold hold_ac: differential and common-mode loop gain, Tian's probe at th
 
 *** parameters
 * phase: 0 for hold (p2 on, next stage connected), 1 for track (p1 on, next stage off)
-.param phase=0 rbig=1e12
+.param phase=0 rbig=1e8
 .param vdm=0 idm=0 vcm_probe=0 icm_probe=0
 
 *** supplies
@@ -58,14 +58,16 @@ Rcs_n xsampler.plate_n cs_n {rbig} noisy=0
 .control
 set num_threads=1
 
-* hold at 1 Tohm and 10 Tohm, then track with the next stage disconnected
+* hold at 100 Mohm and 1 Gohm, then track with the next stage disconnected
 foreach config hold hold10 track
   alterparam phase=0
-  alterparam rbig=1e12
-  if $config eq 'hold10'
-    alterparam rbig=1e13
+  alterparam rbig=1e8
+  strcmp is_hold10 $config hold10
+  strcmp is_track $config track
+  if $is_hold10 = 0
+    alterparam rbig=1e9
   end
-  if $config eq 'track'
+  if $is_track = 0
     alterparam phase=1
   end
 
@@ -81,7 +83,7 @@ foreach config hold hold10 track
   if out_error > 10
     echo "error: the $config outputs sit more than 10 mV from vcm, so no loop gain is read"
   else
-    if $config ne 'track'
+    if $is_track <> 0
       alterparam vdm=0.5
       reset
       ac dec 40 1e3 1e11

@@ -7,7 +7,7 @@ fantail-hold noise: sampled noise from .noise in track, plus hold noise from .no
 
 *** parameters
 * phase: 0 for hold, 1 for track
-.param phase=1 rbig=1e12
+.param phase=1 rbig=1e8
 
 *** supplies
 Vdd vdd 0 {vdd}
@@ -15,7 +15,8 @@ Vss vss 0 0
 Vdd_bench vdd_bench 0 {vdd}
 
 *** input, noiseless: the source's own noise is not the track-and-hold's
-Vsrc src 0 0.9
+* AC 1 only because .noise stops without converging when its input source has no AC value
+Vsrc src 0 0.9 AC 1
 Rsrc_p src inp 50 noisy=0
 Rsrc_n src inn 50 noisy=0
 
@@ -58,7 +59,9 @@ alterparam phase=1
 reset
 op
 noise v(cap_p, cap_n) Vsrc dec 20 10k 100G
-let sampled = noise2.onoise_total
+* kept as a variable, since a vector stays in the plot of its analysis
+let sampled_uv = noise2.onoise_total*1e6
+set sampled_uv = "$&sampled_uv"
 
 * hold: the amplifier's own noise at the output
 alterparam phase=0
@@ -70,13 +73,12 @@ if out_error > 10
   echo "error: the hold outputs sit more than 10 mV from vcm, so no noise is read"
 else
   noise v(outp, outn) Vsrc dec 20 10k 100G
-  let held = noise4.onoise_total
+  * onoise_total is already the rms value in V
+  let hold_uv = noise4.onoise_total*1e6
   * an estimate: ngspice has no periodic noise analysis, so the two parts are added in power
-  let sampled_uv = sqrt(sampled)*1e6
-  let hold_uv = sqrt(held)*1e6
-  let total_uv = sqrt(sampled + held)*1e6
+  let total_uv = sqrt($sampled_uv^2 + hold_uv^2)
   echo "note: total_uv is an estimate from .noise in track and in hold, added in power"
-  echo "sampled_uv = $&sampled_uv"
+  echo "sampled_uv = $sampled_uv"
   echo "hold_uv = $&hold_uv"
   echo "total_uv = $&total_uv"
 end

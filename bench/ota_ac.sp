@@ -17,7 +17,7 @@ Xota vdd vss inp inn outp outn cmfb vbp_tail vbn vbp vref_n vref_p vbn_boost vbp
 
 *** hold load
 * 1 pF next stage, plus 0.55 pF for the CMFB capacitors and Cs in series with the OTA input;
-* the OTA's own drains and wiring bring each side to about 1.85 pF
+* the OTA's own drains and wiring estimate make up the rest of the 1.85 pF hold load
 XCnext_p outp vss sky130_fd_pr__cap_mim_m3_1 W=22.2 L=22.2
 XCnext_n outn vss sky130_fd_pr__cap_mim_m3_1 W=22.2 L=22.2
 XCrest_p outp vss sky130_fd_pr__cap_mim_m3_1 W=16.4 L=16.4
@@ -55,7 +55,8 @@ set num_threads=1
 foreach config 1x 10x
   alterparam vswing=0
   alterparam rbig=1e12
-  if $config eq '10x'
+  strcmp is_1x $config 1x
+  if $is_1x <> 0
     alterparam rbig=1e13
   end
   reset
@@ -73,7 +74,7 @@ foreach config 1x 10x
     quit 1
   end
 
-  if $config eq '1x'
+  if $is_1x = 0
     * least VDS - Vdsat of the output stack: sinks, NMOS cascodes, PMOS cascodes, PMOS sources
     let m_sink_p = abs(@m.xota.xcore.xm4.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xota.xcore.xm4.msky130_fd_pr__nfet_01v8[vdsat])
     let m_sink_n = abs(@m.xota.xcore.xm5.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xota.xcore.xm5.msky130_fd_pr__nfet_01v8[vdsat])
@@ -111,7 +112,7 @@ foreach config 1x 10x
   let gain = (v(outp) - v(outn))/(v(inp) - v(inn))
   let gain_mag_db = db(gain)
   let gain_lf = gain_mag_db[0]
-  if $config eq '1x'
+  if $is_1x = 0
     echo "gain_db = $&gain_lf"
     meas ac ota_ugf_hz when gain_mag_db=0
     let phase_deg = 180/pi*cph(gain)

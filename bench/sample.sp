@@ -36,8 +36,6 @@ Vns_on_b ns_on_b 0 PULSE({vdd} 0 {period/2 + 2n} 100p 100p {period/2 - 3n} {peri
 Xnext_p outp ns_on ns_on_b vdd_bench 0 next_stage
 Xnext_n outn ns_on ns_on_b vdd_bench 0 next_stage
 
-.include $ROOT/bench/phases.inc
-
 .control
 save clk outp outn vdd i(Vdd) xth.p1 xth.p1e xth.p2
 * release, eight periods of warm-up, then the 64 held samples that end at each rising clock edge
@@ -48,6 +46,20 @@ meas tran supply_current avg i(Vdd) from=900n to=7301n
 meas tran supply_voltage avg v(vdd) from=900n to=7301n
 let power_mw = -supply_current*supply_voltage*1000
 echo "power_mw = $&power_mw"
+
+* phase order at the clock edges after warm-up, at half the supply
+let half = supply_voltage/2
+meas tran p1e_fall when v(xth.p1e)=$&half fall=1 from=925n to=1125n
+meas tran p1_fall when v(xth.p1)=$&half fall=1 from=925n to=1125n
+meas tran p2_rise when v(xth.p2)=$&half rise=1 from=925n to=1125n
+meas tran p2_fall when v(xth.p2)=$&half fall=1 from=925n to=1125n
+meas tran p1_rise when v(xth.p1)=$&half rise=1 from=925n to=1125n
+let p1e_lead_ns = (p1_fall - p1e_fall)*1e9
+let gap_fall_ns = (p2_rise - p1_fall)*1e9
+let gap_rise_ns = (p1_rise - p2_fall)*1e9
+echo "p1e_lead_ns = $&p1e_lead_ns"
+echo "gap_fall_ns = $&gap_fall_ns"
+echo "gap_rise_ns = $&gap_rise_ns"
 
 * the record is written only if the phases came in order
 let order_ok = 1

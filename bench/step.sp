@@ -59,7 +59,7 @@ Vns_on ns_on 0 PWL(
 + 599.8n 0 652n 0 652.1n {vdd} 699.7n {vdd} 699.8n 0 752n 0 752.1n {vdd} 799.7n {vdd}
 + 799.8n 0 852n 0 852.1n {vdd} 899.7n {vdd} 899.8n 0 952n 0 952.1n {vdd} 999.7n {vdd}
 + 999.8n 0 1052n 0 1052.1n {vdd} 1599.7n {vdd} 1599.8n 0 1652n 0 1652.1n {vdd} 2199.7n {vdd}
-+ 2199.8n 0 2252n 0 2252.1n {vdd})
++ 2199.8n 0 2252n 0 2252.1n {vdd} 2799.2n {vdd} 2799.3n 0)
 Vns_on_b ns_on_b 0 PWL(
 + 0 {vdd} 52n {vdd} 52.1n 0 99.7n 0 99.8n {vdd} 152n {vdd} 152.1n 0 199.7n 0
 + 199.8n {vdd} 252n {vdd} 252.1n 0 299.7n 0 299.8n {vdd} 352n {vdd} 352.1n 0 399.7n 0
@@ -67,14 +67,14 @@ Vns_on_b ns_on_b 0 PWL(
 + 599.8n {vdd} 652n {vdd} 652.1n 0 699.7n 0 699.8n {vdd} 752n {vdd} 752.1n 0 799.7n 0
 + 799.8n {vdd} 852n {vdd} 852.1n 0 899.7n 0 899.8n {vdd} 952n {vdd} 952.1n 0 999.7n 0
 + 999.8n {vdd} 1052n {vdd} 1052.1n 0 1599.7n 0 1599.8n {vdd} 1652n {vdd} 1652.1n 0 2199.7n 0
-+ 2199.8n {vdd} 2252n {vdd} 2252.1n 0)
++ 2199.8n {vdd} 2252n {vdd} 2252.1n 0 2799.2n 0 2799.3n {vdd})
 Xnext_p outp ns_on ns_on_b vdd_bench 0 next_stage
 Xnext_n outn ns_on ns_on_b vdd_bench 0 next_stage
 
 .control
-save p2 outp outn xota.xn_p xota.xn_n xota.xp_p xota.xp_n
+save p2 ns_on outp outn xota.xn_p xota.xn_n xota.xp_p xota.xp_n
 tran 20p 2800n 0 50p
-wrdata step.txt v(p2) v(outp) v(outn) v(xota.xn_p) v(xota.xn_n) v(xota.xp_p) v(xota.xp_n)
+wrdata step.txt v(p2) v(ns_on) v(outp) v(outn) v(xota.xn_p) v(xota.xn_n) v(xota.xp_p) v(xota.xp_n)
 rusage totcputime
 .endc
 .end

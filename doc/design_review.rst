@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was designed, and a second review of the plan followed. Each finding below has a failing case that was worked by hand, a fix that is folded into the design, and the test or run that covers it. Rows marked *pending* name the part that is not built yet; they stand in ``signoff/pending`` too.
+The plan was reviewed before any circuit was designed, and a second review of the plan followed. Each finding below has a failing case that was worked by hand, a fix that is folded into the design, and the test or run that covers it. The first case of the second review was also shown in simulation before its fix. Rows marked *pending* name the part that is not built yet; they stand in ``signoff/pending`` too.
 
 First review
 ------------
@@ -28,18 +28,18 @@ First review
    * - 3
      - booster_p cannot keep its NMOS input saturated at sf, -40 C, where its output must sit below its input by less than Vtn.
      - blocks dc_gain, booster_range
-     - PMOS cascodes are lvt in their own n-well, booster_p inputs are minimum-length nfet_01v8 with bulk at vss, lvt mirror; the corner sf_cold replaces sf_hot.
+     - PMOS cascodes are lvt in their own n-well, booster_p inputs are nfet_01v8 with bulk at vss, lvt mirror; the corner sf_cold replaces sf_hot. The inputs are 0.5 um long, not minimum length, for the booster's gain and phase margin (see the design notes).
      - ``ota_ac`` and ``step`` at sf_cold; ``ota_ac`` prints each booster output's margin to its range.
    * - 4
      - With a unit replica cascode, vref_n sits 85 mV short of Vdsat + 50 mV at every corner.
      - costs dc_gain margin
-     - The replica cascode has four times the mirror's W/L, so the references sit near 1.5 Vov.
+     - The replica cascodes are wider than the mirror's W/L (lvt at four times for the PMOS, standard nfet at 1.75 times for the NMOS), so the sinks and sources keep Vdsat plus 50 to 80 mV.
      - ``ota_ac`` prints the sinks' and sources' VDS - Vdsat at every corner; 3 sigma of the shift from ``offset`` samples is still to come (pending).
    * - 5
      - Operating-point benches that tie ``cmfb`` and the summing nodes to fixed voltages leave both loops open, and the outputs rail.
      - blocks four rows' measurement
-     - 1 Tohm paths from each output to ``cmfb`` in series with vcm - vbp and across each Cs in series with its held voltage.
-     - ``ota_ac``, ``hold_ac`` and ``noise`` print the output error and read no figure beyond 10 mV; ``ota_ac`` and ``hold_ac`` repeat the figure with paths ten times larger.
+     - Paths from each output to ``cmfb`` in series with vcm - vbp and across each Cs in series with its held voltage. They are 100 Mohm in ``hold_ac`` and ``noise``, because leakage through 1 Tohm moves the outputs by more than 10 mV.
+     - ``ota_ac``, ``booster_ac``, ``hold_ac`` and ``noise`` print the output error and read no figure beyond 10 mV; ``ota_ac`` and ``hold_ac`` repeat the figure with paths ten times larger.
    * - 6
      - The output short resets both outputs each track phase, so the step bench never makes the 1.2 V step.
      - costs settling margin
@@ -86,7 +86,7 @@ Second review
    * - 1
      - In track the next stage's switch is open, so the common-mode loop sees 0.4 pF instead of 1.7 pF a side while its feedback only falls from 0.6 to 0.5. Its crossover rises about 3.5 times, and a margin read only in hold hides it.
      - blocks cm_phase_margin
-     - Whole-circuit benches put the 1 pF behind a switch that opens at the end of hold.
+     - Whole-circuit benches put the 1 pF behind a switch that opens at the end of hold. ``hold_ac`` confirmed the case at tt (43.0 degrees in track, 212 MHz), and 0.2 pF from ``cmfb`` to ``vdd`` raised the track margin to 57.0 degrees.
      - ``hold_ac`` prints ``cm_pm_deg`` as the worse of loaded hold and unloaded track.
    * - 2
      - A 2.2 mV tail of 50 ns is still 0.91 mV at the end of a 44 ns hold, so a band centred there reports settling in 20 ns while the true error at 20 ns is 1.47 mV.

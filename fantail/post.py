@@ -25,6 +25,7 @@ RECORD = 64
 WARM_UP = 8
 BAND = 0.6e-3
 LONG_HOLD = 400e-9
+SAMPLE_LEAD = 0.5e-9
 
 
 def run_folder():
@@ -70,20 +71,30 @@ def long_holds(time, phase, threshold, least=LONG_HOLD):
 
 
 def step(folder):
-    time, (phase, outp, outn, *sources) = read_columns(folder / "step.txt", 7)
+    time, (phase, sampling, outp, outn, *sources) = read_columns(folder / "step.txt", 8)
     holds = long_holds(time, phase, 0.5 * (phase.max() + phase.min()))
     if len(holds) != 3:
         raise MeasurementError(f"{len(holds)} long holds, expected 3 (reset to +FS, -FS, -FS to +FS)")
+
+    # each hold ends where the next stage samples it, ahead of its own switch's kick
+    falls = rising_edges(time, -sampling, -0.5 * (sampling.max() + sampling.min()))
+    ends = []
+    for start, end in holds:
+        inside = falls[(falls > start) & (falls < end)]
+        if inside.size == 0:
+            raise MeasurementError(f"the next stage never samples the hold from {start * 1e9:.1f} ns")
+        ends.append(inside[-1] - SAMPLE_LEAD)
+
     differential = outp - outn
     settle = []
-    for start, end in (holds[0], holds[2]):
-        window = time <= end - 1e-9
+    for (start, _), end in ((holds[0], ends[0]), (holds[2], ends[2])):
+        window = time <= end
         settle.append(settling_time(time[window], differential[window], start, BAND))
     for name, value in zip(("settle_reset_ns", "settle_full_ns"), settle):
         print(f"{name} = {value * 1e9:.4f}")
     print(f"settle_ns = {worst_settling(settle) * 1e9:.4f}")
 
-    negative_end, positive_end = holds[1][1] - 1e-9, holds[2][1] - 1e-9
+    negative_end, positive_end = ends[1], ends[2]
     print(f"held_negative_v = {sample_at(time, differential, [negative_end])[0]:.6f}")
     print(f"held_positive_v = {sample_at(time, differential, [positive_end])[0]:.6f}")
     shifts = [abs(np.diff(sample_at(time, node, [negative_end, positive_end]))[0]) for node in sources]

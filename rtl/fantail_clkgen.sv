@@ -1,9 +1,9 @@
 // Phase generator for the track-and-hold, built from sky130_fd_sc_hd cells so that its
-// timing comes from the transistors. Two cross-coupled NOR gates, each with a delay cell
-// in its loop, turn clk into the non-overlapping track (p1) and hold (p2) phases. The early
-// phase p1e is taken ahead of the p1 delay cell, so it opens the top-plate switches a
-// delay-cell time before the input switches open. While rst_n is low the track request is
-// forced high and init is raised to preset the CMFB.
+// timing comes from the transistors. Two cross-coupled NOR gates, each with a pair of delay
+// cells in its loop, turn clk into the non-overlapping track (p1) and hold (p2) phases. The
+// early phase p1e is taken ahead of the p1 delay cells, so the top-plate switches open
+// before the input switches do. While rst_n is low the track request is forced high and
+// init is raised to preset the CMFB.
 
 `default_nettype none
 
@@ -22,6 +22,8 @@ module fantail_clkgen (
     wire track_n;
     wire early_p1;
     wire early_p2;
+    wire delayed_p1;
+    wire delayed_p2;
     wire late_p1;
     wire late_p2;
     wire reset;
@@ -36,8 +38,13 @@ module fantail_clkgen (
     // buffers as well as the delay cells.
     sky130_fd_sc_hd__nor2_1 u_nor_p1 (.A(track_n), .B(p2), .Y(early_p1));
     sky130_fd_sc_hd__nor2_1 u_nor_p2 (.A(track), .B(p1), .Y(early_p2));
-    sky130_fd_sc_hd__dlygate4sd3_1 u_delay_p1 (.A(early_p1), .X(late_p1));
-    sky130_fd_sc_hd__dlygate4sd3_1 u_delay_p2 (.A(early_p2), .X(late_p2));
+
+    // Two delay cells per phase set both the p1e lead and the gap. dlygate4sd3_1 is
+    // avoided because its 0.42/0.5 hvt PMOS falls in a model bin that ngspice rejects at ss.
+    sky130_fd_sc_hd__clkdlybuf4s50_1 u_delay_long_p1 (.A(early_p1), .X(delayed_p1));
+    sky130_fd_sc_hd__clkdlybuf4s25_1 u_delay_short_p1 (.A(delayed_p1), .X(late_p1));
+    sky130_fd_sc_hd__clkdlybuf4s50_1 u_delay_long_p2 (.A(early_p2), .X(delayed_p2));
+    sky130_fd_sc_hd__clkdlybuf4s25_1 u_delay_short_p2 (.A(delayed_p2), .X(late_p2));
 
     // phase buffers
     sky130_fd_sc_hd__buf_4 u_buffer_p1e (.A(early_p1), .X(p1e));

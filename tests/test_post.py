@@ -36,9 +36,11 @@ def test_sample_needs_warm_up(tmp_path):
         post.sample(tmp_path)
 
 
-def step_waveforms(tau_reset=1e-9, tau_full=2e-9):
+def step_waveforms(tau_reset=1e-9, tau_full=2e-9, kick=2e-3):
+    """Three long holds; the next stage samples 2 ns before each ends, and its switch kicks the output."""
     time = np.arange(0, 2000e-9, 0.02e-9)
     phase = np.zeros_like(time)
+    sampling = np.full_like(time, 1.8)
     differential = np.zeros_like(time)
     holds = [(100e-9, 650e-9, 0.0, 0.6), (700e-9, 1250e-9, 0.0, -0.6), (1300e-9, 1850e-9, -0.6, 0.6)]
     taus = [tau_reset, 1e-9, tau_full]
@@ -46,8 +48,11 @@ def step_waveforms(tau_reset=1e-9, tau_full=2e-9):
         inside = (time >= start) & (time < end)
         phase[inside] = 1.8
         differential[inside] = target + (begin - target) * np.exp(-(time[inside] - start) / tau)
+        after_sample = (time >= end - 2e-9) & (time < end)
+        sampling[after_sample] = 0.0
+        differential[after_sample] += kick
     sources = [0.3 + 1e-3 * differential, 0.3 - 0.5e-3 * differential, 1.5 + 0.2e-3 * differential, np.full_like(time, 1.5)]
-    return time, phase, 0.9 + differential / 2, 0.9 - differential / 2, *sources
+    return time, phase, sampling, 0.9 + differential / 2, 0.9 - differential / 2, *sources
 
 
 @pytest.mark.parametrize("tau_reset, tau_full, worst", [(1e-9, 2e-9, 2e-9), (2e-9, 1e-9, 2e-9)])
@@ -60,11 +65,27 @@ def test_step_takes_worse_hold(tmp_path, capsys, tau_reset, tau_full, worst):
     assert float(figures["boost_shift_mv"]) == pytest.approx(1.2, rel=1e-3)
 
 
+def test_step_ignores_kick_after_sampling(tmp_path, capsys):
+    write_columns(tmp_path / "step.txt", *step_waveforms(kick=5e-3))
+    post.step(tmp_path)
+    figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(figures["settle_ns"]) == pytest.approx(2 * np.log(1.2 / 0.6e-3), rel=5e-3)
+    assert float(figures["held_positive_v"]) == pytest.approx(0.6, abs=1e-5)
+
+
 def test_step_needs_three_long_holds(tmp_path):
     time, phase, *rest = step_waveforms()
     phase[time > 1290e-9] = 0.0
     write_columns(tmp_path / "step.txt", time, phase, *rest)
     with pytest.raises(MeasurementError, match="long holds"):
+        post.step(tmp_path)
+
+
+def test_step_needs_sampling_edge(tmp_path):
+    time, phase, sampling, *rest = step_waveforms()
+    sampling[:] = 1.8
+    write_columns(tmp_path / "step.txt", time, phase, sampling, *rest)
+    with pytest.raises(MeasurementError, match="never samples"):
         post.step(tmp_path)
 
 

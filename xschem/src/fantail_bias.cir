@@ -23,7 +23,7 @@ XM13 gn_rep pg vdd vdd pfet_01v8 W=8 L=2 nf=2
 XM20 ncas ncas vss vss nfet_01v8 W=0.5 L=1 nf=1 ; a quarter of the mirror's W/L
 
 * vbn reference
-XM21 xn_vbn vbn vss vss nfet_01v8 W=2 L=1 nf=1 ; runs 9 uA/um where a 5 um finger of the OTA runs 10, a narrow-width effect
+XM21 xn_vbn vbn vss vss nfet_01v8 W=2 L=1 nf=1 ; one 2 um finger, as wide as each sink finger, so the narrow-width shift of Vt matches
 XM22 vbn ncas xn_vbn vss nfet_01v8 W=3 L=1 nf=1 ; 1.5 times the mirror's W/L, so XM21 sits near vref_n like the sinks
 
 * vbp_boost reference
@@ -36,7 +36,7 @@ XM26 gn_rep ncas vref_n vss nfet_01v8 W=3.5 L=1 nf=1 ; a little wider than XM22 
 
 * NMOS sinks for the PMOS references
 XM30 pcas ng vss vss nfet_01v8 W=10 L=2 nf=2 ; copies XM1
-XM31 vbp_tail ng vss vss nfet_01v8 W=9.3 L=2 nf=2 ; trimmed so the OTA tail, at 0.7 V across it, gets 4 uA/um
+XM31 vbp_tail ng vss vss nfet_01v8 W=9.3 L=2 nf=2 ; with the tail's 67 fingers gives 0.6 mA at tt
 XM32 vbp ng vss vss nfet_01v8 W=10 L=2 nf=2
 XM33 vbn_boost ng vss vss nfet_01v8 W=9.4 L=2 nf=2 ; trimmed as XM31
 XM34 gp_rep ng vss vss nfet_01v8 W=10 L=2 nf=2
@@ -45,11 +45,11 @@ XM34 gp_rep ng vss vss nfet_01v8 W=10 L=2 nf=2
 XM40 pcas pcas vdd vdd pfet_01v8 W=0.5 L=0.5 nf=1 ; a quarter of the mirror's W/L
 
 * vbp_tail reference
-XM41 xp_tail vbp_tail vdd vdd pfet_01v8 W=2 L=0.5 nf=1 ; runs 4.3 uA/um where a 5 um finger of the OTA runs 4
+XM41 xp_tail vbp_tail vdd vdd pfet_01v8 W=2 L=0.5 nf=1 ; one 2 um finger, as wide as each tail finger
 XM42 vbp_tail pcas xp_tail xp_tail pfet_01v8 W=8 L=0.5 nf=1 ; four times the mirror's W/L, own well
 
 * vbp reference
-XM43 xp_vbp vbp vdd vdd pfet_01v8 W=2 L=0.5 nf=1
+XM43 xp_vbp vbp vdd vdd pfet_01v8 W=2 L=0.5 nf=1 ; one 2 um finger, as wide as each PMOS source finger
 XM44 vbp pcas xp_vbp xp_vbp pfet_01v8 W=8 L=0.5 nf=1
 
 * vbn_boost reference
@@ -91,9 +91,11 @@ XC1 vcm vss cap_mim_m3_1 W=32 L=32 ; 2 pF against the CMFB's Cr
 XC2 vcmi vss cap_mim_m3_1 W=70 L=70 ; 10 pF, takes the Cs top-plate charge each track phase
 XC3 vbn vss cap_mim_m3_1 W=25 L=25
 XC4 vbp_boost vss cap_mim_m3_1 W=25 L=25
-XC5 vref_n vss cap_mim_m3_1 W=25 L=25
+XC5 gn_rep vss cap_mim_m3_1 W=25 L=25 ; on the replica's gate, the dominant pole of its loop; on vref_n alone the loop oscillates
 XC6 vbp_tail vdd cap_mim_m3_1 W=25 L=25
 XC7 vbp vdd cap_mim_m3_1 W=25 L=25
 XC8 vbn_boost vdd cap_mim_m3_1 W=25 L=25
-XC9 vref_p vdd cap_mim_m3_1 W=25 L=25
+XC9 gp_rep vdd cap_mim_m3_1 W=25 L=25 ; as XC5: on vref_p alone this loop oscillated at 75 MHz
+XC10 vref_p vdd cap_mim_m3_1 W=10 L=10 ; 0.2 pF against booster kickback, small enough to keep this pole above the loop's crossover
+XC11 vref_n vss cap_mim_m3_1 W=10 L=10 ; as XC10
 .ends

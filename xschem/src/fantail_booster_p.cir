@@ -4,7 +4,7 @@
 XM1 tail bias vss vss nfet_01v8 W=15 L=1 nf=2 ; 0.15 mA at 10 uA/um
 
 * input pair
-XM2 mirror ref tail vss nfet_01v8 W=14 L=0.5 nf=2 ; gm/gds near 75, Vtn 60 mV under minimum length
+XM2 mirror ref tail vss nfet_01v8 W=14 L=0.5 nf=2 ; L=0.5 for gain at 60 mV less Vtn than minimum length
 XM3 out sense tail vss nfet_01v8 W=14 L=0.5 nf=2 ; matches XM2
 
 * mirror

@@ -4,6 +4,7 @@
 * sense capacitors
 XC1 cmfb outp cap_mim_m3_1 W=8.5 L=8.5 ; Cc 150 fF, top plate on cmfb
 XC2 cmfb outn cap_mim_m3_1 W=8.5 L=8.5 ; as XC1
+XC5 cmfb vdd cap_mim_m3_1 W=10 L=10 ; 0.2 pF to vdd: lowers the CM loop gain, most needed in track with the next stage off
 
 * refresh capacitors
 XC3 refresh_p charge_p cap_mim_m3_1 W=6 L=6 ; Cr 75 fF, top plate on the cmfb side
@@ -54,4 +55,7 @@ XM31 initb init vss vss nfet_01v8 W=0.42 L=0.15 nf=1 ; few fF of switch gate
 XM32 initb init vdd vdd pfet_01v8 W=0.84 L=0.15 nf=1 ; as XM31
 XM33 initt initb vss vss nfet_01v8 W=0.42 L=0.15 nf=1 ; as XM31
 XM34 initt initb vdd vdd pfet_01v8 W=0.84 L=0.15 nf=1 ; as XM31
+
+* wire load estimate
+XC6 cmfb vss cap_mim_m3_1 W=3 L=3 ; cmfb run to the OTA's source gates, 20 fF
 .ends

@@ -54,4 +54,13 @@ XM31 p1rm p1r vss vss nfet_01v8 W=0.42 L=0.15 nf=1 ; minimum size
 XM32 p1rm p1r vdd vdd pfet_01v8 W=0.84 L=0.15 nf=1 ; as XM31
 XM33 p1rt p1rm vss vss nfet_01v8 W=1 L=0.15 nf=1 ; small short switch
 XM34 p1rt p1rm vdd vdd pfet_01v8 W=2 L=0.15 nf=1 ; as XM33
+
+* wire load estimate
+XC3 sump vss cap_mim_m3_1 W=3 L=3 ; summing node run to the OTA input, 20 fF
+XC4 sumn vss cap_mim_m3_1 W=3 L=3 ; as XC3
+XC5 plate_p vss cap_mim_m3_1 W=3 L=3 ; bottom plate to the input and flip switches, 20 fF
+XC6 plate_n vss cap_mim_m3_1 W=3 L=3 ; as XC5
+XC7 p1b vss cap_mim_m3_1 W=3 L=3 ; gate line along the input switches, 20 fF
+XC8 p1t vss cap_mim_m3_1 W=3 L=3 ; as XC7
+XC9 p1et vss cap_mim_m3_1 W=3 L=3 ; gate line along the top-plate switches, 20 fF
 .ends

@@ -1,0 +1,85 @@
+# fantail-hold
+
+fantail-hold is a 10 MS/s fully differential track-and-hold for the baseband ADC of a narrowband
+receiver, on SKY130 with 1.8 V devices only. The input is sampled onto 2 pF MIM capacitors through
+bottom-plate switches, and the same capacitors are flipped around a gain-boosted folded-cascode
+OTA to hold the sample into 1 pF per side. Each of the OTA's four cascodes is regulated by its
+own five-transistor booster. Full scale is 1.2 Vpp differential around 0.9 V.
+
+```
+            p1                 p1e
+  inp ---o/ o---+---||Cs---+---o/ o--- vcmi
+                |          |
+                +--o/ o----|-------------------+--- outp ---|| 1 pF next stage
+                   p2      |   +------------+  |
+                           +---| -          +--+
+                               |  OTA with  |      SC CMFB on outp/outn
+                           +---| + boosters +--+   drives cmfb, preset by init
+                +--o/ o----|---+------------+  |
+                |  p2      |                   +--- outn
+  inn ---o/ o---+---||Cs---+---o/ o--- vcmi    p1r shorts outp and outn in track
+            p1                 p1e
+
+  fantail_bias     constant-gm core, cascode mirrors, booster references, vcm, vcmi
+  fantail_clkgen   clk, rst_n -> p1, p1e, p1r, p2, init (kit standard cells)
+```
+
+## Results
+
+Rows of the specification at tt (1.8 V, 27 C; the noise row at 85 C), all from the schematic
+with estimated wire loads, from the CI run of `make test`. The other corners and the rows that are
+not met yet are listed in `signoff/pending`, which CI prints.
+
+RESULTS_TABLE
+
+## Getting started
+
+Two commands cover normal use. The first builds the netlists and runs the 64-sample record at tt,
+printing SFDR and SNDR; the second runs the unit tests and the whole sign-off.
+
+```
+make sample
+make test
+```
+
+The project needs ngspice, xschem, Yosys and the sky130A PDK under `$PDK_ROOT`, Python 3 with
+numpy, scipy, matplotlib and pytest, and `signoff`, the sign-off command that judges every row.
+Only a last line of `SIGNOFF PASS` from `signoff run` is a sign-off; `SIGNOFF OPEN` means every
+failure is in `signoff/pending`.
+
+## Operation
+
+One sample period is 100 ns. While `clk` is high the T/H tracks, and while it is low the held
+value is at the outputs. The top-plate switches (p1e) open about 0.5 ns before the input switches
+(p1), so the sampling instant and its charge injection do not depend on the signal. p2 follows p1
+after a non-overlap gap of about 0.7 ns. The next stage should sample at the end of the low phase.
+
+| Port | Direction | Function |
+|---|---|---|
+| `vdd`, `vss` | supply | 1.71 to 1.89 V |
+| `clk` | input | 10 MHz, high for track |
+| `rst_n` | input | low: track, CMFB preset |
+| `inp`, `inn` | input | 0.6 to 1.2 V each, 0.9 V common mode |
+| `outp`, `outn` | output | held sample, 1 pF per side |
+
+`rst_n` must stay low until 5 us after VDD has settled. The bias generator needs up to that time
+to start, and while `rst_n` is low the CMFB capacitors are preset from the bias, so releasing it
+earlier stores wrong presets that take tens of periods to clear. Samples are valid from the ninth
+full period after `rst_n` rises. A `ready` output that rises after those eight periods, before the
+first valid hold, and falls with `rst_n`, will come with the sequencer.
+
+## Layout of the repository
+
+| Folder | Contents |
+|---|---|
+| `xschem/src` | device lists of the leaf cells, with the reason for each size |
+| `xschem` | the schematics, typed out from `xschem/src` by `gen_sch.py` |
+| `spice` | `fantail_ota` and `fantail_th`, hand-written |
+| `rtl` | `fantail_clkgen` in SystemVerilog, its Yosys script and the SPICE writer |
+| `bench` | ngspice testbenches, one for each group of rows |
+| `fantail` | measurement code (SFDR, SNDR, settling, loop gain) and the benches' post scripts |
+| `signoff` | the locked limits, the sign-off configuration and the pending list |
+| `doc` | design review, design notes |
+
+The Makefile builds the leaf netlists with xschem and maps the phase generator to
+sky130_fd_sc_hd cells (`make all`). Generated files stay in `build/`.
