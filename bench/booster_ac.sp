@@ -93,6 +93,6 @@ foreach loop n_p n_n p_p p_n
   echo "ugf_mhz = $&ugf_mhz"
   echo "pm_deg = $&pm_deg"
 end
-rusage totcputime
+rusage time
 .endc
 .end

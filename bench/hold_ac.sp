@@ -106,6 +106,6 @@ foreach config hold hold10 track
     wrdata {$config}_cm_i.txt i(Vprobe_p) i(Vprobe_n)
   end
 end
-rusage totcputime
+rusage time
 .endc
 .end

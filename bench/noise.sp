@@ -82,6 +82,6 @@ else
   echo "hold_uv = $&hold_uv"
   echo "total_uv = $&total_uv"
 end
-rusage totcputime
+rusage time
 .endc
 .end

@@ -47,6 +47,6 @@ meas tran held_cm find v(outp) at=1299.8n
 let offset = (held1 + held2 + held3 + held4)/4*1000
 echo "offset_mv = $&offset"
 wrdata offset.txt v(outp) v(outn)
-rusage totcputime
+rusage time
 .endc
 .end

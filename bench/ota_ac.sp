@@ -155,6 +155,6 @@ foreach side p n
   let margin = min(in_m, mir_m)
   echo "boost_p_{$side}_margin_swing_v = $&margin"
 end
-rusage totcputime
+rusage time
 .endc
 .end

@@ -77,6 +77,6 @@ if order_ok
 else
   echo "error: p1e does not lead p1 by 0.3 ns or p1 and p2 overlap, so no record is written"
 end
-rusage totcputime
+rusage time
 .endc
 .end

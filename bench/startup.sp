@@ -76,6 +76,7 @@ let sink_ma = sink_final / 1m
 echo "tail_ma = $&tail_ma"
 echo "sink_ma = $&sink_ma"
 echo "settle_us = $&settle_us"
+rusage time
 .endc
 
 .end

@@ -75,6 +75,6 @@ Xnext_n outn ns_on ns_on_b vdd_bench 0 next_stage
 save p2 ns_on outp outn xota.xn_p xota.xn_n xota.xp_p xota.xp_n
 tran 20p 2800n 0 50p
 wrdata step.txt v(p2) v(ns_on) v(outp) v(outn) v(xota.xn_p) v(xota.xn_n) v(xota.xp_p) v(xota.xp_n)
-rusage totcputime
+rusage time
 .endc
 .end

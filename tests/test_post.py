@@ -2,7 +2,9 @@ import numpy as np
 import pytest
 
 from fantail import post
+from fantail.loop import phase_margin
 from fantail.measure import MeasurementError
+from test_loop import FREQUENCY, probe_runs, two_pole
 
 
 def write_columns(path, time, *columns):
@@ -94,3 +96,46 @@ def test_main_reports_errors(monkeypatch, tmp_path, capsys):
     assert post.main(["post", "sample"]) == 1
     assert "error" in capsys.readouterr().err
     assert post.main(["post", "nothing"]) == 2
+
+
+def write_complex(path, frequency, *vectors):
+    np.savetxt(path, np.column_stack([part for vector in vectors for part in (frequency, vector.real, vector.imag)]))
+
+
+def probed_loop(second):
+    """The amplifier of test_loop between a 200 ohm, 1 nH source and a 10 kohm, 1 pF load."""
+    s = 2j * np.pi * FREQUENCY
+    load, source = 1 / (1e-4 + s * 1e-12), 200 + s * 1e-9
+    return two_pole(second=second), load, source
+
+
+def write_probe_runs(folder, config, mode, second):
+    v_load, v_driver, i_probe = probe_runs(*probed_loop(second))
+    sign = -1 if mode == "dm" else 1
+    write_complex(folder / f"{config}_{mode}_v.txt", FREQUENCY, v_load / 2, sign * v_load / 2, v_driver / 2, sign * v_driver / 2)
+    write_complex(folder / f"{config}_{mode}_i.txt", FREQUENCY, i_probe, sign * i_probe)
+
+
+def true_margin(second):
+    amplifier, load, source = probed_loop(second)
+    return phase_margin(FREQUENCY, amplifier * load / (load + source))[0]
+
+
+@pytest.mark.parametrize("hold_pole, track_pole", [(1e9, 100e6), (100e6, 1e9)])
+def test_hold_ac_takes_worse_cm_margin(tmp_path, capsys, hold_pole, track_pole):
+    for config in ("hold", "hold10"):
+        write_probe_runs(tmp_path, config, "dm", 300e6)
+    write_probe_runs(tmp_path, "hold", "cm", hold_pole)
+    write_probe_runs(tmp_path, "track", "cm", track_pole)
+    post.hold_ac(tmp_path)
+    figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    worst = min(float(figures["pm_hold_cm_deg"]), float(figures["pm_track_cm_deg"]))
+    assert float(figures["cm_pm_deg"]) == worst
+    assert worst == pytest.approx(true_margin(100e6), abs=0.5)
+    assert float(figures["pm_deg"]) == pytest.approx(true_margin(300e6), abs=0.5)
+
+
+def test_hold_ac_needs_every_run(tmp_path):
+    write_probe_runs(tmp_path, "hold", "dm", 300e6)
+    with pytest.raises(MeasurementError, match="hold10_dm_v.txt"):
+        post.hold_ac(tmp_path)

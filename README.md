@@ -30,7 +30,30 @@ Rows of the specification at tt (1.8 V, 27 C; the noise row at 85 C), all from t
 with estimated wire loads, from the CI run of `make test`. The other corners and the rows that are
 not met yet are listed in `signoff/pending`, which CI prints.
 
-RESULTS_TABLE
+| Row | Bench | Limit | tt | |
+|---|---|---|---|---|
+| Open-loop DC gain at 0.9 V output common mode | `ota_ac` | at least 84 dB | 85.8 dB | met |
+| Hold settling of a 1.2 V step to 0.05 % | `step` | at most 20 ns | 8.4 ns | met |
+| Phase margin in hold | `hold_ac` | at least 60 deg | 77.1 deg | met |
+| SFDR, 1.2 Vpp at 1.09375 MHz, 64 samples | `sample` | at least 66 dB | 94.2 dB | met |
+| Sampled output noise at 85 C (estimate from .noise) | `noise` | at most 220 uV | 312 uV | missed |
+| Power | `sample` | at most 6.5 mW | 3.55 mW | met |
+| Whole circuit, SNDR of the 64-sample record without noise | `sample` | at least 60 dB | 90.9 dB | met |
+| Shift of a regulated cascode source between +FS and -FS | `step` | at most 2 mV | 0.69 mV | met |
+| Booster phase margin, worst booster | `booster_ac` | at least 45 deg | 50.3 deg | met |
+| Common-mode loop phase margin, worse of hold and track | `hold_ac` | at least 45 deg | 57.0 deg | met |
+| Bias start-up after a 1 us VDD ramp | `startup` | at most 5 us | 0.14 us | met |
+| SFDR over three mismatch samples, worst | `sample` | at least 66 dB | 92.0 dB | met |
+| Input-referred offset, sigma of 30 mismatch samples | `offset` | reported | 2.0 mV | |
+| Model SFDR against the transistors | model | within 3 dB | not built | |
+
+The other corners hold the whole-circuit rows (SFDR 69.0 to 73.5 dB, settling at most 14.9 ns),
+but the operating-point benches read no figure there yet, because the outputs sit 17 to 36 mV from
+0.9 V (see `doc/design_notes.md`).
+
+![Spectrum of the 64 held samples at tt](doc/sample_spectrum.png)
+
+The spectrum above is the tt record of the same CI run, drawn by `doc/plot_spectrum.py`.
 
 ## Getting started
 
@@ -50,9 +73,11 @@ failure is in `signoff/pending`.
 ## Operation
 
 One sample period is 100 ns. While `clk` is high the T/H tracks, and while it is low the held
-value is at the outputs. The top-plate switches (p1e) open about 0.5 ns before the input switches
-(p1), so the sampling instant and its charge injection do not depend on the signal. p2 follows p1
-after a non-overlap gap of about 0.7 ns. The next stage should sample at the end of the low phase.
+value is at the outputs. The top-plate switches (p1e) open before the input switches (p1), so the
+sampling instant and its charge injection do not depend on the signal, and p2 follows p1 after a
+non-overlap gap. At tt the lead is 0.53 ns and the gaps 0.74 and 0.82 ns (`sample`, schematic);
+over the corners the lead stays between 0.44 and 0.70 ns. The next stage should sample at the end
+of the low phase.
 
 | Port | Direction | Function |
 |---|---|---|
@@ -64,8 +89,8 @@ after a non-overlap gap of about 0.7 ns. The next stage should sample at the end
 
 `rst_n` must stay low until 5 us after VDD has settled. The bias generator needs up to that time
 to start, and while `rst_n` is low the CMFB capacitors are preset from the bias, so releasing it
-earlier stores wrong presets that take tens of periods to clear. Samples are valid from the ninth
-full period after `rst_n` rises. A `ready` output that rises after those eight periods, before the
+earlier stores wrong presets that take tens of periods to clear. The benches record from the
+ninth full period after `rst_n` rises. A `ready` output that rises after those eight periods, before the
 first valid hold, and falls with `rst_n`, will come with the sequencer.
 
 ## Layout of the repository

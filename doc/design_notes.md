@@ -11,14 +11,16 @@ mirror ratios by a different amount at each temperature (tail ratio 63.9 to 68.0
 ratio 23.6 to 25.6, against 75 and 30 drawn). The CMFB absorbs the current error by moving `cmfb`
 away from `vbp`, and the output common mode moves with it. Fix: the tail, sinks and PMOS sources
 are drawn in 2 um fingers like their references, and their finger counts set the currents.
-`noise` at tt, 85 C now prints `out_error_mv` 8.0, and `hold_ac` at tt 0.7.
+`noise` at tt, 85 C then printed `out_error_mv` 8.0 (4.9 in the CI run of the final design), and
+`hold_ac` at tt 0.6 in hold.
 
 ## Common-mode loop at 43 degrees in track
 `hold_ac` at tt: with the next stage switched off in track, the common-mode loop crossed over at
 212 MHz with 43.0 degrees, against 60 MHz and 82.6 degrees in hold. Cause: the output load falls
 from about 1.7 to 0.4 pF a side, while the capacitive division from the outputs to `cmfb` only
 falls from 0.64 to 0.55. Fix: 0.2 pF from `cmfb` to `vdd` lowers the division in both phases and
-leaves the static common-mode error as it was; `hold_ac` at tt now prints `cm_pm_deg` 55.7.
+leaves the static common-mode error as it was; `hold_ac` at tt then printed `cm_pm_deg` 55.7,
+and 57.0 in the CI run of the final design.
 
 ## Operating-point paths of 1 Tohm were swamped by leakage
 The DC paths that close both loops in `ota_ac`, `hold_ac` and `noise` were 1 Tohm as planned. The
@@ -42,7 +44,7 @@ phase-order check of `sample` is measured in the control block.
 With an lvt replica cascode at four times the mirror's W/L, `vref_n` sat at 0.53 V with the
 cascode in moderate inversion, far above Vdsat + 50 mV. Fix: a standard nfet at 1.75 times the
 mirror's W/L (1.5 times in the `vbn` reference), which puts the sinks at Vdsat plus about 50 to
-75 mV (`ota_ac` at tt prints `sink_margin_v` 0.076). The PMOS replica is lvt in its own well as
+80 mV (`ota_ac` at tt prints `sink_margin_v` 0.083 in the CI run). The PMOS replica is lvt in its own well as
 planned.
 
 ## Start-up stuck at the cold corners
@@ -55,22 +57,23 @@ core also turned the start-up off; it now copies the full core current.
 ## Phase generator delay cell without a model at ss
 `sky130_fd_sc_hd__dlygate4sd3_1` contains a 0.42/0.5 hvt PMOS that falls into a model bin which
 ngspice rejects at ss. Fix: each phase's delay is a `clkdlybuf4s50_1` followed by a
-`clkdlybuf4s25_1`. `sample` at tt prints `p1e_lead_ns` 0.445, `gap_fall_ns` 0.564 and
-`gap_rise_ns` 0.644 for this chain.
+`clkdlybuf4s25_1`. `sample` at tt prints `p1e_lead_ns` 0.53, `gap_fall_ns` 0.74 and
+`gap_rise_ns` 0.82 for this chain in the CI run.
 
 ## booster_p input at L = 0.5 um, not minimum length
 The plan puts booster_p's NMOS inputs at minimum length, for the lowest Vtn. At L = 0.15 um the
 booster's own gain was too low for the OTA's 84 dB (71 dB overall at tt), and the booster's phase
 margin was near 30 degrees. Fix: inputs 14/0.5 um, which lose about 60 mV of Vtn headroom against
-minimum length, and a 16/0.6 lvt mirror; `booster_ac` at tt prints 49.5 degrees for booster_p.
-This departs from the plan; the headroom it costs is checked at sf_cold by `ota_ac`, which prints
-each booster's margin to its range.
+minimum length, and a 16/0.6 lvt mirror; `booster_ac` at tt prints 50.3 degrees for booster_p in
+the CI run.
+This departs from the plan. The headroom it costs shows at sf_cold, where `step` puts
+`boost_shift_mv` at 6.2 against the limit of 2.
 
 ## DC gain short of 84 dB
 `ota_ac` at tt printed `gain_db` 79.6. An operating-point breakdown put the lower half of the
 output resistance at 3.8 Mohm and the upper at 7.5 Mohm. booster_n had a gain of only 20, because
 its L = 0.22 um input pair ran at 0.28 V across it with 31 uS of gds. Fix: booster_n's inputs are
-60/0.75 um, which raises its gain to near 90; `ota_ac` at tt now prints 85.8 dB. A longer booster_p
+60/0.75 um, which raises its gain to near 90; `ota_ac` at tt now prints 85.8 dB (CI run). A longer booster_p
 mirror (21/0.8 um) gave 86.6 dB but left booster_p at 45.6 degrees in `booster_ac`, so it was not
 kept. The larger inputs load the fold nodes, and `hold_ac` at tt moved from 79.8 to 77.1 degrees.
 
@@ -96,3 +99,12 @@ folded core: the sinks and the NMOS cascodes about 96 uV each a device, the inpu
 The sinks' gm is above the input pair's, and the cascodes' noise reaches the output above the
 boosters' bandwidth through the fold node's capacitance. The row stays in `signoff/pending` with
 this figure.
+
+## Output common mode off by 17 to 36 mV at the corners
+Open. `ota_ac` at ss_cold, ff_hot, sf_cold and fs_hot puts the outputs 17 to 36 mV from 0.9 V,
+so it and the other operating-point benches read no figure there. The sources and sinks run only
+60 to 80 mV above Vdsat, so a few millivolts of difference between their VDS and their
+references' (booster offset, the replica branches) moves their currents by 2 to 4 %, and the tail
+sees 0.2 to 0.6 V more VDS than its reference. The CMFB absorbs the sum through the 40 % of the
+sources that it drives. The `offset` samples at tt show the same mechanism under mismatch: the
+held common mode spreads from 0.81 to 1.01 V over 30 samples.
