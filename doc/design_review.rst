@@ -69,7 +69,7 @@ First review
      - Power-up and warm-up in every whole-circuit run put CI at about 220 CPU-minutes.
      - blocks the 30-minute CI
      - Whole-circuit benches start from an operating point with ``rst_n`` low and record after eight periods; power-up only in ``startup``.
-     - ``.ci/run`` prints each bench's CPU time at every corner.
+     - ``.ci/run`` prints the analysis time that ngspice reports for each bench run, at every corner and sample.
 
 Second review
 -------------
