@@ -55,6 +55,10 @@ but the operating-point benches read no figure there yet, because the outputs si
 
 The spectrum above is the tt record of the same CI run, drawn by `doc/plot_spectrum.py`.
 
+CI took 417 s on 8 cores. The longest runs are `sample` (170 to 194 s of ngspice analysis time
+for each corner and mismatch sample), `step` (131 to 143 s) and the 30 `offset` samples (26 to
+33 s each); `.ci/run` prints every run's time.
+
 ## Getting started
 
 Two commands cover normal use. The first builds the netlists and runs the 64-sample record at tt,
