@@ -91,11 +91,11 @@ XC1 vcm vss cap_mim_m3_1 W=32 L=32 ; 2 pF against the CMFB's Cr
 XC2 vcmi vss cap_mim_m3_1 W=70 L=70 ; 10 pF, takes the Cs top-plate charge each track phase
 XC3 vbn vss cap_mim_m3_1 W=25 L=25
 XC4 vbp_boost vss cap_mim_m3_1 W=25 L=25
-XC5 gn_rep vss cap_mim_m3_1 W=25 L=25 ; on the replica's gate, the dominant pole of its loop; on vref_n alone the loop oscillates
+XC5 gn_rep vss cap_mim_m3_1 W=25 L=25 ; on the replica's gate, the dominant pole of its loop, as XC9
 XC6 vbp_tail vdd cap_mim_m3_1 W=25 L=25
 XC7 vbp vdd cap_mim_m3_1 W=25 L=25
 XC8 vbn_boost vdd cap_mim_m3_1 W=25 L=25
-XC9 gp_rep vdd cap_mim_m3_1 W=25 L=25 ; as XC5: on vref_p alone this loop oscillated at 75 MHz
+XC9 gp_rep vdd cap_mim_m3_1 W=25 L=25 ; on the replica's gate: placed on vref_p instead, it let this loop oscillate at 75 MHz
 XC10 vref_p vdd cap_mim_m3_1 W=10 L=10 ; 0.2 pF against booster kickback, small enough to keep this pole above the loop's crossover
 XC11 vref_n vss cap_mim_m3_1 W=10 L=10 ; as XC10
 .ends
