@@ -36,14 +36,16 @@ Xnext_n outn ns_on ns_on_b vdd_bench 0 next_stage
 
 .control
 save outp outn
-* eight periods of warm-up after reset, then the mean of four held values; the T/H has unity gain
+* eight periods of warm-up after reset, then the mean of four held values, each read 0.5 ns
+* before the next stage opens its switch; the T/H has unity gain
 tran 50p 1301n 0 100p
 let held = v(outp) - v(outn)
-meas tran held1 find held at=999.8n
-meas tran held2 find held at=1099.8n
-meas tran held3 find held at=1199.8n
-meas tran held4 find held at=1299.8n
-meas tran held_cm find v(outp) at=1299.8n
+meas tran held1 find held at=998.6n
+meas tran held2 find held at=1098.6n
+meas tran held3 find held at=1198.6n
+meas tran held4 find held at=1298.6n
+let common = (v(outp) + v(outn))/2
+meas tran held_cm find common at=1298.6n
 let offset = (held1 + held2 + held3 + held4)/4*1000
 echo "offset_mv = $&offset"
 wrdata offset.txt v(outp) v(outn)

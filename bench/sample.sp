@@ -37,8 +37,8 @@ Xnext_p outp ns_on ns_on_b vdd_bench 0 next_stage
 Xnext_n outn ns_on ns_on_b vdd_bench 0 next_stage
 
 .control
-save clk outp outn vdd i(Vdd) xth.p1 xth.p1e xth.p2
-* release, eight periods of warm-up, then the 64 held samples that end at each rising clock edge
+save ns_on outp outn vdd i(Vdd) xth.p1 xth.p1e xth.p2
+* release, eight periods of warm-up, then 64 held samples, each read where the next stage samples it
 tran 50p 7301n 0 100p
 
 * power over the record
@@ -73,7 +73,7 @@ if gap_rise_ns <= 0
   let order_ok = 0
 end
 if order_ok
-  wrdata sample.txt v(clk) v(outp) v(outn)
+  wrdata sample.txt v(ns_on) v(outp) v(outn)
 else
   echo "error: p1e does not lead p1 by 0.3 ns or p1 and p2 overlap, so no record is written"
 end

@@ -35,18 +35,22 @@ def run_folder():
     return Path(folder)
 
 
-def held_record(time, clock, outp, outn, record=RECORD, warm_up=WARM_UP, lead=0.2e-9):
-    """The held differential output just before each of the last `record` track phases begins."""
-    edges = rising_edges(time, clock, 0.5 * (clock.max() + clock.min()))
-    if edges.size < record + warm_up:
-        raise MeasurementError(f"{edges.size} clock periods, need {record + warm_up}")
-    instants = edges[-record:] - lead
-    return sample_at(time, outp - outn, instants)
+def sampling_instants(time, sampling, lead=SAMPLE_LEAD):
+    """Just ahead of each instant when the next stage opens its switch (its control falls)."""
+    return rising_edges(time, -sampling, -0.5 * (sampling.max() + sampling.min())) - lead
+
+
+def held_record(time, sampling, outp, outn, record=RECORD, warm_up=WARM_UP):
+    """The held differential output where the next stage samples it, for the last `record` holds."""
+    instants = sampling_instants(time, sampling)
+    if instants.size < record + warm_up:
+        raise MeasurementError(f"{instants.size} held samples, need {record + warm_up}")
+    return sample_at(time, outp - outn, instants[-record:])
 
 
 def sample(folder):
-    time, (clock, outp, outn) = read_columns(folder / "sample.txt", 3)
-    held = held_record(time, clock, outp, outn)
+    time, (sampling, outp, outn) = read_columns(folder / "sample.txt", 3)
+    held = held_record(time, sampling, outp, outn)
     metrics = tone_metrics(held)
     np.savetxt(folder / "held.txt", held)
     print(f"held_amplitude_v = {metrics['amplitude']:.6g}")
@@ -77,13 +81,13 @@ def step(folder):
         raise MeasurementError(f"{len(holds)} long holds, expected 3 (reset to +FS, -FS, -FS to +FS)")
 
     # each hold ends where the next stage samples it, ahead of its own switch's kick
-    falls = rising_edges(time, -sampling, -0.5 * (sampling.max() + sampling.min()))
+    instants = sampling_instants(time, sampling)
     ends = []
     for start, end in holds:
-        inside = falls[(falls > start) & (falls < end)]
+        inside = instants[(instants > start) & (instants < end)]
         if inside.size == 0:
             raise MeasurementError(f"the next stage never samples the hold from {start * 1e9:.1f} ns")
-        ends.append(inside[-1] - SAMPLE_LEAD)
+        ends.append(inside[-1])
 
     differential = outp - outn
     settle = []

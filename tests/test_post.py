@@ -12,16 +12,21 @@ def write_columns(path, time, *columns):
     np.savetxt(path, table)
 
 
-def staircase(periods=80, distortion=-70.0):
-    """Clock high in the first half of each period; output held in the second half."""
+def staircase(periods=80, distortion=-70.0, kick=0.0):
+    """Track in the first half of each period, hold in the second; the next stage samples at 99 ns.
+
+    `kick` is added to the held differential output once the next stage's switch has opened.
+    """
     period = 100e-9
     time = np.arange(0, periods * period, 0.5e-9)
+    phase_time = time % period
     # the held value of period k changes during track, well away from the edges
     index = ((time - 25e-9) // period).astype(int)
-    clock = np.where(time % period < 50e-9, 1.8, 0.0)
+    sampling = np.where((phase_time >= 52e-9) & (phase_time < 99e-9), 1.8, 0.0)
     held = 0.3 * np.sin(2 * np.pi * 7 * index / 64)
     held += 0.3 * 10 ** (distortion / 20) * np.sin(2 * np.pi * 21 * index / 64)
-    return time, clock, 0.9 + held / 2, 0.9 - held / 2
+    held += np.where(phase_time >= 99e-9, kick * np.sign(held), 0.0)
+    return time, sampling, 0.9 + held / 2, 0.9 - held / 2
 
 
 def test_sample_reads_held_record(tmp_path, capsys):
@@ -32,9 +37,16 @@ def test_sample_reads_held_record(tmp_path, capsys):
     assert float(figures["held_amplitude_v"]) == pytest.approx(0.3, rel=1e-3)
 
 
+def test_sample_reads_ahead_of_next_stage_kick(tmp_path, capsys):
+    write_columns(tmp_path / "sample.txt", *staircase(kick=0.03))
+    post.sample(tmp_path)
+    figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(figures["sfdr_db"]) == pytest.approx(70.0, abs=0.05)
+
+
 def test_sample_needs_warm_up(tmp_path):
     write_columns(tmp_path / "sample.txt", *staircase(periods=70))
-    with pytest.raises(MeasurementError, match="clock periods"):
+    with pytest.raises(MeasurementError, match="held samples"):
         post.sample(tmp_path)
 
 

@@ -5,7 +5,7 @@ schematic at tt unless a note says otherwise, and name the bench that printed th
 
 ## Output common mode drifted 55 mV over temperature
 `noise` at tt, 85 C, found the held outputs 20.7 mV above `vcm`, and an operating-point sweep of
-the same circuit gave -34 mV at -40 C. Cause: the bias references are single 2 um fingers, the
+the same circuit, run by hand outside the benches, gave -34 mV at -40 C. Cause: the bias references are single 2 um fingers, the
 OTA's tail, sinks and sources had 5 to 10 um fingers, and the narrow-width shift of Vt changes the
 mirror ratios by a different amount at each temperature (tail ratio 63.9 to 68.0, PMOS source
 ratio 23.6 to 25.6, against 75 and 30 drawn). The CMFB absorbs the current error by moving `cmfb`
@@ -62,7 +62,7 @@ ngspice rejects at ss. Fix: each phase's delay is a `clkdlybuf4s50_1` followed b
 
 ## booster_p input at L = 0.5 um, not minimum length
 The plan puts booster_p's NMOS inputs at minimum length, for the lowest Vtn. At L = 0.15 um the
-booster's own gain was too low for the OTA's 84 dB (71 dB overall at tt), and the booster's phase
+booster's own gain was too low for the OTA's 84 dB (`ota_ac` at tt gave 71 dB), and the booster's phase
 margin was near 30 degrees. Fix: inputs 14/0.5 um, which lose about 60 mV of Vtn headroom against
 minimum length, and a 16/0.6 lvt mirror; `booster_ac` at tt prints 50.3 degrees for booster_p in
 the CI run.
@@ -90,7 +90,9 @@ change, although it had not oscillated.
 With the slower phase generator, p2 fell later, so the window that `step` judged ran past the
 instant when the bench's next stage opens its switch. The kick of that switch then looked like a
 settling error at the end of each hold. `step` now ends each hold 0.5 ns before the next stage
-samples it, and a unit test with a kick after the sampling instant covers this.
+samples it, and `sample` and `offset` read their held values at that same instant (they had read
+them 0.7 ns after the switch opened). Unit tests with a kick after the sampling instant cover
+both posts.
 
 ## Hold noise above the budget
 `noise` at tt, 85 C prints `total_uv` 312, of which 308 is the hold part. A per-device breakdown of
