@@ -92,7 +92,9 @@ instant when the bench's next stage opens its switch. The kick of that switch th
 settling error at the end of each hold. `step` now ends each hold 0.5 ns before the next stage
 samples it, and `sample` and `offset` read their held values at that same instant (they had read
 them 0.7 ns after the switch opened). Unit tests with a kick after the sampling instant cover
-both posts.
+both posts. The old instant flattered `sample`: at tt it read 94.2 dB of SFDR from the kick's
+transient, while the held value, which stays put from 20 ns to 0.5 ns before the next stage
+samples, gives 73.7 dB, set by the third harmonic (`sample` at tt, schematic).
 
 ## Hold noise above the budget
 `noise` at tt, 85 C prints `total_uv` 312, of which 308 is the hold part. A per-device breakdown of
