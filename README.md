@@ -35,19 +35,19 @@ not met yet are listed in `signoff/pending`, which CI prints.
 | Open-loop DC gain at 0.9 V output common mode | `ota_ac` | at least 84 dB | 85.8 dB | met |
 | Hold settling of a 1.2 V step to 0.05 % | `step` | at most 20 ns | 8.4 ns | met |
 | Phase margin in hold | `hold_ac` | at least 60 deg | 77.1 deg | met |
-| SFDR, 1.2 Vpp at 1.09375 MHz, 64 samples | `sample` | at least 66 dB | 94.2 dB | met |
+| SFDR, 1.2 Vpp at 1.09375 MHz, 64 samples | `sample` | at least 66 dB | 73.7 dB | met |
 | Sampled output noise at 85 C (estimate from .noise) | `noise` | at most 220 uV | 312 uV | missed |
 | Power | `sample` | at most 6.5 mW | 3.55 mW | met |
-| Whole circuit, SNDR of the 64-sample record without noise | `sample` | at least 60 dB | 90.9 dB | met |
+| Whole circuit, SNDR of the 64-sample record without noise | `sample` | at least 60 dB | 73.6 dB | met |
 | Shift of a regulated cascode source between +FS and -FS | `step` | at most 2 mV | 0.69 mV | met |
 | Booster phase margin, worst booster | `booster_ac` | at least 45 deg | 50.3 deg | met |
 | Common-mode loop phase margin, worse of hold and track | `hold_ac` | at least 45 deg | 57.0 deg | met |
 | Bias start-up after a 1 us VDD ramp | `startup` | at most 5 us | 0.14 us | met |
-| SFDR over three mismatch samples, worst | `sample` | at least 66 dB | 92.0 dB | met |
+| SFDR over three mismatch samples, worst | `sample` | at least 66 dB | 73.6 dB | met |
 | Input-referred offset, sigma of 30 mismatch samples | `offset` | reported | 2.0 mV | |
 | Model SFDR against the transistors | model | within 3 dB | not built | |
 
-The other corners hold the whole-circuit rows (SFDR 69.0 to 73.5 dB, settling at most 14.9 ns),
+The other corners hold the whole-circuit rows (SFDR 70.5 to 97.5 dB, settling at most 14.9 ns),
 but the operating-point benches read no figure there yet, because the outputs sit 17 to 36 mV from
 0.9 V (see `doc/design_notes.md`).
 
@@ -55,9 +55,9 @@ but the operating-point benches read no figure there yet, because the outputs si
 
 The spectrum above is the tt record of the same CI run, drawn by `doc/plot_spectrum.py`.
 
-CI took 417 s on 8 cores. The longest runs are `sample` (170 to 194 s of ngspice analysis time
-for each corner and mismatch sample), `step` (131 to 143 s) and the 30 `offset` samples (26 to
-33 s each); `.ci/run` prints every run's time.
+CI took 408 s on 8 cores. The longest runs are `sample` (166 to 183 s of ngspice analysis time
+for each corner and mismatch sample), `step` (115 to 122 s) and the 30 `offset` samples (27 to
+36 s each); `.ci/run` prints every run's time.
 
 ## Getting started
 
