@@ -12,8 +12,8 @@ Vdd vdd 0 {vdd}
 Vss vss 0 0
 
 *** bias and device under test
-Xbias vdd vss vbp_tail vbn vbp vref_n vref_p vbn_boost vbp_boost vcm vcmi fantail_bias
-Xcore vdd vss inp inn outp outn cmfb vbp_tail vbn vbp gn_p gn_n gp_p gp_n xn_p xn_n xp_p xp_n fantail_folded
+Xbias vdd vss vbp_tail vbn vbp vref_n vref_p vbn_boost vbp_boost vcm vcmi vwell fantail_bias
+Xcore vdd vss inp inn outp outn cmfb vbp_tail vbn vbp gn_p gn_n gp_p gp_n xn_p xn_n xp_p xp_n vwell fantail_folded
 Xboost_n_p vdd vss xn_p vref_n bo_n_p vbn_boost fantail_booster_n
 Xboost_n_n vdd vss xn_n vref_n bo_n_n vbn_boost fantail_booster_n
 Xboost_p_p vdd vss xp_p vref_p bo_p_p vbp_boost fantail_booster_p

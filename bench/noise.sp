@@ -26,8 +26,8 @@ Vrst rst_n 0 {vdd}
 
 *** device under test
 Xclk clk rst_n p1 p1e p1r p2 init vdd vss fantail_clkgen
-Xbias vdd vss vbp_tail vbn vbp vref_n vref_p vbn_boost vbp_boost vcm vcmi fantail_bias
-Xota vdd vss sumn sump outp outn cmfb vbp_tail vbn vbp vref_n vref_p vbn_boost vbp_boost fantail_ota
+Xbias vdd vss vbp_tail vbn vbp vref_n vref_p vbn_boost vbp_boost vcm vcmi vwell fantail_bias
+Xota vdd vss sumn sump outp outn cmfb vbp_tail vbn vbp vref_n vref_p vbn_boost vbp_boost vwell fantail_ota
 Xsampler vdd vss inp inn outp outn sump sumn vcmi p1 p1e p1r p2 fantail_sampler
 Xcmfb vdd vss outp outn cmfb vcm vbp p1 p2 init fantail_cmfb
 

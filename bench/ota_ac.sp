@@ -12,8 +12,8 @@ Vdd vdd 0 {vdd}
 Vss vss 0 0
 
 *** bias and device under test
-Xbias vdd vss vbp_tail vbn vbp vref_n vref_p vbn_boost vbp_boost vcm vcmi fantail_bias
-Xota vdd vss inp inn outp outn cmfb vbp_tail vbn vbp vref_n vref_p vbn_boost vbp_boost fantail_ota
+Xbias vdd vss vbp_tail vbn vbp vref_n vref_p vbn_boost vbp_boost vcm vcmi vwell fantail_bias
+Xota vdd vss inp inn outp outn cmfb vbp_tail vbn vbp vref_n vref_p vbn_boost vbp_boost vwell fantail_ota
 
 *** hold load
 * 1 pF next stage, plus 0.55 pF for the CMFB capacitors and Cs in series with the OTA input;

@@ -6,7 +6,7 @@ Rsupply supply vdd 1
 .csparam ramp_time={ramp}
 
 * device under test
-Xbias vdd 0 vbp_tail vbn vbp vref_n vref_p vbn_boost vbp_boost vcm vcmi fantail_bias
+Xbias vdd 0 vbp_tail vbn vbp vref_n vref_p vbn_boost vbp_boost vcm vcmi vwell fantail_bias
 
 * OTA bias devices
 * Stand-ins at the OTA's sizes, with drains held at their working voltages by

@@ -1,5 +1,5 @@
 * fantail_bias: constant-gm bias generator, booster references, vcm and vcmi
-.subckt fantail_bias vdd vss vbp_tail vbn vbp vref_n vref_p vbn_boost vbp_boost vcm vcmi
+.subckt fantail_bias vdd vss vbp_tail vbn vbp vref_n vref_p vbn_boost vbp_boost vcm vcmi vwell
 
 * constant-gm core
 XM1 ng ng vss vss nfet_01v8 W=10 L=2 nf=2 ; wide, so the sinks under the PMOS references keep headroom at the cold corners
@@ -59,6 +59,9 @@ XM46 vbn_boost pcas xp_boost xp_boost pfet_01v8 W=8 L=0.5 nf=1
 * vref_p replica
 XM47 vref_p gp_rep vdd vdd pfet_01v8 W=2 L=0.5 nf=1 ; copy of XM43
 XM48 gp_rep pcas vref_p vref_p pfet_01v8 W=8 L=0.5 nf=1 ; own well, so vref_p sits at least 50 mV over Vdsat below vdd
+
+* PMOS cascode well
+XR40 vref_p vwell vss res_high_po W=1 L=2 ; well at the cascode sources for now
 
 * vcm divider
 XR10 vdd rcm1 vss res_high_po W=1 L=150

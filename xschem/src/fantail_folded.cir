@@ -1,4 +1,4 @@
-.subckt fantail_folded vdd vss inp inn outp outn cmfb vbp_tail vbn vbp gn_p gn_n gp_p gp_n xn_p xn_n xp_p xp_n
+.subckt fantail_folded vdd vss inp inn outp outn cmfb vbp_tail vbn vbp gn_p gn_n gp_p gp_n xn_p xn_n xp_p xp_n vwell
 
 * input pair and tail
 XM1 tail vbp_tail vdd vdd pfet_01v8 W=134 L=0.5 nf=67 ; 0.6 mA; 2 um fingers like its reference, so the ratio holds over temperature
@@ -14,8 +14,8 @@ XM6 outp gn_p xn_p vss nfet_01v8_lvt W=120 L=0.75 nf=12 ; gm*ro near 80; longer 
 XM7 outn gn_n xn_n vss nfet_01v8_lvt W=120 L=0.75 nf=12 ; matches XM6
 
 * PMOS cascodes
-XM8 outp gp_p xp_p xp_p pfet_01v8_lvt W=600 L=0.75 nf=40 ; Vov under 0.1 V in its own well, L=0.75 for gm*ro near 38
-XM9 outn gp_n xp_n xp_n pfet_01v8_lvt W=600 L=0.75 nf=40 ; matches XM8
+XM8 outp gp_p xp_p vwell pfet_01v8_lvt W=600 L=0.75 nf=40 ; Vov under 0.1 V in its own well, L=0.75 for gm*ro near 38
+XM9 outn gp_n xp_n vwell pfet_01v8_lvt W=600 L=0.75 nf=40 ; matches XM8
 
 * PMOS sources
 XM10 xp_p vbp vdd vdd pfet_01v8 W=46 L=0.5 nf=23 ; fixed part; with XM11 it carries the sink current less the input pair's share when cmfb sits at vbp
