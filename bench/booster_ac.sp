@@ -2,6 +2,7 @@ fantail-hold booster_ac: local loop of each booster with its cascode, Tian's pro
 
 *** include
 * the cells of fantail_ota, placed here so that a probe can go between each booster and its cascode gate
+.include $ROOT/bench/cm_hold.inc
 
 *** parameters
 .param vinj_n_p=0 iinj_n_p=0 vinj_n_n=0 iinj_n_n=0
@@ -41,57 +42,76 @@ Rsrc_n inn src_n 50 noisy=0
 Cin_p src_p 0 1
 Cin_n src_n 0 1
 
-*** DC paths that close both loops at DC only, as in ota_ac
-Vocm ocm 0 0.9
-Ecm_p cm_p cmfb ocm vbp 1
-Ecm_n cm_n cmfb ocm vbp 1
-Rcm_p outp cm_p 1e12 noisy=0
-Rcm_n outn cm_n 1e12 noisy=0
-Edm_p dm_p inn ocm vcmi 1
-Edm_n dm_n inp ocm vcmi 1
-Rdm_p outp dm_p 1e12 noisy=0
-Rdm_n outn dm_n 1e12 noisy=0
+*** DC paths that close both loops at DC only, the outputs at vcm
+.param rbig=1e12 kint=1e3
+Xcm outp outn vcm vbp cmfb cm_hold rpath={rbig*1e-4} gain={kint}
+Edm_p dm_p inn vcm vcmi 1
+Edm_n dm_n inp vcm vcmi 1
+Rdm_p outp dm_p {rbig} noisy=0
+Rdm_n outn dm_n {rbig} noisy=0
+
+* a start near the answer: without it the operating point in track fails to converge at some
+* corners under the integrator's gain
+.nodeset v(outp)={vdd/2} v(outn)={vdd/2} v(xcm.error)=0
 
 .control
 set num_threads=1
 
-op
-let out_cm_v = (v(outp) + v(outn))/2
-let out_error_mv = 1000*max(abs(v(outp) - 0.9), abs(v(outn) - 0.9))
-echo "out_cm_v = $&out_cm_v"
-if out_error_mv > 10
-  echo "error: an output sits $&out_error_mv mV from 0.9 V, so no loop gain is read"
-  quit 1
-end
+* the paths at 1 Tohm, then ten times larger
+foreach config 1x 10x
+  alterparam rbig=1e12
+  strcmp is_10x $config 10x
+  set suffix = ""
+  if $is_10x = 0
+    alterparam rbig=1e13
+    set suffix = "_10x"
+  end
+  foreach gain 1e3 3e2 1e2 3e3
+    alterparam kint=$gain
+    reset
+    op
+    let out_error_mv = 1000*max(abs(v(outp) - v(vcm)), abs(v(outn) - v(vcm)))
+    if out_error_mv < 1
+      break
+    end
+  end
+  let cmfb_vbp_mv = 1000*(v(cmfb) - v(vbp))
+  echo "out_error_mv$suffix = $&out_error_mv"
+  echo "cmfb_vbp_mv$suffix = $&cmfb_vbp_mv"
+  if out_error_mv > 1
+    echo "error: an output sits $&out_error_mv mV from vcm, so no loop gain is read"
+    quit 1
+  end
 
-* two runs a loop: voltage injection, then current injection
-foreach loop n_p n_n p_p p_n
-  alterparam vinj_{$loop}=1
-  alterparam iinj_{$loop}=0
-  reset
-  ac dec 40 1e3 1e10
-  let vv = v(g{$loop})
-  let iv = i(vprobe_{$loop})
-  set vrun = $curplot
+  * two runs a loop: voltage injection, then current injection
+  foreach loop n_p n_n p_p p_n
+    alterparam vinj_{$loop}=1
+    alterparam iinj_{$loop}=0
+    reset
+    ac dec 40 1e3 1e10
+    let vv = v(g{$loop})
+    let iv = i(vprobe_{$loop})
+    set vrun = $curplot
 
-  alterparam vinj_{$loop}=0
-  alterparam iinj_{$loop}=1
-  reset
-  ac dec 40 1e3 1e10
-  let vi = v(g{$loop})
-  let ii = i(vprobe_{$loop})
-  let loop_gain = -1/(1 - 1/(2*({$vrun}.iv*vi - {$vrun}.vv*ii) + {$vrun}.vv + ii))
-  let loop_db = db(loop_gain)
-  let loop_deg = 180/pi*cph(loop_gain)
-  alterparam iinj_{$loop}=0
+    alterparam vinj_{$loop}=0
+    alterparam iinj_{$loop}=1
+    reset
+    ac dec 40 1e3 1e10
+    let vi = v(g{$loop})
+    let ii = i(vprobe_{$loop})
+    let loop_gain = -1/(1 - 1/(2*({$vrun}.iv*vi - {$vrun}.vv*ii) + {$vrun}.vv + ii))
+    let loop_db = db(loop_gain)
+    let loop_deg = 180/pi*cph(loop_gain)
+    alterparam iinj_{$loop}=0
 
-  meas ac ugf_hz_{$loop} when loop_db=0 fall=last
-  meas ac phase_{$loop} find loop_deg at=ugf_hz_{$loop}
-  let ugf_mhz = ugf_hz_{$loop}/1e6
-  let pm_deg = 180 + phase_{$loop}
-  echo "booster $loop"
-  echo "ugf_mhz = $&ugf_mhz"
-  echo "pm_deg = $&pm_deg"
+    meas ac ugf_hz_{$loop}{$suffix} when loop_db=0 fall=last
+    meas ac phase_{$loop}{$suffix} find loop_deg at=ugf_hz_{$loop}{$suffix}
+    let ugf_mhz = ugf_hz_{$loop}{$suffix}/1e6
+    let pm = 180 + phase_{$loop}{$suffix}
+    echo "booster $loop"
+    echo "ugf_mhz$suffix = $&ugf_mhz"
+    echo "pm_deg$suffix = $&pm"
+  end
 end
 rusage time
 .endc

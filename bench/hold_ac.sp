@@ -4,10 +4,11 @@ fantail-hold hold_ac: differential and common-mode loop gain, Tian's probe at th
 .include $ROOT/build/clkgen/fantail_clkgen.spice
 .include $ROOT/spice/fantail_ota.spice
 .include $ROOT/bench/next_stage.inc
+.include $ROOT/bench/cm_hold.inc
 
 *** parameters
 * phase: 0 for hold (p2 on, next stage connected), 1 for track (p1 on, next stage off)
-.param phase=0 rbig=1e8
+.param phase=0 rbig=1e8 kint=1e3
 .param vdm=0 idm=0 vcm_probe=0 icm_probe=0
 
 *** supplies
@@ -40,20 +41,23 @@ Iprobe_n 0 outn DC 0 AC {-idm + icm_probe}
 *** next stage, connected in hold only
 Vns_on ns_on 0 {(1-phase)*vdd}
 Vns_on_b ns_on_b 0 {phase*vdd}
-Xnext_p outp ns_on ns_on_b vdd_bench 0 next_stage
-Xnext_n outn ns_on ns_on_b vdd_bench 0 next_stage
+* it resets to a copy of vcm, which draws nothing from the divider
+Ens_mid ns_mid 0 vcm 0 1
+Xnext_p outp ns_on ns_on_b ns_mid vdd_bench 0 next_stage
+Xnext_n outn ns_on ns_on_b ns_mid vdd_bench 0 next_stage
 
 *** DC paths that close both loops at DC only
-* cmfb follows the output common mode less vcm - vbp, as the SC CMFB does in steady state
-Ecm_p cm_p cmfb vcm vbp 1
-Ecm_n cm_n cmfb vcm vbp 1
-Rcm_p outp cm_p {rbig} noisy=0
-Rcm_n outn cm_n {rbig} noisy=0
+* the outputs' common mode held at vcm; the SC CMFB's own static error is judged in the transients
+Xcm outp outn vcm vbp cmfb cm_hold rpath={rbig} gain={kint}
 * each Cs holds vcm - vcmi at zero input
 Ecs_p cs_p sump vcm vcmi 1
 Ecs_n cs_n sumn vcm vcmi 1
 Rcs_p xsampler.plate_p cs_p {rbig} noisy=0
 Rcs_n xsampler.plate_n cs_n {rbig} noisy=0
+
+* a start near the answer: without it the operating point in track fails to converge at some
+* corners under the integrator's gain
+.nodeset v(outp)={vdd/2} v(outn)={vdd/2} v(xcm.error)=0
 
 .control
 set num_threads=1
@@ -76,12 +80,22 @@ foreach config hold hold10 track
   alterparam idm=0
   alterparam vcm_probe=0
   alterparam icm_probe=0
-  reset
-  op
-  let out_error = 1000*max(abs(v(outp) - v(vcm)), abs(v(outn) - v(vcm)))
-  echo "out_error_mv = $&out_error"
-  if out_error > 10
-    echo "error: the $config outputs sit more than 10 mV from vcm, so no loop gain is read"
+  foreach gain 1e3 3e2 1e2 3e3
+    alterparam kint=$gain
+    reset
+    op
+    let out_error_mv = 1000*max(abs(v(outp) - v(vcm)), abs(v(outn) - v(vcm)))
+    if out_error_mv < 1
+      break
+    end
+  end
+  let out_error = out_error_mv
+  let cmfb_vbp = 1000*(v(cmfb) - v(vbp))
+  echo "out_error_mv_$config = $&out_error"
+  echo "cmfb_vbp_mv_$config = $&cmfb_vbp"
+  if out_error > 1
+    echo "error: the $config outputs sit more than 1 mV from vcm, so no loop gain is read"
+    quit 1
   else
     if $is_track <> 0
       alterparam vdm=0.5

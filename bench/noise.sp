@@ -1,13 +1,14 @@
-fantail-hold noise: sampled noise from .noise in track, plus hold noise from .noise in hold
+fantail-hold noise: sampled noise from .noise in track, plus hold noise on the next stage's capacitor
 
 *** include
 .include $ROOT/build/clkgen/fantail_clkgen.spice
 .include $ROOT/spice/fantail_ota.spice
 .include $ROOT/bench/next_stage.inc
+.include $ROOT/bench/cm_hold.inc
 
 *** parameters
-* phase: 0 for hold, 1 for track
-.param phase=1 rbig=1e8
+* phase: 0 for hold, 1 for track; ron: the next stage's switch, measured below
+.param phase=1 rbig=1e8 ron=100 kint=1e3
 
 *** supplies
 Vdd vdd 0 {vdd}
@@ -31,17 +32,21 @@ Xota vdd vss sumn sump outp outn cmfb vbp_tail vbn vbp vref_n vref_p vbn_boost v
 Xsampler vdd vss inp inn outp outn sump sumn vcmi p1 p1e p1r p2 fantail_sampler
 Xcmfb vdd vss outp outn cmfb vcm vbp p1 p2 init fantail_cmfb
 
-*** next stage, connected in hold only
-Vns_on ns_on 0 {(1-phase)*vdd}
-Vns_on_b ns_on_b 0 {phase*vdd}
-Xnext_p outp ns_on ns_on_b vdd_bench 0 next_stage
-Xnext_n outn ns_on ns_on_b vdd_bench 0 next_stage
+*** next stage in hold: its switch as a noiseless resistor, since its own kT/C belongs to that stage
+Rns_p outp ns_p {ron + phase*1e12} noisy=0
+Rns_n outn ns_n {ron + phase*1e12} noisy=0
+Cns_p ns_p 0 1p
+Cns_n ns_n 0 1p
+
+*** the next stage's switch alone, at vcm, for its on-resistance
+Vns_on ns_on 0 {vdd}
+Vns_off ns_off 0 0
+Eswitch_a switch_a 0 vcm 0 1
+Vswitch switch_a switch_b 1m
+Xswitch switch_a switch_b ns_on ns_off vdd_bench 0 next_stage_switch
 
 *** noiseless DC paths that close both loops at DC only
-Ecm_p cm_p cmfb vcm vbp 1
-Ecm_n cm_n cmfb vcm vbp 1
-Rcm_p outp cm_p {rbig} noisy=0
-Rcm_n outn cm_n {rbig} noisy=0
+Xcm outp outn vcm vbp cmfb cm_hold rpath={rbig} gain={kint}
 Ecs_p cs_p sump vcm vcmi 1
 Ecs_n cs_n sumn vcm vcmi 1
 Rcs_p xsampler.plate_p cs_p {rbig} noisy=0
@@ -51,37 +56,83 @@ Rcs_n xsampler.plate_n cs_n {rbig} noisy=0
 Ecap_p cap_p 0 xsampler.plate_p sump 1
 Ecap_n cap_n 0 xsampler.plate_n sumn 1
 
+* a start near the answer: without it the operating point in track fails to converge at some
+* corners under the integrator's gain
+.nodeset v(outp)={vdd/2} v(outn)={vdd/2} v(xcm.error)=0
+
 .control
 set num_threads=1
 
 * track: the noise on Cs is frozen when p1e opens and is held at the output
 alterparam phase=1
-reset
-op
-noise v(cap_p, cap_n) Vsrc dec 20 10k 100G
+foreach gain 1e3 3e2 1e2 3e3
+  alterparam kint=$gain
+  reset
+  op
+  let out_error_mv = 1000*max(abs(v(outp) - v(vcm)), abs(v(outn) - v(vcm)))
+  if out_error_mv < 1
+    break
+  end
+end
+let out_error = out_error_mv
+echo "out_error_mv_track = $&out_error"
+if out_error > 1
+  echo "error: the track outputs sit more than 1 mV from vcm, so no noise is read"
+  quit 1
+end
+
+* the next stage's on-resistance at vcm, for the hold runs
+let ron_ohm = abs(1m/i(Vswitch))
+echo "next_stage_ron_ohm = $&ron_ohm"
+alterparam ron = $&ron_ohm
+
+noise v(cap_p, cap_n) Vsrc dec 20 10k 100G 1
+print all > track_devices.txt
 * kept as a variable, since a vector stays in the plot of its analysis
-let sampled_uv = noise2.onoise_total*1e6
+let sampled_uv = onoise_total*1e6
 set sampled_uv = "$&sampled_uv"
 
-* hold: the amplifier's own noise at the output
-alterparam phase=0
-reset
-op
-let out_error = 1000*max(abs(v(outp) - v(vcm)), abs(v(outn) - v(vcm)))
-echo "out_error_mv = $&out_error"
-if out_error > 10
-  echo "error: the hold outputs sit more than 10 mV from vcm, so no noise is read"
-else
-  noise v(outp, outn) Vsrc dec 20 10k 100G
-  * onoise_total is already the rms value in V
-  let hold_uv = noise4.onoise_total*1e6
-  * an estimate: ngspice has no periodic noise analysis, so the two parts are added in power
-  let total_uv = sqrt($sampled_uv^2 + hold_uv^2)
-  echo "note: total_uv is an estimate from .noise in track and in hold, added in power"
-  echo "sampled_uv = $sampled_uv"
-  echo "hold_uv = $&hold_uv"
-  echo "total_uv = $&total_uv"
+* hold: the amplifier's own noise on the next stage's capacitors, then with paths ten times larger
+foreach config 1x 10x
+  alterparam phase=0
+  alterparam rbig=1e8
+  strcmp is_10x $config 10x
+  if $is_10x = 0
+    alterparam rbig=1e9
+  end
+  foreach gain 1e3 3e2 1e2 3e3
+    alterparam kint=$gain
+    reset
+    op
+    let out_error_mv = 1000*max(abs(v(outp) - v(vcm)), abs(v(outn) - v(vcm)))
+    if out_error_mv < 1
+      break
+    end
+  end
+  let out_error = out_error_mv
+  let cmfb_vbp = 1000*(v(cmfb) - v(vbp))
+  echo "out_error_mv_hold_$config = $&out_error"
+  echo "cmfb_vbp_mv_$config = $&cmfb_vbp"
+  if out_error > 1
+    echo "error: the hold outputs sit more than 1 mV from vcm at $config, so no noise is read"
+    quit 1
+  end
+  noise v(ns_p, ns_n) Vsrc dec 20 10k 100G 1
+  let hold = onoise_total*1e6
+  if $is_10x = 0
+    echo "hold_uv_10x = $&hold"
+  else
+    print all > hold_devices.txt
+    set hold_uv = "$&hold"
+  end
 end
+
+* an estimate: ngspice has no periodic noise analysis, so the two parts are added in power
+let total_uv = sqrt($sampled_uv^2 + $hold_uv^2)
+echo "note: total_uv is an estimate from .noise in track and in hold, added in power"
+echo "sampled_uv = $sampled_uv"
+echo "hold_uv = $hold_uv"
+echo "total_uv = $&total_uv"
 rusage time
 .endc
 .end

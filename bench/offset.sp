@@ -31,11 +31,13 @@ Xth vdd vss clk rst_n inp inn outp outn fantail_th
 *** next stage, sampling in hold
 Vns_on ns_on 0 PULSE(0 {vdd} {period/2 + 2n} 100p 100p {period/2 - 3n} {period})
 Vns_on_b ns_on_b 0 PULSE({vdd} 0 {period/2 + 2n} 100p 100p {period/2 - 3n} {period})
-Xnext_p outp ns_on ns_on_b vdd_bench 0 next_stage
-Xnext_n outn ns_on ns_on_b vdd_bench 0 next_stage
+* it resets to a copy of vcm, which draws nothing from the divider
+Ens_mid ns_mid 0 xth.vcm 0 1
+Xnext_p outp ns_on ns_on_b ns_mid vdd_bench 0 next_stage
+Xnext_n outn ns_on ns_on_b ns_mid vdd_bench 0 next_stage
 
 .control
-save outp outn
+save outp outn xth.vcm
 * eight periods of warm-up after reset, then the mean of four held values, each read 0.5 ns
 * before the next stage opens its switch; the T/H has unity gain
 tran 50p 1301n 0 100p
@@ -46,6 +48,9 @@ meas tran held3 find held at=1198.6n
 meas tran held4 find held at=1298.6n
 let common = (v(outp) + v(outn))/2
 meas tran held_cm find common at=1298.6n
+meas tran vcm_held find v(xth.vcm) at=1298.6n
+let cm_mv = (held_cm - vcm_held)*1000
+echo "cm_mv = $&cm_mv"
 let offset = (held1 + held2 + held3 + held4)/4*1000
 echo "offset_mv = $&offset"
 wrdata offset.txt v(outp) v(outn)

@@ -7,7 +7,7 @@ fantail-hold ota_ac: open-loop gain of fantail_ota, hold load, at 0.9 V and at f
 
 *** parameters
 * use_vcm 0: outputs around 0.9 V; 1: around vcm + cm_shift. vswing: outp - outn at DC
-.param rbig=1e12 vswing=0 use_vcm=0 cm_shift=0
+.param rbig=1e12 vswing=0 use_vcm=0 cm_shift=0 kint=1e3
 
 *** supplies
 Vdd vdd 0 {vdd}
@@ -38,7 +38,7 @@ Etarget target fixed vcm 0 {use_vcm}
 
 *** DC paths that close both loops at DC only
 * 100 Mohm into cmfb: leakage of the source gates through 1 Tohm would move it by volts
-Xcm outp outn target vbp cmfb cm_hold rpath={rbig*1e-4}
+Xcm outp outn target vbp cmfb cm_hold rpath={rbig*1e-4} gain={kint}
 * differential: each output to the opposite-sense input, shifted by (target - vcmi)
 Vsw_p dm_p dms_p {vswing/2}
 Vsw_n dm_n dms_n {-vswing/2}
@@ -76,48 +76,32 @@ foreach point mid mid10 low high
     alterparam vswing=0.6
     set half = 0.3
   end
-  reset
-  op
+  foreach gain 1e3 3e2 1e2 3e3
+    alterparam kint=$gain
+    reset
+    op
+    let out_error_mv = 1000*max(abs(v(outp) - v(target) - $half), abs(v(outn) - v(target) + $half))
+    if out_error_mv < 1
+      break
+    end
+  end
 
   let outp_v = v(outp)
   let outn_v = v(outn)
-  let wanted_p = v(target) + $half
-  let wanted_n = v(target) - $half
-  let out_error_mv = 1000*max(abs(v(outp) - wanted_p), abs(v(outn) - wanted_n))
   let cmfb_vbp_mv = 1000*(v(cmfb) - v(vbp))
   let vcm_v = v(vcm)
   echo "outp_v_$point = $&outp_v"
   echo "outn_v_$point = $&outn_v"
   echo "out_error_mv_$point = $&out_error_mv"
   echo "cmfb_vbp_mv_$point = $&cmfb_vbp_mv"
+  echo "integrator_gain_$point = $gain"
   if out_error_mv > 1
     echo "error: an output sits $&out_error_mv mV from its target at $point, so no figure is read"
     quit 1
   end
 
-  * VDS - Vdsat of the output stack and of each booster's output devices
-  let sink_m = min(abs(@m.xota.xcore.xm4.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xota.xcore.xm4.msky130_fd_pr__nfet_01v8[vdsat]), abs(@m.xota.xcore.xm5.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xota.xcore.xm5.msky130_fd_pr__nfet_01v8[vdsat]))
-  let ncas_m = min(abs(@m.xota.xcore.xm6.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xota.xcore.xm6.msky130_fd_pr__nfet_01v8_lvt[vdsat]), abs(@m.xota.xcore.xm7.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xota.xcore.xm7.msky130_fd_pr__nfet_01v8_lvt[vdsat]))
-  let pcas_m = min(abs(@m.xota.xcore.xm8.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xota.xcore.xm8.msky130_fd_pr__pfet_01v8_lvt[vdsat]), abs(@m.xota.xcore.xm9.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xota.xcore.xm9.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
-  let source_m = min(abs(@m.xota.xcore.xm10.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xota.xcore.xm10.msky130_fd_pr__pfet_01v8[vdsat]), abs(@m.xota.xcore.xm12.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xota.xcore.xm12.msky130_fd_pr__pfet_01v8[vdsat]))
-  let stack_m = min(min(sink_m, ncas_m), min(pcas_m, source_m))
-  echo "sink_margin_v_$point = $&sink_m"
-  echo "ncas_margin_v_$point = $&ncas_m"
-  echo "pcas_margin_v_$point = $&pcas_m"
-  echo "source_margin_v_$point = $&source_m"
-  echo "stack_margin_v_$point = $&stack_m"
-  let boost_m = 10
-  foreach side p n
-    let in_m = abs(@m.xota.xboost_n_{$side}.xm3.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xota.xboost_n_{$side}.xm3.msky130_fd_pr__pfet_01v8[vdsat])
-    let mir_m = abs(@m.xota.xboost_n_{$side}.xm5.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xota.xboost_n_{$side}.xm5.msky130_fd_pr__nfet_01v8[vdsat])
-    let boost_m = min(boost_m, min(in_m, mir_m))
-    let in_m = abs(@m.xota.xboost_p_{$side}.xm3.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xota.xboost_p_{$side}.xm3.msky130_fd_pr__nfet_01v8[vdsat])
-    let mir_m = abs(@m.xota.xboost_p_{$side}.xm5.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xota.xboost_p_{$side}.xm5.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-    let boost_m = min(boost_m, min(in_m, mir_m))
-  end
-  echo "boost_margin_v_$point = $&boost_m"
-  set stack_{$point} = "$&stack_m"
-  set boost_m_{$point} = "$&boost_m"
+  * every device's VDS and Vdsat, for the margins that the post prints
+  show m : vds vdsat id > show_{$point}.txt
 
   * gain, and each booster's own gain: its output over its sensed node, the reference being quiet
   ac dec 10 1 1e10
@@ -150,14 +134,10 @@ end
 * the row's figure at 0.9 V, and the worse of the two full-scale points
 let gain_fs = min($gain_low, $gain_high)
 let boost_gain_fs = min($boost_gain_low, $boost_gain_high)
-let stack_fs = min($stack_low, $stack_high)
-let boost_m_fs = min($boost_m_low, $boost_m_high)
 echo "gain_db = $gain_mid"
 echo "gain_fs_db = $&gain_fs"
 echo "boost_gain = $boost_gain_mid"
 echo "boost_gain_fs = $&boost_gain_fs"
-echo "stack_margin_v = $&stack_fs"
-echo "boost_margin_v = $&boost_m_fs"
 rusage time
 .endc
 .end

@@ -33,8 +33,10 @@ Xth vdd vss clk rst_n inp inn outp outn fantail_th
 *** next stage, sampling in hold
 Vns_on ns_on 0 PULSE(0 {vdd} {period/2 + 2n} 100p 100p {period/2 - 3n} {period})
 Vns_on_b ns_on_b 0 PULSE({vdd} 0 {period/2 + 2n} 100p 100p {period/2 - 3n} {period})
-Xnext_p outp ns_on ns_on_b vdd_bench 0 next_stage
-Xnext_n outn ns_on ns_on_b vdd_bench 0 next_stage
+* it resets to a copy of vcm, which draws nothing from the divider
+Ens_mid ns_mid 0 xth.vcm 0 1
+Xnext_p outp ns_on ns_on_b ns_mid vdd_bench 0 next_stage
+Xnext_n outn ns_on ns_on_b ns_mid vdd_bench 0 next_stage
 
 .control
 save ns_on outp outn vdd i(Vdd) xth.p1 xth.p1e xth.p2

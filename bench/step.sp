@@ -68,8 +68,10 @@ Vns_on_b ns_on_b 0 PWL(
 + 799.8n {vdd} 852n {vdd} 852.1n 0 899.7n 0 899.8n {vdd} 952n {vdd} 952.1n 0 999.7n 0
 + 999.8n {vdd} 1052n {vdd} 1052.1n 0 1599.7n 0 1599.8n {vdd} 1652n {vdd} 1652.1n 0 2199.7n 0
 + 2199.8n {vdd} 2252n {vdd} 2252.1n 0 2799.2n 0 2799.3n {vdd})
-Xnext_p outp ns_on ns_on_b vdd_bench 0 next_stage
-Xnext_n outn ns_on ns_on_b vdd_bench 0 next_stage
+* it resets to a copy of vcm, which draws nothing from the divider
+Ens_mid ns_mid 0 vcm 0 1
+Xnext_p outp ns_on ns_on_b ns_mid vdd_bench 0 next_stage
+Xnext_n outn ns_on ns_on_b ns_mid vdd_bench 0 next_stage
 
 .control
 save p2 ns_on outp outn xota.xn_p xota.xn_n xota.xp_p xota.xp_n

@@ -3,6 +3,8 @@
     python3 -m fantail.post sample    SFDR and SNDR of the held record
     python3 -m fantail.post step      settling and booster range of the step holds
     python3 -m fantail.post hold_ac   phase margins from Tian's probe runs
+    python3 -m fantail.post noise     sampled and hold noise by block
+    python3 -m fantail.post ota_ac    saturation margins of the OTA at full scale
 """
 import os
 import sys
@@ -11,6 +13,8 @@ from pathlib import Path
 import numpy as np
 
 from fantail.loop import phase_margin, tian
+from fantail.noise import GROUPS, by_block
+from fantail.operating import OTA, least_margin, read_show
 from fantail.measure import (
     MeasurementError,
     read_columns,
@@ -51,6 +55,9 @@ def held_record(time, sampling, outp, outn, record=RECORD, warm_up=WARM_UP):
 def sample(folder):
     time, (sampling, outp, outn) = read_columns(folder / "sample.txt", 3)
     held = held_record(time, sampling, outp, outn)
+    common = held_record(time, sampling, (outp + outn) / 2, np.zeros_like(outp))
+    print(f"cm_first_less_last_mv = {(common[0] - common[-1]) * 1e3:.4f}")
+    print(f"cm_settle_mv = {abs(common[0] - common[-1]) * 1e3:.4f}")
     metrics = tone_metrics(held)
     np.savetxt(folder / "held.txt", held)
     print(f"held_amplitude_v = {metrics['amplitude']:.6g}")
@@ -142,7 +149,34 @@ def hold_ac(folder):
     print(f"cm_pm_deg = {min(margins['hold', 'cm'], margins['track', 'cm']):.3f}")
 
 
-BENCHES = {"sample": sample, "step": step, "hold_ac": hold_ac}
+def noise(folder):
+    netlists = (folder / "run.sp", folder / "cells.spice")
+    for part, name in (("sampled", "track_devices.txt"), ("hold", "hold_devices.txt")):
+        total, groups = by_block(folder / name, *netlists)
+        for group in GROUPS:
+            print(f"{part}_{group}_uv = {groups[group] * 1e6:.3f}")
+
+
+def ota_ac(folder):
+    """Least VDS - Vdsat of the OTA's devices at -FS (common mode low) and +FS (common mode high)."""
+    worst = []
+    for point in ("low", "high"):
+        devices = read_show(folder / f"show_{point}.txt")
+        for part, prefix in (("core", OTA + "xcore"), ("booster", OTA + "xboost"), ("ota", OTA)):
+            found = least_margin(devices, prefix)
+            if found is None:
+                if part == "ota":
+                    raise MeasurementError(f"show_{point}.txt: no conducting device of the OTA")
+                continue
+            margin, name = found
+            print(f"{part}_margin_v_{point} = {margin:.4f}")
+            if part == "ota":
+                print(f"note: least margin at {point} in {name}")
+                worst.append(margin)
+    print(f"stack_margin_v = {min(worst):.4f}")
+
+
+BENCHES = {"sample": sample, "step": step, "hold_ac": hold_ac, "noise": noise, "ota_ac": ota_ac}
 
 
 def main(argv):

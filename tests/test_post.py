@@ -44,6 +44,20 @@ def test_sample_reads_ahead_of_next_stage_kick(tmp_path, capsys):
     assert float(figures["sfdr_db"]) == pytest.approx(70.0, abs=0.05)
 
 
+@pytest.mark.parametrize("drift", [2e-3, -2e-3])
+def test_sample_reads_common_mode_settling(tmp_path, capsys, drift):
+    time, sampling, outp, outn = staircase()
+    # a decaying common-mode error; the record's first hold is read at 1698.25 ns, its last at 7998.25 ns
+    common = drift * np.exp(1.0 - time / 1e-6)
+    write_columns(tmp_path / "sample.txt", time, sampling, outp + common, outn + common)
+    post.sample(tmp_path)
+    figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    first_less_last = float(figures["cm_first_less_last_mv"])
+    expected = drift * 1e3 * (np.exp(1 - 1.69825) - np.exp(1 - 7.99825))
+    assert first_less_last == pytest.approx(expected, rel=1e-3)
+    assert float(figures["cm_settle_mv"]) == pytest.approx(abs(first_less_last))
+
+
 def test_sample_needs_warm_up(tmp_path):
     write_columns(tmp_path / "sample.txt", *staircase(periods=70))
     with pytest.raises(MeasurementError, match="held samples"):

@@ -1,0 +1,167 @@
+"""Noise by block, from the per-device totals of an ngspice .noise run."""
+import re
+from pathlib import Path
+
+import numpy as np
+
+from fantail.measure import MeasurementError
+
+SUFFIXES = ("_thermal", "_1overf")
+
+CORE_GATES = {
+    "inp": "input_pair",
+    "inn": "input_pair",
+    "vbp_tail": "tail",
+    "vbn": "sinks",
+    "gn_p": "ncas",
+    "gn_n": "ncas",
+    "gp_p": "pcas",
+    "gp_n": "pcas",
+    "vbp": "sources",
+    "cmfb": "sources",
+}
+BOOSTER_N_NETS = {"vref_n", "vbn_boost", "xn_p", "xn_n"}
+BOOSTER_P_NETS = {"vref_p", "vbp_boost", "xp_p", "xp_n"}
+BLOCKS = {"xbias": "bias", "xcmfb": "cmfb", "xclk": "logic"}
+GROUPS = (
+    "input_pair", "tail", "sinks", "ncas", "pcas", "sources", "core_other", "booster_n",
+    "booster_p", "flip_switches", "sampler_other", "cmfb", "bias", "logic", "bench",
+)
+
+
+def read_totals(path):
+    """Per-device integrated output noise (V rms) and the total, from `print all` of a noise plot."""
+    try:
+        lines = Path(path).read_text().splitlines()
+    except OSError as error:
+        raise MeasurementError(f"{path}: {error}") from None
+    total, devices = None, {}
+    for line in lines:
+        if not line.strip():
+            continue
+        name, equals, value = line.partition(" = ")
+        if not equals:
+            raise MeasurementError(f"{path}: unreadable line {line!r}")
+        try:
+            number = float(value)
+        except ValueError:
+            raise MeasurementError(f"{path}: unreadable value in {line!r}") from None
+        if name == "onoise_total":
+            total = number
+        elif name.startswith("onoise_total.m."):
+            # a MOS total ends in the kit's inner device; its parts (.id, .1overf ...) are left out
+            path_part, _, inner = name[len("onoise_total.m."):].rpartition(".")
+            if inner.startswith("m") and path_part:
+                devices[path_part] = devices.get(path_part, 0.0) + number**2
+        elif name.startswith("onoise_total_") and not name.endswith(SUFFIXES):
+            # r.x1.xr2.rbody: a part of the kit's resistor x1.xr2; r5: a resistor of the bench
+            element = name[len("onoise_total_"):]
+            inside = re.fullmatch(r"[a-z]\.(.+)\.[^.]+", element)
+            owner = inside.group(1) if inside else element
+            devices[owner] = devices.get(owner, 0.0) + number**2
+    if total is None:
+        raise MeasurementError(f"{path}: no onoise_total")
+    if not devices:
+        raise MeasurementError(f"{path}: no per-device totals")
+    summed = np.sqrt(sum(devices.values()))
+    if abs(summed - total) > 0.01 * total:
+        raise MeasurementError(f"{path}: device totals add up to {summed:.4g} V, not {total:.4g} V")
+    return total, devices
+
+
+def read_subcircuits(*paths):
+    """{name: (ports, [(instance, nodes, model)])} from SPICE files, continuation lines joined."""
+    subcircuits, current = {}, None
+    for path in paths:
+        joined = []
+        for raw in Path(path).read_text().splitlines():
+            if raw.startswith("+") and joined:
+                joined[-1] += " " + raw[1:]
+            else:
+                joined.append(raw)
+        for line in joined:
+            words = re.sub(r"'[^']*'", "x", line).split()
+            if not words or words[0].startswith("*"):
+                continue
+            keyword = words[0].lower()
+            if keyword == ".subckt":
+                current = words[1].lower()
+                ports = [word.lower() for word in words[2:] if "=" not in word]
+                subcircuits[current] = (ports, [])
+            elif keyword.startswith(".ends"):
+                current = None
+            elif current and keyword[0] in "xmr":
+                plain = [word.lower() for word in words[1:] if "=" not in word]
+                subcircuits[current][1].append((keyword, plain[:-1], plain[-1]))
+    return subcircuits
+
+
+def device_nets(subcircuits, cell, path):
+    """Nets of the device at `path` (x1.x2.xm3) inside `cell`, named as in `cell`."""
+    mapping, prefix = {}, ""
+    names = path.lower().split(".")
+    for depth, name in enumerate(names):
+        found = [entry for entry in subcircuits[cell][1] if entry[0] == name]
+        if not found:
+            raise MeasurementError(f"no instance {name} in {cell}")
+        _, nodes, model = found[0]
+        nodes = [mapping.get(node, prefix + node) for node in nodes]
+        if depth == len(names) - 1 or model not in subcircuits:
+            return nodes
+        mapping = dict(zip(subcircuits[model][0], nodes))
+        prefix += name + "_"
+        cell = model
+    return nodes
+
+
+def classify(path, subcircuits, top_cells):
+    """Block of one noisy device, from its path in the bench and the nets at its cell's ports."""
+    head, _, rest = path.lower().partition(".")
+    if head in BLOCKS:
+        return BLOCKS[head]
+    cell = top_cells.get(head)
+    if cell == "fantail_ota" and rest:
+        nets = device_nets(subcircuits, cell, rest)
+        gate = nets[1] if len(nets) >= 4 else None
+        if gate in CORE_GATES:
+            return CORE_GATES[gate]
+        if "xboost_n" in rest or BOOSTER_N_NETS & set(nets[1:2]) or any(n.startswith("xboost_n") for n in nets):
+            return "booster_n"
+        if "xboost_p" in rest or BOOSTER_P_NETS & set(nets[1:2]) or any(n.startswith("xboost_p") for n in nets):
+            return "booster_p"
+        return "core_other"
+    if cell == "fantail_sampler" and rest:
+        nets = device_nets(subcircuits, cell, rest)
+        return "flip_switches" if len(nets) >= 4 and nets[1] in ("p2t", "p2b") else "sampler_other"
+    return "bench"
+
+
+def by_block(totals_path, *netlists):
+    """Noise of each block (V rms, in power), for a noise plot printed to `totals_path`."""
+    total, devices = read_totals(totals_path)
+    subcircuits = read_subcircuits(*netlists)
+    top_cells = top_instances(*netlists)
+    power = dict.fromkeys(GROUPS, 0.0)
+    for path, value in devices.items():
+        power[classify(path, subcircuits, top_cells)] += value
+    return total, {group: np.sqrt(value) for group, value in power.items()}
+
+
+def top_instances(*paths):
+    """{instance: cell} of the X lines outside any subcircuit."""
+    found, inside = {}, False
+    for path in paths:
+        for line in Path(path).read_text().splitlines():
+            words = line.split()
+            if not words:
+                continue
+            keyword = words[0].lower()
+            if keyword == ".subckt":
+                inside = True
+            elif keyword.startswith(".ends"):
+                inside = False
+            elif not inside and keyword.startswith("x"):
+                plain = [word for word in words[1:] if "=" not in word]
+                if plain:
+                    found[keyword] = plain[-1].lower()
+    return found

@@ -1,0 +1,66 @@
+import pytest
+
+from fantail.measure import MeasurementError
+from fantail.noise import by_block, read_totals
+
+TOTALS = "tests/cases/noise_totals.txt"
+NETLIST = "tests/cases/noise_netlist.sp"
+
+
+def test_totals_sum_device_parts_once():
+    total, devices = read_totals(TOTALS)
+    assert total == pytest.approx(56.071383e-6)
+    assert devices["xota.xcore.xm2"] == pytest.approx(30e-6**2)
+    assert devices["xbias.xr1"] == pytest.approx(6e-6**2 + 8e-6**2)
+
+
+def test_blocks_from_the_nets_on_each_gate():
+    total, groups = by_block(TOTALS, NETLIST)
+    assert groups["input_pair"] == pytest.approx(30e-6)
+    assert groups["sinks"] == pytest.approx(40e-6)
+    assert groups["booster_n"] == pytest.approx(12e-6)
+    assert groups["flip_switches"] == pytest.approx(20e-6)
+    assert groups["bias"] == pytest.approx(10e-6)
+    assert groups["ncas"] == 0.0
+
+
+def test_flat_extracted_core(tmp_path):
+    # an extracted core is one flat subcircuit: its devices are told apart by their gate nets
+    netlist = tmp_path / "flat.sp"
+    netlist.write_text(
+        ".subckt fantail_ota vdd vss inp inn outp outn cmfb vbp_tail vbn vbp vref_n vref_p vbn_boost vbp_boost vwell\n"
+        "X0 outp gn_p xn_p vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.75\n"
+        "X1 xboost_n_p_out xboost_n_p_mirror vss vss sky130_fd_pr__nfet_01v8 w=5 l=1\n"
+        ".ends\n"
+        "Xota vdd vss sumn sump outp outn cmfb vbp_tail vbn vbp vref_n vref_p vbn_boost vbp_boost vwell fantail_ota\n"
+    )
+    totals = tmp_path / "totals.txt"
+    totals.write_text(
+        "onoise_total = 5.0e-05\n"
+        "onoise_total.m.xota.x0.msky130_fd_pr__nfet_01v8_lvt = 3.0e-05\n"
+        "onoise_total.m.xota.x1.msky130_fd_pr__nfet_01v8 = 4.0e-05\n"
+    )
+    _, groups = by_block(totals, netlist)
+    assert groups["ncas"] == pytest.approx(30e-6)
+    assert groups["booster_n"] == pytest.approx(40e-6)
+
+
+def test_totals_that_do_not_add_up_fail(tmp_path):
+    short = tmp_path / "totals.txt"
+    short.write_text(open(TOTALS).read().replace("onoise_total.m.xota.xcore.xm4.msky130_fd_pr__nfet_01v8 = 4.0000000e-05\n", ""))
+    with pytest.raises(MeasurementError, match="add up"):
+        read_totals(short)
+
+
+def test_garbled_totals_fail(tmp_path):
+    garbled = tmp_path / "totals.txt"
+    garbled.write_text(open(TOTALS).read().replace("= 4.0000000e-05", "= 4.0O00000e-05"))
+    with pytest.raises(MeasurementError, match="unreadable"):
+        read_totals(garbled)
+
+
+def test_missing_total_fails(tmp_path):
+    missing = tmp_path / "totals.txt"
+    missing.write_text("".join(line for line in open(TOTALS) if not line.startswith("onoise_total =")))
+    with pytest.raises(MeasurementError, match="no onoise_total"):
+        read_totals(missing)
