@@ -6,7 +6,7 @@ XSCHEM_HOME := $(abspath $(BUILD)/home)
 NETLISTS := $(CELLS:%=$(BUILD)/xschem/%.spice)
 PYTHON ?= python3
 
-.PHONY: all netlists schematics clkgen sample test clean
+.PHONY: all netlists schematics clkgen sample test crossings sweeps clean
 
 all: netlists clkgen
 
@@ -36,6 +36,13 @@ sample: all
 test: all
 	$(PYTHON) -m pytest -q tests
 	signoff run signoff/fantail.toml -j $$(nproc)
+
+# outside CI: the crossings of the specification's ranges, and the longer sweeps
+crossings: all
+	$(PYTHON) sweeps/crossings.py 4
+
+sweeps: all
+	$(PYTHON) sweeps/sweeps.py 4
 
 clean:
 	rm -rf $(BUILD)

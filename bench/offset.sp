@@ -37,7 +37,7 @@ Xnext_p outp ns_on ns_on_b ns_mid vdd_bench 0 next_stage
 Xnext_n outn ns_on ns_on_b ns_mid vdd_bench 0 next_stage
 
 .control
-save outp outn xth.vcm
+save outp outn xth.vcm xth.vref_n xth.vref_p xth.xota.xn_p xth.xota.xn_n xth.xota.xp_p xth.xota.xp_n
 * eight periods of warm-up after reset, then the mean of four held values, each read 0.5 ns
 * before the next stage opens its switch; the T/H has unity gain
 tran 50p 1301n 0 100p
@@ -51,6 +51,18 @@ meas tran held_cm find common at=1298.6n
 meas tran vcm_held find v(xth.vcm) at=1298.6n
 let cm_mv = (held_cm - vcm_held)*1000
 echo "cm_mv = $&cm_mv"
+
+* each booster's regulated node against its reference: the boosters' own offset
+foreach side p n
+  let shift_n = v(xth.xota.xn_{$side}) - v(xth.vref_n)
+  let shift_p = v(xth.xota.xp_{$side}) - v(xth.vref_p)
+  meas tran shift_n_{$side} find shift_n at=1298.6n
+  meas tran shift_p_{$side} find shift_p at=1298.6n
+  let shift_n_mv = shift_n_{$side}*1000
+  let shift_p_mv = shift_p_{$side}*1000
+  echo "reference_shift_n_{$side}_mv = $&shift_n_mv"
+  echo "reference_shift_p_{$side}_mv = $&shift_p_mv"
+end
 let offset = (held1 + held2 + held3 + held4)/4*1000
 echo "offset_mv = $&offset"
 wrdata offset.txt v(outp) v(outn)

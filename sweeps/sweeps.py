@@ -1,0 +1,120 @@
+"""The longer sweeps outside CI, written to doc/sweeps.md with the command that made each figure."""
+import re
+import subprocess
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+CONFIG = "sweeps/sweeps.toml"
+OUT = Path("build/sweeps")
+RATE = 10e6
+BINS = (7, 15, 23, 31)
+
+
+def simulate(bench, corner, name, *extra):
+    """Run one bench; return its printed figures, the command and the run folder."""
+    out = OUT / name
+    command = ["signoff", "sim", CONFIG, bench, "--corner", corner, "--out", str(out), *extra]
+    result = subprocess.run(command, capture_output=True, text=True)
+    figures = {}
+    for log in sorted(out.glob("spec/*/*/*.log")):
+        for key, value in re.findall(r"^(\w+) = ([-+0-9.eE]+)\s*$", log.read_text(), re.M):
+            figures.setdefault(key, []).append(float(value))
+    return figures, " ".join(command), result.returncode
+
+
+def first(figures, key):
+    return f"{figures[key][0]:.4g}" if key in figures else "not printed"
+
+
+def sampler_ron():
+    figures, command, _ = simulate("sampler_ron", "ss_cold", "sampler_ron")
+    points = sorted((key, values[0]) for key, values in figures.items() if key.startswith("ron_"))
+    lines = ["## Sampler on-resistance at ss_cold", "", f"`{command}`", "", "| Figure | Value |", "|---|---|"]
+    lines += [f"| {key} | {value:.4g} |" for key, value in points] or ["| none | the bench printed nothing |"]
+    return lines
+
+
+def sfdr_over_frequency(jobs):
+    cases = [(corner, k) for corner in ("tt", "ss_cold") for k in BINS]
+
+    def one(case):
+        corner, k = case
+        fin = k * RATE / 64
+        return case, simulate("sample", corner, f"sfdr_{corner}_{k}", "--samples", "0", "--at", f"fin={fin:g}")
+
+    with ThreadPoolExecutor(jobs) as pool:
+        results = list(pool.map(one, cases))
+    lines = [
+        "## SFDR against input frequency",
+        "",
+        "`sample` (64 coherent samples, 1.2 Vpp differential) with the tone in bin k of 64 at 10 MS/s,",
+        "on the schematic. Each run is `signoff sim sweeps/sweeps.toml sample --corner C --samples 0 --at fin=F`.",
+        "",
+        "| Corner | k | fin (MHz) | SFDR (dB) | SNDR (dB) | HD3 (dBc) |",
+        "|---|---|---|---|---|---|",
+    ]
+    for (corner, k), (figures, _, _) in results:
+        lines.append(
+            f"| {corner} | {k} | {k * RATE / 64 / 1e6:.5g} | {first(figures, 'sfdr_db')} | "
+            f"{first(figures, 'sndr_db')} | {first(figures, 'harmonic3_dbc')} |"
+        )
+    return lines
+
+
+def power_up():
+    figures, command, _ = simulate("power_up", "tt", "power_up")
+    return [
+        "## Whole-circuit power-up at tt",
+        "",
+        "A 1 us VDD ramp with the clock running, `rst_n` released 5 us after VDD settles; the held",
+        f"common mode is read against `vcm` in the ninth and sixteenth holds after release. `{command}`",
+        "",
+        "| Figure | Value |",
+        "|---|---|",
+        f"| held common mode less vcm, ninth hold (mV) | {first(figures, 'cm_ninth_mv')} |",
+        f"| the same, sixteenth hold (mV) | {first(figures, 'cm_sixteenth_mv')} |",
+        f"| ninth less sixteenth (mV) | {first(figures, 'cm_settle_mv')} |",
+        f"| held difference, ninth hold (V) | {first(figures, 'held_ninth_v')} |",
+    ]
+
+
+def reference_shift(jobs):
+    figures, command, _ = simulate("offset", "tt", "reference_shift", "--samples", "30", "-j", str(jobs))
+    lines = [
+        "## Booster references' shift over mismatch",
+        "",
+        "Each booster's regulated node less its reference, held at zero input, over the fixed-seed",
+        f"mismatch samples of `offset` at tt. `{command}`",
+        "",
+        "| Booster | Samples | Mean (mV) | 3 sigma (mV) |",
+        "|---|---|---|---|",
+    ]
+    for kind in ("n", "p"):
+        values = np.array(figures.get(f"reference_shift_{kind}_p_mv", []) + figures.get(f"reference_shift_{kind}_n_mv", []))
+        if values.size < 2:
+            lines.append(f"| booster_{kind} | {values.size} | not read | not read |")
+            continue
+        lines.append(f"| booster_{kind} | {values.size} | {values.mean():.3g} | {3 * values.std(ddof=1):.3g} |")
+    return lines
+
+
+def main(jobs):
+    sections = [sampler_ron(), sfdr_over_frequency(jobs), power_up(), reference_shift(jobs)]
+    text = [
+        "# Sweeps",
+        "",
+        "The longer runs outside CI, from `make sweeps` (`sweeps/sweeps.py`), all on the schematic",
+        "unless a section says otherwise. Misses stand as they came.",
+        "",
+    ]
+    for section in sections:
+        text += section + [""]
+    Path("doc/sweeps.md").write_text("\n".join(text))
+    print("\n".join(text))
+
+
+if __name__ == "__main__":
+    main(int(sys.argv[1]) if len(sys.argv) > 1 else 4)
