@@ -6,7 +6,7 @@ XSCHEM_HOME := $(abspath $(BUILD)/home)
 NETLISTS := $(CELLS:%=$(BUILD)/xschem/%.spice)
 PYTHON ?= python3
 
-.PHONY: all netlists schematics clkgen sample test clean
+.PHONY: all netlists schematics clkgen layout ota_schematic sample test clean
 
 all: netlists clkgen
 
@@ -28,6 +28,25 @@ $(BUILD)/clkgen/fantail_clkgen.spice: rtl/fantail_clkgen.sv rtl/synth.ys rtl/gen
 	@mkdir -p $(@D)
 	TMPDIR=/tmp yosys -q -l $(@D)/yosys.log -s rtl/synth.ys
 	$(PYTHON) rtl/gen_spice.py $(@D)/fantail_clkgen.v $@
+
+# drawn OTA core, and the schematic that its layout is compared with
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+OTA_CELLS := fantail_folded fantail_booster_n fantail_booster_p
+
+layout: $(BUILD)/layout/fantail_ota.gds
+
+$(BUILD)/layout/fantail_ota.gds: layout/fantail_ota.tcl
+	@mkdir -p $(@D)
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/fantail_ota.tcl > $(@D)/magic.log 2>&1 || { tail -20 $(@D)/magic.log; exit 1; }
+	@test -s $@ || { tail -20 $(@D)/magic.log; exit 1; }
+
+ota_schematic: $(BUILD)/fantail_ota_schematic.spice
+
+# the layout brings its own wiring, so the wire load estimate in fantail_folded is left out
+$(BUILD)/fantail_ota_schematic.spice: $(OTA_CELLS:%=$(BUILD)/xschem/%.spice) spice/fantail_ota.spice
+	sed '/^XC[0-9]* .*cap_mim_m3_1/d' $(BUILD)/xschem/fantail_folded.spice > $@
+	cat $(BUILD)/xschem/fantail_booster_n.spice $(BUILD)/xschem/fantail_booster_p.spice spice/fantail_ota.spice >> $@
 
 # the 64-sample record at tt
 sample: all

@@ -1,0 +1,471 @@
+# fantail_ota layout, drawn with the kit's Magic device generators
+
+# sizes: model, W and L in um, fingers
+set size {
+    M1     {pfet_01v8      134  0.5   67}
+    M2     {pfet_01v8_lvt  360  0.5   36}
+    M3     {pfet_01v8_lvt  360  0.5   36}
+    M4     {nfet_01v8       70  1     35}
+    M5     {nfet_01v8       70  1     35}
+    M6     {nfet_01v8_lvt  120  0.75  12}
+    M7     {nfet_01v8_lvt  120  0.75  12}
+    M8     {pfet_01v8_lvt  600  0.75  40}
+    M9     {pfet_01v8_lvt  600  0.75  40}
+    M10    {pfet_01v8       46  0.5   23}
+    M11    {pfet_01v8       30  0.5   15}
+    M12    {pfet_01v8       46  0.5   23}
+    M13    {pfet_01v8       30  0.5   15}
+    bn.M1  {pfet_01v8       25  0.5    5}
+    bn.M2  {pfet_01v8       60  0.75  12}
+    bn.M3  {pfet_01v8       60  0.75  12}
+    bn.M4  {nfet_01v8       10  1      2}
+    bn.M5  {nfet_01v8       10  1      2}
+    bp.M1  {nfet_01v8       15  1      2}
+    bp.M2  {nfet_01v8       14  0.5    2}
+    bp.M3  {nfet_01v8       14  0.5    2}
+    bp.M4  {pfet_01v8_lvt   16  0.6    4}
+    bp.M5  {pfet_01v8_lvt   16  0.6    4}
+}
+set dummy_fingers 2
+
+# netlist: drain gate source bulk
+set core {
+    M1  {tail  vbp_tail vdd  vdd}
+    M2  {xn_n  inp      tail tail}
+    M3  {xn_p  inn      tail tail}
+    M4  {xn_p  vbn      vss  vss}
+    M5  {xn_n  vbn      vss  vss}
+    M6  {outp  gn_p     xn_p vss}
+    M7  {outn  gn_n     xn_n vss}
+    M8  {outp  gp_p     xp_p vwell}
+    M9  {outn  gp_n     xp_n vwell}
+    M10 {xp_p  vbp      vdd  vdd}
+    M11 {xp_p  cmfb     vdd  vdd}
+    M12 {xp_n  vbp      vdd  vdd}
+    M13 {xp_n  cmfb     vdd  vdd}
+}
+set booster(bn) {
+    M1 {tail   bias   vdd  vdd}
+    M2 {mirror ref    tail tail}
+    M3 {out    sense  tail tail}
+    M4 {mirror mirror vss  vss}
+    M5 {out    mirror vss  vss}
+}
+set booster(bp) {
+    M1 {tail   bias   vss  vss}
+    M2 {mirror ref    tail vss}
+    M3 {out    sense  tail vss}
+    M4 {mirror mirror vdd  vdd}
+    M5 {out    mirror vdd  vdd}
+}
+# instance, cell, sense, ref, out, bias
+set boosters {
+    bnp bn xn_p vref_n gn_p vbn_boost
+    bnn bn xn_n vref_n gn_n vbn_boost
+    bpp bp xp_p vref_p gp_p vbp_boost
+    bpn bp xp_n vref_p gp_n vbp_boost
+}
+set ports {vdd vss inp inn outp outn cmfb vbp_tail vbn vbp vref_n vref_p vbn_boost vbp_boost vwell}
+
+# floor plan: rows from the top, groups from the left
+# A group is one guard ring around a row of units; a device named more than once is split
+# into that many parallel units, and "dummy" is a unit tied to the ring's net.
+set groups {
+    sources  {vdd      up   {dummy M10 M11 M12 M13 M13 M12 M11 M10 dummy}}
+    bpp_n    {vss      down {bpp.M1 bpp.M2 bpp.M3 bpp.M3 bpp.M2}}
+    bpp_p    {vdd      down {bpp.M4 bpp.M5 bpp.M5 bpp.M4}}
+    pcas     {vwell    up   {dummy M8 M9 M9 M8 dummy}}
+    bpn_p    {vdd      down {bpn.M4 bpn.M5 bpn.M5 bpn.M4}}
+    bpn_n    {vss      down {bpn.M2 bpn.M3 bpn.M3 bpn.M2 bpn.M1}}
+    bnp_n    {vss      down {bnp.M4 bnp.M5 bnp.M5 bnp.M4}}
+    bnp_in   {bnp.tail up   {bnp.M2 bnp.M3 bnp.M3 bnp.M2}}
+    bnp_tail {vdd      up   {bnp.M1}}
+    ncas     {vss      down {dummy M6 M7 M7 M6 dummy}}
+    bnn_tail {vdd      up   {bnn.M1}}
+    bnn_in   {bnn.tail up   {bnn.M2 bnn.M3 bnn.M3 bnn.M2}}
+    bnn_n    {vss      down {bnn.M4 bnn.M5 bnn.M5 bnn.M4}}
+    sinks    {vss      down {dummy M4 M5 M5 M4 M4 M5 M5 M4 dummy}}
+    pair     {tail     down {dummy M2 M3 M3 M2 dummy}}
+    tail     {vdd      down {dummy M1 M1 dummy}}
+}
+set rows {
+    {sources}
+    {bpp_n bpp_p pcas bpn_p bpn_n}
+    {bnp_n bnp_in bnp_tail ncas bnn_tail bnn_in bnn_n}
+    {sinks}
+    {pair}
+    {tail}
+}
+
+# wiring: which channel each drain, gate and source strap drops to
+set drops {
+    M1  {up   down down}
+    M2  {up   down down}
+    M3  {up   down down}
+    M4  {both down down}
+    M5  {both down down}
+    M6  {up   down down}
+    M7  {up   down down}
+    M8  {down up   up}
+    M9  {down up   up}
+    M10 {down up   up}
+    M11 {down up   up}
+    M12 {down up   up}
+    M13 {down up   up}
+    bn.M1 {up   up   up}
+    bn.M2 {up   down up}
+    bn.M3 {down down up}
+    bn.M4 {up   up   down}
+    bn.M5 {down up   down}
+    bp.M1 {down up   down}
+    bp.M2 {down up   down}
+    bp.M3 {up   up   down}
+    bp.M4 {down down down}
+    bp.M5 {up   down down}
+}
+# tracks of each channel, from the top; nets on one line share a track
+set channels {
+    {vdd vbp cmfb}
+    {xp_p xp_n gp_p gp_n vref_p vbp_boost vwell}
+    {{bpp.tail bpn.tail} {bpp.mirror bpn.mirror} vss vdd outp outn
+     {bnp.tail bnn.tail} {bnp.mirror bnn.mirror} vbn_boost}
+    {vss gn_p gn_n vref_n xn_p xn_n}
+    {vbn vss xn_p xn_n}
+    {tail inp inn}
+    {vdd vbp_tail}
+}
+set spines {vdd vss}
+
+# rules and pitches, in um
+set unit_gap 0.4
+set unit_margin 0.2
+set unit_min_width 2.6
+set pin_pitch 0.8
+set strap 0.5
+set ring_clear 0.7
+set group_gap 2.4
+set track_pitch 0.9
+set track_width 0.5
+set channel_margin 1.0
+set pad 0.44
+set m3_space 0.35
+set spine_width 1.0
+set spine_pitch 2.0
+
+proc grid {x} { expr {round($x * 200.0) / 200.0} }
+
+proc rect {layer x0 y0 x1 y1} {
+    box values [grid $x0]um [grid $y0]um [grid $x1]um [grid $y1]um
+    paint $layer
+}
+
+proc square {layer x y half} {
+    set x [grid $x]
+    set y [grid $y]
+    rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+}
+
+# via stack from metal lo to metal hi, with a pad on every metal between
+proc stack {x y lo hi} {
+    set cut {0 via1 via2 via3}
+    set half {0 0.13 0.14 0.16}
+    if {$lo == 1} { rect m1 [expr {$x - 0.22}] [expr {$y - 0.16}] [expr {$x + 0.22}] [expr {$y + 0.16}] }
+    for {set k $lo} {$k < $hi} {incr k} {
+        square [lindex $cut $k] $x $y [lindex $half $k]
+        if {$k > $lo} { square m$k $x $y [expr {$::pad / 2}] }
+    }
+    if {$hi >= 3} { square m$hi $x $y [expr {$::pad / 2}] }
+}
+
+# devices
+proc split_units {key count} {
+    set fingers [lindex [dict get $::device $key] 3]
+    if {$fingers < $count} { error "$key: $fingers fingers in $count units" }
+    set units {}
+    for {set k 0} {$k < $count} {incr k} {
+        lappend units [expr {($fingers * ($k + 1)) / $count - ($fingers * $k) / $count}]
+    }
+    return $units
+}
+
+proc gate_offset {model} {
+    if {[string match pfet* $model]} { return 0.32 }
+    return 0.275
+}
+
+# One generator device in its own cell, with a gate bar on metal 1 and drain and source
+# straps on metal 2. Columns alternate drain and source from the left, as the generator draws them.
+proc unit_cell {model finger length fingers} {
+    set name [string map {. p} "fantail_${model}_w${finger}_l${length}_nf${fingers}"]
+    if {[info exists ::cell_geometry($name)]} { return $name }
+    load $name -silent
+    box values 0 0 0 0
+    set params [dict merge [sky130::sky130_fd_pr__${model}_defaults] \
+        [list w $finger l $length nf $fingers guard 0 topc 1 botc 0]]
+    sky130::sky130_fd_pr__${model}_draw $params
+
+    set pitch [expr {$length + 0.29}]
+    set center [expr {-([gate_offset $model] + 0.035) / 2}]
+    set gate [expr {$center + $finger / 2 + [gate_offset $model]}]
+    set width [expr {$fingers * $pitch + 0.29}]
+    set footprint [expr {max($width + 2 * $::unit_margin, $::unit_min_width)}]
+    set half [expr {$footprint / 2 - 0.1}]
+    set top [expr {$gate + 0.4}]
+
+    rect m1 -$half [expr {$gate - 0.115}] $half $top
+    set drain_y [expr {$center + $finger / 2 - 0.15 - $::strap / 2}]
+    set source_y [expr {$center - $finger / 2 + 0.15 + $::strap / 2}]
+    rect m2 -$half [expr {$drain_y - $::strap / 2}] $half [expr {$drain_y + $::strap / 2}]
+    rect m2 -$half [expr {$source_y - $::strap / 2}] $half [expr {$source_y + $::strap / 2}]
+    for {set column 0} {$column <= $fingers} {incr column} {
+        set x [expr {($column - $fingers / 2.0) * $pitch}]
+        set y [expr {$column % 2 ? $source_y : $drain_y}]
+        rect m1 [expr {$x - 0.13}] [expr {$y - 0.2}] [expr {$x + 0.13}] [expr {$y + 0.2}]
+        square via1 $x $y 0.13
+    }
+    set ::cell_geometry($name) [dict create footprint $footprint top $top \
+        bottom [expr {$center - $finger / 2 - 0.13}] center $center \
+        G [expr {$gate + 0.2}] D $drain_y S $source_y]
+    return $name
+}
+
+proc ring_cell {name well width height} {
+    load $name -silent
+    box values 0 0 0 0
+    if {$well eq "n"} {
+        set types {plus_diff_type nsd plus_contact_type nsc sub_type nwell}
+    } else {
+        set types {plus_diff_type psd plus_contact_type psc sub_type psub}
+    }
+    set params [dict merge $sky130::ruleset $types {viagt 100 viagb 100 full_metal 1}]
+    sky130::guard_ring $width $height $params
+    return $name
+}
+
+drc off
+
+# device table
+set device {}
+dict for {key nets} $core {
+    dict set device $key [concat [dict get $size $key] $nets]
+}
+foreach {instance cell sense ref out bias} $boosters {
+    set outer [list vdd vdd vss vss sense $sense ref $ref out $out bias $bias]
+    dict for {key nets} $booster($cell) {
+        set mapped {}
+        foreach net $nets {
+            lappend mapped [expr {[dict exists $outer $net] ? [dict get $outer $net] : "$instance.$net"}]
+        }
+        dict set device $instance.$key [concat [dict get $size $cell.$key] $mapped]
+        dict set drops $instance.$key [dict get $drops $cell.$key]
+    }
+}
+
+# units of each group
+foreach {group spec} $groups {
+    lassign $spec ring_net ring_dir pattern
+    set count {}
+    foreach key $pattern { dict incr count $key }
+    set reference [lindex [lsearch -inline -not -all $pattern dummy] 0]
+    set split {}
+    dict for {key n} $count {
+        if {$key ne "dummy"} { dict set split $key [split_units $key $n] }
+    }
+    set units {}
+    foreach key $pattern {
+        if {$key eq "dummy"} {
+            lassign [dict get $device $reference] model width length fingers
+            set finger [expr {double($width) / $fingers}]
+            set nets [list $ring_net $ring_net $ring_net]
+            set dirs [list $ring_dir $ring_dir $ring_dir]
+            set n $dummy_fingers
+        } else {
+            lassign [dict get $device $key] model width length fingers drain gate source bulk
+            set finger [expr {double($width) / $fingers}]
+            set well [expr {[string match pfet* $model] ? $bulk : "vss"}]
+            if {$well ne $ring_net} { error "$key: bulk $bulk in the ring of $ring_net" }
+            set nets [list $drain $gate $source]
+            set dirs [dict get $drops $key]
+            set n [lindex [dict get $split $key] 0]
+            dict set split $key [lrange [dict get $split $key] 1 end]
+        }
+        if {$finger < 1} { error "$key: fingers of $finger um" }
+        set finger [grid $finger]
+        lappend units [list [unit_cell $model $finger $length $n] $nets $dirs]
+    }
+    set well [expr {[string match pfet* $model] ? "n" : "p"}]
+    set group_units($group) $units
+    set group_info($group) [list $ring_net $ring_dir $well]
+}
+
+# placement
+load fantail_ota -silent
+set row_top 0
+set widest 0
+set channel_y {}
+set pins {}
+set ring_pins {}
+
+proc channel_height {tracks} {
+    expr {2 * $::channel_margin + [llength $tracks] * $::track_pitch}
+}
+
+set y 0
+for {set row 0} {$row < [llength $rows]} {incr row} {
+    lappend channel_y $y
+    set y [expr {$y - [channel_height [lindex $channels $row]]}]
+    set above 0
+    set below 0
+    set row_width 0
+    foreach group [lindex $rows $row] {
+        set width 0
+        foreach unit $group_units($group) {
+            set geometry $cell_geometry([lindex $unit 0])
+            set width [expr {$width + [dict get $geometry footprint] + $unit_gap}]
+            set above [expr {max($above, [dict get $geometry top] - [dict get $geometry center])}]
+            set below [expr {max($below, [dict get $geometry center] - [dict get $geometry bottom])}]
+        }
+        set group_width($group) [expr {$width - $unit_gap + 2 * $ring_clear}]
+        set row_width [expr {$row_width + $group_width($group) + $group_gap}]
+    }
+    set row_width [expr {$row_width - $group_gap}]
+    set widest [expr {max($widest, $row_width)}]
+    set top $y
+    set center [grid [expr {$top - $ring_clear - $above}]]
+    set bottom [grid [expr {$center - $below - $ring_clear}]]
+
+    set x [expr {-$row_width / 2}]
+    foreach group [lindex $rows $row] {
+        lassign $group_info($group) ring_net ring_dir well
+        set ux [expr {$x + $ring_clear}]
+        foreach unit $group_units($group) {
+            lassign $unit name nets dirs
+            set geometry $cell_geometry($name)
+            set footprint [dict get $geometry footprint]
+            set cx [grid [expr {$ux + $footprint / 2}]]
+            set cy [grid [expr {$center - [dict get $geometry center]}]]
+            box values 0 0 0 0
+            getcell $name child 0 0 parent ${cx}um ${cy}um
+            set half [expr {$footprint / 2 - 0.1}]
+            foreach pin {D G S} net $nets dir $dirs offset {0 -1 1} layer {2 1 2} {
+                lappend pins [list $net $dir [expr {$cx + $offset * $pin_pitch}] \
+                    [expr {$cy + [dict get $geometry $pin]}] $layer \
+                    [expr {$cx - $half + 0.25}] [expr {$cx + $half - 0.25}] $row]
+            }
+            set ux [expr {$ux + $footprint + $unit_gap}]
+        }
+        set ring_width [grid $group_width($group)]
+        set ring_height [grid [expr {$top - $bottom}]]
+        set ring_x [grid [expr {$x + $group_width($group) / 2}]]
+        set ring_y [grid [expr {($top + $bottom) / 2}]]
+        ring_cell fantail_ring_$group $well [expr {$ring_width}] $ring_height
+        load fantail_ota -silent
+        box values 0 0 0 0
+        getcell fantail_ring_$group child 0 0 parent ${ring_x}um ${ring_y}um
+        set edge [expr {$ring_dir eq "up" ? $top : $bottom}]
+        lappend pins [list $ring_net $ring_dir [expr {$x + 0.35}] $edge 1 \
+            [expr {$x + 0.35}] [expr {$x + $group_width($group) - 0.35}] $row]
+        set x [expr {$x + $group_width($group) + $group_gap}]
+    }
+    set y $bottom
+}
+lappend channel_y $y
+
+# wiring
+set metal3 {}
+set track_x {}
+
+# Metal 3 of one net may overlap, but must not come nearer than the spacing rule.
+proc clear {x y0 y1 net} {
+    set x0 [expr {$x - $::pad / 2}]
+    set x1 [expr {$x + $::pad / 2}]
+    foreach shape $::metal3 {
+        lassign $shape other a0 b0 a1 b1
+        if {$y1 + $::m3_space <= $b0 || $y0 - $::m3_space >= $b1} continue
+        if {$x1 + $::m3_space <= $a0 || $x0 - $::m3_space >= $a1} continue
+        if {$other eq $net && $x1 > $a0 && $x0 < $a1} continue
+        return 0
+    }
+    return 1
+}
+
+proc track_y {channel net} {
+    set tracks [lindex $::channels $channel]
+    for {set k 0} {$k < [llength $tracks]} {incr k} {
+        if {[lsearch -exact [lindex $tracks $k] $net] >= 0} {
+            return [expr {[lindex $::channel_y $channel] - $::channel_margin - ($k + 0.5) * $::track_pitch}]
+        }
+    }
+    error "$net has no track in channel $channel"
+}
+
+# Drops stay on their own strap; one that would come too near another net's metal 3
+# is moved along the strap by a pin pitch at a time.
+foreach pin $pins {
+    lassign $pin net dir x y layer low high row
+    set targets {}
+    if {$dir in {up both}} { lappend targets $row }
+    if {$dir in {down both}} { lappend targets [expr {$row + 1}] }
+    foreach channel $targets {
+        set ty [track_y $channel $net]
+        set y0 [expr {min($y, $ty) - $pad / 2}]
+        set y1 [expr {max($y, $ty) + $pad / 2}]
+        set placed 0
+        foreach step {0 1 -1 2 -2 3 -3 4 -4 5 -5 6 -6} {
+            set dx [grid [expr {$x + $step * $pin_pitch}]]
+            if {$dx < $low || $dx > $high} continue
+            if {[clear $dx $y0 $y1 $net]} { set placed 1; break }
+        }
+        if {!$placed} { error "no room for a drop of $net at $x, $y" }
+        stack $dx $y $layer 3
+        rect m3 [expr {$dx - $pad / 2}] $y0 [expr {$dx + $pad / 2}] $y1
+        stack $dx $ty 3 4
+        lappend metal3 [list $net [expr {$dx - $pad / 2}] $y0 [expr {$dx + $pad / 2}] $y1]
+        dict lappend track_x "$channel $net" $dx
+    }
+}
+
+# spines on both sides for the supplies
+set edge [expr {$widest / 2 + $spine_pitch}]
+foreach net $spines side {0 1} {
+    foreach sign {-1 1} {
+        set sx [grid [expr {$sign * ($edge + $side * $spine_pitch)}]]
+        set ys {}
+        for {set channel 0} {$channel < [llength $channels]} {incr channel} {
+            if {[catch {track_y $channel $net} ty]} continue
+            lappend ys $ty
+            dict lappend track_x "$channel $net" $sx
+        }
+        rect m3 [expr {$sx - $spine_width / 2}] [expr {[tcl::mathfunc::min {*}$ys] - $pad / 2}] \
+            [expr {$sx + $spine_width / 2}] [expr {[tcl::mathfunc::max {*}$ys] + $pad / 2}]
+        foreach ty $ys { stack $sx $ty 3 4 }
+    }
+}
+
+# tracks
+dict for {key xs} $track_x {
+    lassign $key channel net
+    set ty [track_y $channel $net]
+    set x0 [expr {[tcl::mathfunc::min {*}$xs] - $pad / 2}]
+    set x1 [expr {max([tcl::mathfunc::max {*}$xs] + $pad / 2, $x0 + 1.0)}]
+    rect m4 $x0 [expr {$ty - $track_width / 2}] $x1 [expr {$ty + $track_width / 2}]
+    if {![info exists port_at($net)]} { set port_at($net) [list $x0 $ty] }
+}
+
+# labels
+set index 0
+foreach net $ports {
+    if {![info exists port_at($net)]} { error "port $net has no track" }
+    lassign $port_at($net) x ty
+    box values [grid [expr {$x + 0.1}]]um [grid [expr {$ty - 0.1}]]um \
+        [grid [expr {$x + 0.3}]]um [grid [expr {$ty + 0.1}]]um
+    label $net c metal4
+    port make [incr index]
+}
+
+# output
+file mkdir build/layout
+select top cell
+puts "fantail_ota: [box width] x [box height] internal units"
+gds write build/layout/fantail_ota.gds
+quit -noprompt
