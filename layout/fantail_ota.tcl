@@ -239,6 +239,8 @@ proc ring_cell {name well width height} {
     }
     set params [dict merge $sky130::ruleset $types {viagt 100 viagb 100 full_metal 1}]
     sky130::guard_ring $width $height $params
+    # the generator marks its ring as a fixed cell boundary, which flattening then repeats
+    property FIXED_BBOX {}
     return $name
 }
 
