@@ -8,7 +8,7 @@ import klayout.lay as lay
 parser = argparse.ArgumentParser()
 parser.add_argument("gds", nargs="?", default="build/layout/fantail_ota.gds")
 parser.add_argument("png", nargs="?", default="doc/fantail_ota_layout.png")
-parser.add_argument("--width", type=int, default=1400)
+parser.add_argument("--width", type=int, default=1000)
 parser.add_argument("--window", type=float, nargs=4, metavar=("X0", "Y0", "X1", "Y1"),
                     help="area to draw, in um; the whole cell by default")
 args = parser.parse_args()

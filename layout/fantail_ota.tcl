@@ -68,69 +68,85 @@ set boosters {
 set ports {vdd vss inp inn outp outn cmfb vbp_tail vbn vbp vref_n vref_p vbn_boost vbp_boost vwell}
 
 # floor plan: rows from the top, groups from the left
-# A group is one guard ring around a row of units; a device named more than once is split
-# into that many parallel units, and "dummy" is a unit tied to the ring's net.
+# A group is one guard ring around a row of units, with the ring's net and the channel that
+# the ring drops to. A device named more than once is split into that many parallel units,
+# and a dummy is a unit whose terminals are all on the ring's net.
 set groups {
-    sources  {vdd      up   {dummy M10 M11 M12 M13 M13 M12 M11 M10 dummy}}
-    bpp_n    {vss      down {bpp.M1 bpp.M2 bpp.M3 bpp.M3 bpp.M2}}
-    bpp_p    {vdd      down {bpp.M4 bpp.M5 bpp.M5 bpp.M4}}
-    pcas     {vwell    up   {dummy M8 M9 M9 M8 dummy}}
-    bpn_p    {vdd      down {bpn.M4 bpn.M5 bpn.M5 bpn.M4}}
-    bpn_n    {vss      down {bpn.M2 bpn.M3 bpn.M3 bpn.M2 bpn.M1}}
-    bnp_n    {vss      down {bnp.M4 bnp.M5 bnp.M5 bnp.M4}}
-    bnp_in   {bnp.tail up   {bnp.M2 bnp.M3 bnp.M3 bnp.M2}}
-    bnp_tail {vdd      up   {bnp.M1}}
-    ncas     {vss      down {dummy M6 M7 M7 M6 dummy}}
-    bnn_tail {vdd      up   {bnn.M1}}
-    bnn_in   {bnn.tail up   {bnn.M2 bnn.M3 bnn.M3 bnn.M2}}
-    bnn_n    {vss      down {bnn.M4 bnn.M5 bnn.M5 bnn.M4}}
-    sinks    {vss      down {dummy M4 M5 M5 M4 M4 M5 M5 M4 dummy}}
-    pair     {tail     down {dummy M2 M3 M3 M2 dummy}}
-    tail     {vdd      down {dummy M1 M1 dummy}}
+    sources    {vdd      up   {dummy M10 M11 M12 M13 M13 M12 M11 M10 dummy}}
+    bpp_n      {vss      up   {bpp.M1 bpp.M2 bpp.M3 bpp.M3 bpp.M2}}
+    pcas_top   {vwell    down {dummy M8 M9 M9 M8 dummy}}
+    bpn_n      {vss      up   {bpn.M2 bpn.M3 bpn.M3 bpn.M2 bpn.M1}}
+    bpp_p      {vdd      down {bpp.M4 bpp.M5 bpp.M5 bpp.M4}}
+    pcas_low   {vwell    up   {dummy M9 M8 M8 M9 dummy}}
+    bpn_p      {vdd      down {bpn.M4 bpn.M5 bpn.M5 bpn.M4}}
+    bnp_in     {bnp.tail down {bnp.M2 bnp.M3 bnp.M3 bnp.M2}}
+    ncas_top   {vss      down {dummy M6 M7 dummy}}
+    bnn_in     {bnn.tail down {bnn.M2 bnn.M3 bnn.M3 bnn.M2}}
+    bnp_n      {vss      down {bnp.M4 bnp.M5 bnp.M5 bnp.M4}}
+    bnp_tail   {vdd      up   {bnp.M1}}
+    ncas_low   {vss      down {dummy M7 M6 dummy}}
+    bnn_tail   {vdd      up   {bnn.M1}}
+    bnn_n      {vss      down {bnn.M4 bnn.M5 bnn.M5 bnn.M4}}
+    sinks_top  {vss      down {dummy M4 M5 M5 M4 dummy}}
+    sinks_low  {vss      up   {dummy M5 M4 M4 M5 dummy}}
+    pair       {tail     down {dummy M2 M3 M3 M2 dummy}}
+    tail       {vdd      down {dummy M1 M1 dummy}}
 }
 set rows {
     {sources}
-    {bpp_n bpp_p pcas bpn_p bpn_n}
-    {bnp_n bnp_in bnp_tail ncas bnn_tail bnn_in bnn_n}
-    {sinks}
+    {bpp_n pcas_top bpn_n}
+    {bpp_p pcas_low bpn_p}
+    {bnp_in ncas_top bnn_in}
+    {bnp_n bnp_tail ncas_low bnn_tail bnn_n}
+    {sinks_top}
+    {sinks_low}
     {pair}
     {tail}
 }
 
-# wiring: which channel each drain, gate and source strap drops to
+# wiring: the channel that each drain, gate and source strap drops to, by device or by
+# group and device
 set drops {
     M1  {up   down down}
     M2  {up   down down}
     M3  {up   down down}
     M4  {both down down}
     M5  {both down down}
-    M6  {up   down down}
-    M7  {up   down down}
-    M8  {down up   up}
-    M9  {down up   up}
+    sinks_low.M4 {both up up}
+    sinks_low.M5 {both up up}
+    M6  {up   up   both}
+    M7  {up   up   both}
+    ncas_top.M6 {both down down}
+    ncas_top.M7 {both down down}
+    M8  {both up   up}
+    M9  {both up   up}
+    pcas_top.M8 {down down both}
+    pcas_top.M9 {down down both}
     M10 {down up   up}
     M11 {down up   up}
     M12 {down up   up}
     M13 {down up   up}
     bn.M1 {up   up   up}
-    bn.M2 {up   down up}
-    bn.M3 {down down up}
+    bn.M2 {down up   down}
+    bn.M3 {down down down}
     bn.M4 {up   up   down}
-    bn.M5 {down up   down}
-    bp.M1 {down up   down}
-    bp.M2 {down up   down}
-    bp.M3 {up   up   down}
-    bp.M4 {down down down}
-    bp.M5 {up   down down}
+    bn.M5 {up   up   down}
+    bp.M1 {up   down up}
+    bp.M2 {down down up}
+    bp.M3 {down down up}
+    bp.M4 {up   up   down}
+    bp.M5 {up   up   down}
 }
 # tracks of each channel, from the top; nets on one line share a track
 set channels {
     {vdd vbp cmfb}
-    {xp_p xp_n gp_p gp_n vref_p vbp_boost vwell}
-    {{bpp.tail bpn.tail} {bpp.mirror bpn.mirror} vss vdd outp outn
-     {bnp.tail bnn.tail} {bnp.mirror bnn.mirror} vbn_boost}
-    {vss gn_p gn_n vref_n xn_p xn_n}
+    {xp_p xp_n vss {bpp.tail bpn.tail}}
+    {vbp_boost vref_p gp_p gp_n xp_p xp_n vwell outp outn {bpp.mirror bpn.mirror}}
+    {vdd outp outn vref_n}
+    {vss gn_p gn_n xn_p xn_n {bnp.tail bnn.tail} {bnp.mirror bnn.mirror} vdd vbn_boost outp outn}
+    {vss xn_p xn_n}
     {vbn vss xn_p xn_n}
+    {xn_p xn_n}
     {tail inp inn}
     {vdd vbp_tail}
 }
@@ -144,13 +160,13 @@ set pin_pitch 0.8
 set strap 0.5
 set ring_clear 0.7
 set group_gap 2.4
-set track_pitch 0.9
+set track_pitch 0.8
 set track_width 0.5
-set channel_margin 1.0
+set channel_margin 0.5
 set pad 0.44
 set m3_space 0.35
 set spine_width 1.0
-set spine_pitch 2.0
+set spine_pitch 1.6
 
 proc grid {x} { expr {round($x * 200.0) / 200.0} }
 
@@ -174,7 +190,7 @@ proc stack {x y lo hi} {
         square [lindex $cut $k] $x $y [lindex $half $k]
         if {$k > $lo} { square m$k $x $y [expr {$::pad / 2}] }
     }
-    if {$hi >= 3} { square m$hi $x $y [expr {$::pad / 2}] }
+    square m$hi $x $y [expr {$::pad / 2}]
 }
 
 # devices
@@ -264,15 +280,15 @@ foreach {instance cell sense ref out bias} $boosters {
 }
 
 # units of each group
+set count {}
+foreach {group spec} $groups {
+    foreach key [lindex $spec 2] { if {$key ne "dummy"} { dict incr count $key } }
+}
+set split {}
+dict for {key n} $count { dict set split $key [split_units $key $n] }
 foreach {group spec} $groups {
     lassign $spec ring_net ring_dir pattern
-    set count {}
-    foreach key $pattern { dict incr count $key }
     set reference [lindex [lsearch -inline -not -all $pattern dummy] 0]
-    set split {}
-    dict for {key n} $count {
-        if {$key ne "dummy"} { dict set split $key [split_units $key $n] }
-    }
     set units {}
     foreach key $pattern {
         if {$key eq "dummy"} {
@@ -287,11 +303,11 @@ foreach {group spec} $groups {
             set well [expr {[string match pfet* $model] ? $bulk : "vss"}]
             if {$well ne $ring_net} { error "$key: bulk $bulk in the ring of $ring_net" }
             set nets [list $drain $gate $source]
-            set dirs [dict get $drops $key]
+            set dirs [dict get $drops [expr {[dict exists $drops $group.$key] ? "$group.$key" : $key}]]
             set n [lindex [dict get $split $key] 0]
             dict set split $key [lrange [dict get $split $key] 1 end]
         }
-        if {$finger < 1} { error "$key: fingers of $finger um" }
+        if {$finger < 1.5} { error "$key: fingers of $finger um leave no room for two straps" }
         set finger [grid $finger]
         lappend units [list [unit_cell $model $finger $length $n] $nets $dirs]
     }
@@ -302,11 +318,9 @@ foreach {group spec} $groups {
 
 # placement
 load fantail_ota -silent
-set row_top 0
 set widest 0
 set channel_y {}
 set pins {}
-set ring_pins {}
 
 proc channel_height {tracks} {
     expr {2 * $::channel_margin + [llength $tracks] * $::track_pitch}
@@ -349,7 +363,9 @@ for {set row 0} {$row < [llength $rows]} {incr row} {
             box values 0 0 0 0
             getcell $name child 0 0 parent ${cx}um ${cy}um
             set half [expr {$footprint / 2 - 0.1}]
-            foreach pin {D G S} net $nets dir $dirs offset {0 -1 1} layer {2 1 2} {
+            # a dummy's three straps share one drop
+            set offsets [expr {[llength [lsort -unique $nets]] == 1 ? {0 0 0} : {0 -1 1}}]
+            foreach pin {D G S} net $nets dir $dirs offset $offsets layer {2 1 2} {
                 lappend pins [list $net $dir [expr {$cx + $offset * $pin_pitch}] \
                     [expr {$cy + [dict get $geometry $pin]}] $layer \
                     [expr {$cx - $half + 0.25}] [expr {$cx + $half - 0.25}] $row]
@@ -360,7 +376,7 @@ for {set row 0} {$row < [llength $rows]} {incr row} {
         set ring_height [grid [expr {$top - $bottom}]]
         set ring_x [grid [expr {$x + $group_width($group) / 2}]]
         set ring_y [grid [expr {($top + $bottom) / 2}]]
-        ring_cell fantail_ring_$group $well [expr {$ring_width}] $ring_height
+        ring_cell fantail_ring_$group $well $ring_width $ring_height
         load fantail_ota -silent
         box values 0 0 0 0
         getcell fantail_ring_$group child 0 0 parent ${ring_x}um ${ring_y}um
@@ -377,7 +393,7 @@ lappend channel_y $y
 set metal3 {}
 set track_x {}
 
-# Metal 3 of one net may overlap, but must not come nearer than the spacing rule.
+# Metal 3 of one net may share a column, but must not come nearer than the spacing rule.
 proc clear {x y0 y1 net} {
     set x0 [expr {$x - $::pad / 2}]
     set x1 [expr {$x + $::pad / 2}]
@@ -385,7 +401,7 @@ proc clear {x y0 y1 net} {
         lassign $shape other a0 b0 a1 b1
         if {$y1 + $::m3_space <= $b0 || $y0 - $::m3_space >= $b1} continue
         if {$x1 + $::m3_space <= $a0 || $x0 - $::m3_space >= $a1} continue
-        if {$other eq $net && $x1 > $a0 && $x0 < $a1} continue
+        if {$other eq $net && abs($x0 - $a0) < 0.001} continue
         return 0
     }
     return 1
@@ -402,7 +418,7 @@ proc track_y {channel net} {
 }
 
 # Drops stay on their own strap; one that would come too near another net's metal 3
-# is moved along the strap by a pin pitch at a time.
+# is moved along the strap by half a pin pitch at a time.
 foreach pin $pins {
     lassign $pin net dir x y layer low high row
     set targets {}
@@ -413,9 +429,9 @@ foreach pin $pins {
         set y0 [expr {min($y, $ty) - $pad / 2}]
         set y1 [expr {max($y, $ty) + $pad / 2}]
         set placed 0
-        foreach step {0 1 -1 2 -2 3 -3 4 -4 5 -5 6 -6} {
-            set dx [grid [expr {$x + $step * $pin_pitch}]]
-            if {$dx < $low || $dx > $high} continue
+        foreach step {0 1 -1 2 -2 3 -3 4 -4 5 -5 6 -6 7 -7 8 -8 9 -9 10 -10} {
+            set dx [grid [expr {$x + $step * $pin_pitch / 2}]]
+            if {$dx < $low - 0.001 || $dx > $high + 0.001} continue
             if {[clear $dx $y0 $y1 $net]} { set placed 1; break }
         }
         if {!$placed} { error "no room for a drop of $net at $x, $y" }
@@ -445,11 +461,19 @@ foreach net $spines side {0 1} {
 }
 
 # tracks
+set metal4 {}
 dict for {key xs} $track_x {
     lassign $key channel net
     set ty [track_y $channel $net]
     set x0 [expr {[tcl::mathfunc::min {*}$xs] - $pad / 2}]
     set x1 [expr {max([tcl::mathfunc::max {*}$xs] + $pad / 2, $x0 + 1.0)}]
+    foreach shape $metal4 {
+        lassign $shape other a0 a1 y
+        if {abs($y - $ty) < 0.001 && $x1 + 0.3 > $a0 && $x0 - 0.3 < $a1} {
+            error "$net and $other overlap on their shared track in channel $channel"
+        }
+    }
+    lappend metal4 [list $net $x0 $x1 $ty]
     rect m4 $x0 [expr {$ty - $track_width / 2}] $x1 [expr {$ty + $track_width / 2}]
     if {![info exists port_at($net)]} { set port_at($net) [list $x0 $ty] }
 }
@@ -468,6 +492,7 @@ foreach net $ports {
 # output
 file mkdir build/layout
 select top cell
-puts "fantail_ota: [box width] x [box height] internal units"
+lassign [box values] x0 y0 x1 y1
+puts [format "fantail_ota: %.1f x %.1f um" [expr {($x1 - $x0) / 200.0}] [expr {($y1 - $y0) / 200.0}]]
 gds write build/layout/fantail_ota.gds
 quit -noprompt
