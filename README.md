@@ -97,6 +97,39 @@ earlier stores wrong presets that take tens of periods to clear. The benches rec
 ninth full period after `rst_n` rises. A `ready` output that rises after those eight periods, before the
 first valid hold, and falls with `rst_n`, will come with the sequencer.
 
+## Drawn core
+
+`layout/fantail_ota.tcl` draws `fantail_ota` (the folded core and its four boosters) with the
+kit's own Magic device generators, and `make layout` writes `build/layout/fantail_ota.gds`. Each
+device is split into parallel units, and each group of units of one bulk sits in its own guard
+ring: substrate taps around NMOS, n-well taps around PMOS, and separate n-wells for the input pair
+(at its tail), the PMOS cascodes (at `vwell`) and each booster_n input pair (at its own tail).
+The rows run from the PMOS sources at the top to the tail at the bottom. The PMOS cascodes, NMOS
+cascodes and sinks each take two rows, the lower one the mirror of the upper (ABBA over BAAB), so
+each pair shares its centroid in both directions. The input pair is ABBA in one row, and the core's
+arrays end in dummies. Each booster sits at the end of the cascode rows it regulates, the p side
+on the left.
+
+Inside a unit the drains and sources are strapped on metal 2 and the gates on metal 1. Metal 3
+drops from the straps to metal 4 tracks in the channels between rows, and the supplies join the
+channels through metal 3 spines on both sides. The sizes are one table at the top of the script,
+and the floor plan is a second table (groups, rows and channel tracks), so a new size needs no
+other edit. A much larger device can still make its row too wide, and then the rows table is where
+it gets folded.
+
+![fantail_ota layout](doc/fantail_ota_layout.png)
+
+| Check | Result |
+|---|---|
+| DRC, KLayout deck and Magic's full rules | no errors |
+| LVS against `build/fantail_ota_schematic.spice` | match |
+| Area | 98.8 x 133.6 um (13,202 um2) |
+| Extracted wiring capacitance | 141 to 146 fF on each fold node, 152 to 154 fF on each output |
+
+`make ota_schematic` writes the schematic that LVS compares with, leaving out the estimated wire
+loads of `fantail_folded`. `signoff extract signoff/fantail_ota.toml` writes the extracted netlist
+in a few seconds, and `doc/plot_layout.py` draws the picture above from the GDS.
+
 ## Layout of the repository
 
 | Folder | Contents |
@@ -105,6 +138,7 @@ first valid hold, and falls with `rst_n`, will come with the sequencer.
 | `xschem` | the schematics, typed out from `xschem/src` by `gen_sch.py` |
 | `spice` | `fantail_ota` and `fantail_th`, hand-written |
 | `rtl` | `fantail_clkgen` in SystemVerilog, its Yosys script and the SPICE writer |
+| `layout` | the Magic script that draws `fantail_ota` |
 | `bench` | ngspice testbenches, one for each group of rows |
 | `fantail` | measurement code (SFDR, SNDR, settling, loop gain) and the benches' post scripts |
 | `signoff` | the locked limits, the sign-off configuration and the pending list |
