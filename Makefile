@@ -6,7 +6,7 @@ XSCHEM_HOME := $(abspath $(BUILD)/home)
 NETLISTS := $(CELLS:%=$(BUILD)/xschem/%.spice)
 PYTHON ?= python3
 
-.PHONY: all netlists schematics clkgen layout ota_schematic sample test clean
+.PHONY: all netlists schematics clkgen sample test clean
 
 all: netlists clkgen
 
@@ -32,6 +32,8 @@ $(BUILD)/clkgen/fantail_clkgen.spice: rtl/fantail_clkgen.sv rtl/synth.ys rtl/gen
 # drawn OTA core, and the schematic that its layout is compared with
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 OTA_CELLS := fantail_folded fantail_booster_n fantail_booster_p
+
+.PHONY: layout ota_schematic
 
 layout: $(BUILD)/layout/fantail_ota.gds
 

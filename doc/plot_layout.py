@@ -3,6 +3,7 @@
 import argparse
 import os
 
+import klayout.db as db
 import klayout.lay as lay
 
 parser = argparse.ArgumentParser()
@@ -28,11 +29,7 @@ shown = ("nwell.drawing", "diff.drawing", "tap.drawing", "poly.drawing", "li1.dr
 for layer in view.each_layer():
     layer.visible = layer.name.split(" ")[0] in shown
 
-cell = view.active_cellview().cell
-box = cell.dbbox()
-if args.window:
-    import klayout.db as db
-    box = db.DBox(*args.window)
+box = db.DBox(*args.window) if args.window else view.active_cellview().cell.dbbox()
 height = int(args.width * box.height() / box.width())
 view.save_image_with_options(args.png, args.width, height, 0, 0, 0, box, False)
 print(f"{args.png}: {box.width():.1f} x {box.height():.1f} um")
