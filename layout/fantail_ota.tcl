@@ -137,7 +137,7 @@ set drops {
     bp.M4 {up   up   down}
     bp.M5 {up   up   down}
 }
-# tracks of each channel, from the top; nets on one line share a track
+# tracks of each channel from the top, where a braced pair of nets shares one track
 set channels {
     {vdd vbp cmfb}
     {xp_p xp_n vss {bpp.tail bpn.tail}}
