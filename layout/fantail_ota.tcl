@@ -417,7 +417,7 @@ proc track_y {channel net} {
     error "$net has no track in channel $channel"
 }
 
-# Drops stay on their own strap; one that would come too near another net's metal 3
+# Drops stay on their own strap. One that would come too near another net's metal 3
 # is moved along the strap by half a pin pitch at a time.
 foreach pin $pins {
     lassign $pin net dir x y layer low high row
