@@ -54,9 +54,13 @@ $(BUILD)/fantail_ota_schematic.spice: $(OTA_CELLS:%=$(BUILD)/xschem/%.spice) spi
 sample: all
 	signoff sim signoff/fantail.toml sample --corner tt --samples 0
 
-test: all
+# every configuration in signoff/; a failing one does not stop the others
+test: all layout ota_schematic
 	$(PYTHON) -m pytest -q tests
-	signoff run signoff/fantail.toml -j $$(nproc)
+	status=0; for config in signoff/*.toml; do \
+	  case $$config in *.limits.toml) continue;; esac; \
+	  signoff run $$config -j $$(nproc) || status=1; \
+	done; exit $$status
 
 # outside CI: the crossings of the specification's ranges, and the longer sweeps
 crossings: all
