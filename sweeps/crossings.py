@@ -1,9 +1,9 @@
 """Each block's shortest bench at the crossings of sweeps/crossings.toml, tabulated in doc/crossings.md."""
-import re
-import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
+
+from runs import simulate
 
 CONFIG = "sweeps/crossings.toml"
 CORNERS = ("ss_hot", "ff_hot_low", "ff_cold", "sf_hot", "fs_cold", "ss_cold_rc_low", "ff_hot_rc_high")
@@ -15,30 +15,21 @@ BENCHES = {
     "startup": "fantail_bias",
     "offset": "the whole circuit, one held zero",
 }
-ROW = re.compile(r"^row (\w+), (met|missed|not measured)[^:]*: (.*?) at (\S+)")
 FIGURES = {
     "ota_ac": ("gain_fs_db", "stack_margin_v", "boost_gain", "boost_gain_fs"),
     "booster_ac": ("ugf_mhz",),
+    "noise": ("hold_uv", "sampled_uv"),
     "offset": ("cm_mv", "offset_mv"),
     "startup": ("ota_ma",),
 }
 
 
 def run(bench, corner):
-    out = Path("build/crossings") / f"{bench}_{corner}"
-    command = ["signoff", "sim", CONFIG, bench, "--corner", corner, "--out", str(out)]
-    if bench in ("offset",):
-        command += ["--samples", "0"]
-    result = subprocess.run(command, capture_output=True, text=True)
-    rows = [ROW.match(line) for line in result.stdout.splitlines()]
-    rows = [match.groups() for match in rows if match]
-    printed = dict(re.findall(r"(\w+)=([^,\s]+)", result.stdout.split("\n")[0]))
-    figures = ", ".join(f"{key} {printed[key]}" for key in FIGURES.get(bench, ()) if key in printed)
-    if figures:
-        rows.append(("(figures)", "printed", figures, corner))
-    if not rows:
-        tail = (result.stdout + result.stderr).strip().splitlines()[-1:] or ["no output"]
-        rows = [("(no row)", "not measured", tail[0][:120], corner)]
+    extra = ("--samples", "0") if bench == "offset" else ()
+    rows, figures, _ = simulate(CONFIG, bench, corner, Path("build/crossings") / f"{bench}_{corner}", *extra)
+    printed = ", ".join(f"{key} {figures[key][0]:.4g}" for key in FIGURES.get(bench, ()) if key in figures)
+    if printed:
+        rows.append(("(figures)", "printed", printed, corner))
     return bench, corner, rows
 
 

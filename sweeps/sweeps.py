@@ -1,11 +1,11 @@
 """The longer sweeps outside CI, written to doc/sweeps.md with the command that made each figure."""
-import re
-import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
+
+from runs import simulate
 
 CONFIG = "sweeps/sweeps.toml"
 OUT = Path("build/sweeps")
@@ -13,16 +13,9 @@ RATE = 10e6
 BINS = (7, 15, 23, 31)
 
 
-def simulate(bench, corner, name, *extra):
-    """Run one bench; return its printed figures, the command and the run folder."""
-    out = OUT / name
-    command = ["signoff", "sim", CONFIG, bench, "--corner", corner, "--out", str(out), *extra]
-    result = subprocess.run(command, capture_output=True, text=True)
-    figures = {}
-    for log in sorted(out.glob("spec/*/*/*.log")):
-        for key, value in re.findall(r"^(\w+) = ([-+0-9.eE]+)\s*$", log.read_text(), re.M):
-            figures.setdefault(key, []).append(float(value))
-    return figures, " ".join(command), result.returncode
+def run(bench, corner, name, *extra):
+    _, figures, command = simulate(CONFIG, bench, corner, OUT / name, *extra)
+    return figures, command
 
 
 def first(figures, key):
@@ -30,7 +23,7 @@ def first(figures, key):
 
 
 def sampler_ron():
-    figures, command, _ = simulate("sampler_ron", "ss_cold", "sampler_ron")
+    figures, command = run("sampler_ron", "ss_cold", "sampler_ron")
     points = sorted((key, values[0]) for key, values in figures.items() if key.startswith("ron_"))
     lines = ["## Sampler on-resistance at ss_cold", "", f"`{command}`", "", "| Figure | Value |", "|---|---|"]
     lines += [f"| {key} | {value:.4g} |" for key, value in points] or ["| none | the bench printed nothing |"]
@@ -43,7 +36,7 @@ def sfdr_over_frequency(jobs):
     def one(case):
         corner, k = case
         fin = k * RATE / 64
-        return case, simulate("sample", corner, f"sfdr_{corner}_{k}", "--samples", "0", "--at", f"fin={fin:g}")
+        return case, run("sample", corner, f"sfdr_{corner}_{k}", "--samples", "0", "--at", f"fin={fin:g}")
 
     with ThreadPoolExecutor(jobs) as pool:
         results = list(pool.map(one, cases))
@@ -56,7 +49,7 @@ def sfdr_over_frequency(jobs):
         "| Corner | k | fin (MHz) | SFDR (dB) | SNDR (dB) | HD3 (dBc) |",
         "|---|---|---|---|---|---|",
     ]
-    for (corner, k), (figures, _, _) in results:
+    for (corner, k), (figures, _) in results:
         lines.append(
             f"| {corner} | {k} | {k * RATE / 64 / 1e6:.5g} | {first(figures, 'sfdr_db')} | "
             f"{first(figures, 'sndr_db')} | {first(figures, 'harmonic3_dbc')} |"
@@ -65,7 +58,7 @@ def sfdr_over_frequency(jobs):
 
 
 def power_up():
-    figures, command, _ = simulate("power_up", "tt", "power_up")
+    figures, command = run("power_up", "tt", "power_up")
     return [
         "## Whole-circuit power-up at tt",
         "",
@@ -82,7 +75,7 @@ def power_up():
 
 
 def reference_shift(jobs):
-    figures, command, _ = simulate("offset", "tt", "reference_shift", "--samples", "30", "-j", str(jobs))
+    figures, command = run("offset", "tt", "reference_shift", "--samples", "30", "-j", str(jobs))
     lines = [
         "## Booster references' shift over mismatch",
         "",
