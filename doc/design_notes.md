@@ -112,3 +112,69 @@ references' (booster offset, the replica branches) moves their currents by 2 to 
 sees 0.2 to 0.6 V more VDS than its reference. The CMFB absorbs the sum through the 40 % of the
 sources that it drives. The `offset` samples at tt show the same mechanism under mismatch: the
 held common mode spreads from 0.81 to 1.01 V over 30 samples.
+
+## Operating-point benches with a common-mode integrator
+The operating-point benches now hold the output common mode with a bench-only integrator on
+`cmfb` (`bench/cm_hold.inc`). Three things went wrong on the way. At a DC gain of 1e6 the
+operating point at fs_hot failed to converge, and ngspice's transient fallback, which cannot charge
+the integrator's 1 F, returned outputs at 0.2 V. Without a limit on the drive, a converged solution
+at tt put `cmfb` 608 V below `vbp`, where the models no longer turn the sources on. And a path of
+1 Tohm into `cmfb` let gate leakage move it by 100 mV. The drive is now limited to `vbp` +-0.5 V
+and reaches `cmfb` through 100 Mohm. Convergence still came and went erratically with the gain and
+the corner (track at ss_cold failed at a gain of 1000 and converged at 100 and 300), so each
+operating point starts from outputs at half the supply and tries gains of 1000, 300, 100 and 3000
+until the outputs sit within 1 mV. Once that holds, the AC figures do not depend on the gain.
+
+## Device probes that the extracted core does not have
+`ota_ac` first read each stack device's margin through `@m.xota.xcore.xm4...` probes. The
+extracted core is one flat subcircuit with renumbered devices, so those probes voided every run on
+the layout. ngspice's `show` listing gives every device's VDS and Vdsat, but cuts names to 20
+characters. The post now takes the least VDS - Vdsat over the OTA's conducting devices and names
+the worst one. On the schematic the name still tells the core from the boosters.
+
+## Next-stage on-resistance read from an unconverged operating point
+`noise` at sf_cold printed 159 uV after the retry of gains went in, against 203 uV before. The
+next stage's on-resistance was read from the first operating point, before any retry, and that
+point had not converged (873 Ohm instead of 323 Ohm). It is now read from the track operating
+point once the outputs sit within 1 mV.
+
+## ngspice lists noise by device only with a summary interval
+`print all` after `noise` gave only the totals on the whole circuit. Per-device totals appear
+only when the `noise` command is given its last argument (points per summary), which `noise`
+now passes.
+
+## Via cuts missing from the drawn core
+The first LVS of `fantail_ota` found 124 nets in the layout against 32 in the schematic. The via
+areas were sized around centres off the 5 nm grid, rounding left some 0.255 um wide, and Magic
+places no cut under 0.26 um, so it wrote the metal without the cut. The script now snaps each
+via's centre to the grid before sizing it.
+
+## Magic's via surround on the generator's columns
+Magic's full rules flagged 4125 via1 surround errors where a via sits on the generator's 0.23 um
+source and drain columns or on a guard-ring strip. Magic checks the surround inside one cell, and
+those columns are narrower than the via. Each via now gets its own metal 1 patch in the same cell.
+
+## Metal 3 of one net too close
+Drops of one net 0.19 um apart broke m3.2, and partly overlapping drops put via3 cuts 0.03 um
+apart. Drops of one net now share a column exactly or keep the full spacing, and a blocked drop
+moves along its strap in 0.4 um steps.
+
+## Guard-ring cells redefine the boundary
+The kit's guard-ring procedure sets `FIXED_BBOX` on its cell, so flattening warned once per ring
+that the boundary was redefined. The ring cells now clear that property.
+
+## Wiring on the fold nodes and outputs
+`signoff extract signoff/fantail_ota.toml` puts 141 to 146 fF of wiring on each fold node and 152
+to 154 fF on each output, against estimates of 20 and 50 fF. Most of it is sidewall coupling
+between the generator's full-height metal 1 columns (fold node to tail 42 fF in the input pair,
+output to PMOS cascode source 49 fF). The open-loop phase margin of `ota_ac` at tt fell from 68.8
+degrees on the schematic to 63.8 extracted, with the first-cut sizes.
+
+## Finger count changes the kit model's current
+The extracted core is a device for each finger, and the kit's model gives a multi-finger device a
+different current from the same fingers drawn apart: at tt one pfet_01v8 of W=46, nf=23 gave 77.3
+uA where 23 separate 2 um devices gave 83.2 uA, and an nfet_01v8 of W=70, L=1, nf=35 gave 814 uA
+against 757 uA (single-device operating points). The mirror ratios of the layout therefore differ
+from the schematic's: at sf_cold `cmfb - vbp` moved from +26.8 mV on the schematic to -22.4 mV
+extracted, and the extracted gain there was 3.4 dB lower. The schematic with every finger as its
+own instance, which would confirm the cause, has not been run.
