@@ -33,7 +33,7 @@ $(BUILD)/clkgen/fantail_clkgen.spice: rtl/fantail_clkgen.sv rtl/synth.ys rtl/gen
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 OTA_CELLS := fantail_folded fantail_booster_n fantail_booster_p
 
-.PHONY: layout ota_schematic
+.PHONY: layout extract ota_schematic
 
 layout: $(BUILD)/layout/fantail_ota.gds
 
@@ -42,6 +42,14 @@ $(BUILD)/layout/fantail_ota.gds: layout/fantail_ota.tcl
 	rm -f $@
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/fantail_ota.tcl > $(@D)/magic.log 2>&1 || { tail -20 $(@D)/magic.log; exit 1; }
 	@test -s $@ || { tail -20 $(@D)/magic.log; exit 1; }
+
+# our own extraction, parallel fingers merged, for the benches
+extract: $(BUILD)/layout/fantail_ota_extracted.spice
+
+$(BUILD)/layout/fantail_ota_extracted.spice: $(BUILD)/layout/fantail_ota.gds layout/extract.tcl
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/extract.tcl > $(@D)/extract.log 2>&1 || { tail -20 $(@D)/extract.log; exit 1; }
+	@test -s $@ || { tail -20 $(@D)/extract.log; exit 1; }
 
 ota_schematic: $(BUILD)/fantail_ota_schematic.spice
 
@@ -55,7 +63,7 @@ sample: all
 	signoff sim signoff/fantail.toml sample --corner tt --samples 0
 
 # every configuration in signoff/; a failing one does not stop the others
-test: all layout ota_schematic
+test: all layout extract ota_schematic
 	$(PYTHON) -m pytest -q tests
 	status=0; for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue;; esac; \

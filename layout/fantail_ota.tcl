@@ -489,6 +489,15 @@ foreach net $ports {
     port make [incr index]
 }
 
+# the inner nets that benches probe, named without ports
+foreach net {xn_p xn_n xp_p xp_n gn_p gn_n gp_p gp_n} {
+    if {![info exists port_at($net)]} { error "net $net has no track" }
+    lassign $port_at($net) x ty
+    box values [grid [expr {$x + 0.1}]]um [grid [expr {$ty - 0.1}]]um \
+        [grid [expr {$x + 0.3}]]um [grid [expr {$ty + 0.1}]]um
+    label $net c metal4
+}
+
 # output
 file mkdir build/layout
 select top cell

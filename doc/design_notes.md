@@ -178,3 +178,13 @@ against 757 uA (single-device operating points). The mirror ratios of the layout
 from the schematic's: at sf_cold `cmfb - vbp` moved from +26.8 mV on the schematic to -22.4 mV
 extracted, and the extracted gain there was 3.4 dB lower. The schematic with every finger as its
 own instance, which would confirm the cause, has not been run.
+
+## Whole-circuit benches slow on the extracted core
+Magic extracts the drawn core finger by finger, 519 devices with the first-cut sizes, and
+`sample` at tt on that netlist had not finished after 12 minutes, against 3 minutes on the
+schematic. The redesigned OTA has about twice as many fingers, which would put CI past its 30
+minutes. `layout/extract.tcl` now extracts the core itself with Magic's conservative merge, which
+joins parallel fingers of equal size and terminals into one instance with `m` (38 devices), and
+both configurations simulate that netlist (`extracted`). LVS still matches it, and `ota_ac` read
+the same gain on it as on signoff's own extraction at every corner (85.98 dB at tt, 66.56 dB at
+sf_cold, first-cut sizes).
