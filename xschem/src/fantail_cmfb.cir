@@ -32,7 +32,7 @@ XM16 refresh_n p2b cmfb vdd pfet_01v8_lvt W=6 L=0.35 nf=1 ; as XM11
 
 * reset amplifier bias
 XM17 reset_source vbp vdd vdd pfet_01v8 W=2 L=1 nf=1 ; half a vbp reference finger, near 4 uA
-XM18 reset_bias initb reset_source vdd pfet_01v8 W=1 L=0.15 nf=1 ; enable
+XM18 reset_bias initb reset_source vdd pfet_01v8 W=1 L=0.5 nf=1 ; enable, long to keep its leakage low in normal operation
 XM19 reset_bias reset_bias vss vss nfet_01v8 W=2 L=1 nf=1 ; mirror for the tail
 XM20 reset_bias initb vss vss nfet_01v8 W=0.42 L=0.15 nf=1 ; holds the tail off in normal operation
 

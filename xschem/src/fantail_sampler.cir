@@ -34,14 +34,14 @@ XM17 p1t p1m vss vss nfet_01v8 W=24 L=0.15 nf=6 ; 1.5 pF of NMOS gate, same fan-
 XM18 p1t p1m vdd vdd pfet_01v8 W=48 L=0.15 nf=12 ; as XM17
 
 * p1e drivers
-XM19 p1em p1e vss vss nfet_01v8 W=0.5 L=0.15 nf=1 ; a twelfth of XM15 for a twelfth of its load, so both chains keep the same stage delays
-XM20 p1em p1e vdd vdd pfet_01v8 W=1 L=0.15 nf=1 ; as XM19
-XM21 p1et p1em vss vss nfet_01v8 W=2 L=0.15 nf=1 ; 0.12 pF of NMOS gate and wire
-XM22 p1et p1em vdd vdd pfet_01v8 W=4 L=0.15 nf=1 ; as XM21
+XM19 p1em p1e vss vss nfet_01v8 W=0.6 L=0.15 nf=1 ; a tenth of XM15 for its smaller load, so both chains keep the first cut's edges and delays
+XM20 p1em p1e vdd vdd pfet_01v8 W=1.2 L=0.15 nf=1 ; as XM19
+XM21 p1et p1em vss vss nfet_01v8 W=2.4 L=0.15 nf=1 ; 0.12 pF of NMOS gate and wire
+XM22 p1et p1em vdd vdd pfet_01v8 W=4.8 L=0.15 nf=2 ; as XM21
 
 * p2 drivers
-XM23 p2b p2 vss vss nfet_01v8 W=12 L=0.15 nf=3 ; 1.35 pF of PMOS gate
-XM24 p2b p2 vdd vdd pfet_01v8 W=24 L=0.15 nf=6 ; as XM23
+XM23 p2b p2 vss vss nfet_01v8 W=14 L=0.15 nf=4 ; 1.35 pF of PMOS gate and the flip gates' wiring
+XM24 p2b p2 vdd vdd pfet_01v8 W=28 L=0.15 nf=7 ; as XM23
 XM25 p2m p2 vss vss nfet_01v8 W=3 L=0.15 nf=1 ; first stage of the NMOS gate drive
 XM26 p2m p2 vdd vdd pfet_01v8 W=6 L=0.15 nf=2 ; as XM25
 XM27 p2t p2m vss vss nfet_01v8 W=6 L=0.15 nf=2 ; 0.3 pF of NMOS gate
