@@ -47,6 +47,7 @@ end
 let ron_mean = mean(ron)
 let ron_max_ratio = maximum(ron)/ron_mean
 let ron_min_ratio = minimum(ron)/ron_mean
+* worst ratio: whichever of the two lies farther from 1
 let ron_worst_ratio = ron_max_ratio
 if 1 - ron_min_ratio > ron_max_ratio - 1
   let ron_worst_ratio = ron_min_ratio

@@ -7,7 +7,7 @@ XC2 cmfb outn cap_mim_m3_1 W=10.45 L=10.45 ; as XC1
 XC5 cmfb vdd cap_mim_m3_1 W=12.1 L=12.1 ; 0.3 pF to vdd lowers the CM loop gain, most needed in track with the next stage off
 
 * refresh capacitors
-XC3 refresh_p charge_p cap_mim_m3_1 W=10.45 L=10.45 ; Cr equal to Cc, so a preset error halves every period; top plate on the cmfb side
+XC3 refresh_p charge_p cap_mim_m3_1 W=10.45 L=10.45 ; Cr equal to Cc, so the error left by the preset falls to about 0.6 of itself each period; top plate on the cmfb side
 XC4 refresh_n charge_n cap_mim_m3_1 W=10.45 L=10.45 ; as XC3
 
 * refresh on p1
@@ -31,14 +31,14 @@ XM15 refresh_n p2t cmfb vss nfet_01v8_lvt W=3 L=0.15 nf=1 ; as XM11
 XM16 refresh_n p2b cmfb vdd pfet_01v8_lvt W=6 L=0.35 nf=1 ; as XM11
 
 * reset amplifier bias
-XM17 reset_source vbp vdd vdd pfet_01v8 W=2 L=1 nf=1 ; half a vbp reference finger, near 4 uA
+XM17 reset_source vbp vdd vdd pfet_01v8 W=2 L=1 nf=1 ; half a vbp reference finger, 4 uA at tt
 XM18 reset_bias initb reset_source vdd pfet_01v8 W=1 L=0.5 nf=1 ; enable, long to keep its leakage low in normal operation
 XM19 reset_bias reset_bias vss vss nfet_01v8 W=2 L=1 nf=1 ; mirror for the tail
 XM20 reset_bias initb vss vss nfet_01v8 W=0.42 L=0.15 nf=1 ; holds the tail off in normal operation
 
 * reset amplifier
 XM21 reset_tail reset_bias vss vss nfet_01v8 W=2 L=1 nf=1 ; copies XM19
-XM22 reset_sense outp reset_tail vss nfet_01v8_lvt W=1 L=1 nf=1 ; lvt, so the tail keeps 0.2 V at ss_cold
+XM22 reset_sense outp reset_tail vss nfet_01v8_lvt W=1 L=1 nf=1 ; lvt, for the tail's headroom at ss_cold
 XM23 reset_sense outn reset_tail vss nfet_01v8_lvt W=1 L=1 nf=1 ; as XM22
 XM24 reset_out vcm reset_tail vss nfet_01v8_lvt W=1 L=1 nf=1 ; as XM22
 XM25 reset_out vcm reset_tail vss nfet_01v8_lvt W=1 L=1 nf=1 ; as XM22

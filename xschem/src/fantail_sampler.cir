@@ -16,10 +16,10 @@ XM5 sump p1et vcmi vss nfet_01v8_lvt W=22.5 L=0.15 nf=3 ; small: its channel cha
 XM6 sumn p1et vcmi vss nfet_01v8_lvt W=22.5 L=0.15 nf=3 ; as XM5
 
 * flip gates on p2
-XM7 plate_p p2t outp vss nfet_01v8_lvt W=60 L=0.15 nf=6 ; inside the hold loop; 32 ohm with XM8 at 0.9 V and 85 C, wider only slows settling
-XM8 plate_p p2b outp vdd pfet_01v8_lvt W=180 L=0.35 nf=18 ; three times XM7, carries the upper half of the output range
-XM9 plate_n p2t outn vss nfet_01v8_lvt W=60 L=0.15 nf=6 ; as XM7
-XM10 plate_n p2b outn vdd pfet_01v8_lvt W=180 L=0.35 nf=18 ; as XM8
+XM7 plate_p p2t outp vss nfet_01v8_lvt W=80 L=0.15 nf=8 ; inside the hold loop; 24 ohm with XM8 at 0.9 V and 85 C. Wider lowers the hold noise at the outputs but slows settling
+XM8 plate_p p2b outp vdd pfet_01v8_lvt W=240 L=0.35 nf=24 ; three times XM7, carries the upper half of the output range
+XM9 plate_n p2t outn vss nfet_01v8_lvt W=80 L=0.15 nf=8 ; as XM7
+XM10 plate_n p2b outn vdd pfet_01v8_lvt W=240 L=0.35 nf=24 ; as XM8
 
 * output short on p1r
 XM11 outp p1rt outn vss nfet_01v8_lvt W=7.5 L=0.15 nf=1 ; 1.5 times the first cut with the hold network
@@ -40,12 +40,12 @@ XM21 p1et p1em vss vss nfet_01v8 W=2.4 L=0.15 nf=1 ; 0.12 pF of NMOS gate and wi
 XM22 p1et p1em vdd vdd pfet_01v8 W=4.8 L=0.15 nf=2 ; as XM21
 
 * p2 drivers
-XM23 p2b p2 vss vss nfet_01v8 W=14 L=0.15 nf=4 ; 1.35 pF of PMOS gate and the flip gates' wiring
-XM24 p2b p2 vdd vdd pfet_01v8 W=28 L=0.15 nf=7 ; as XM23
-XM25 p2m p2 vss vss nfet_01v8 W=3 L=0.15 nf=1 ; first stage of the NMOS gate drive
-XM26 p2m p2 vdd vdd pfet_01v8 W=6 L=0.15 nf=2 ; as XM25
-XM27 p2t p2m vss vss nfet_01v8 W=6 L=0.15 nf=2 ; 0.3 pF of NMOS gate
-XM28 p2t p2m vdd vdd pfet_01v8 W=12 L=0.15 nf=3 ; as XM27
+XM23 p2b p2 vss vss nfet_01v8 W=19 L=0.15 nf=5 ; 1.8 pF of PMOS gate, edges near 0.14 ns, set by the edge of p2 itself
+XM24 p2b p2 vdd vdd pfet_01v8 W=38 L=0.15 nf=10 ; as XM23
+XM25 p2m p2 vss vss nfet_01v8 W=4 L=0.15 nf=1 ; first stage of the NMOS gate drive
+XM26 p2m p2 vdd vdd pfet_01v8 W=8 L=0.15 nf=2 ; as XM25
+XM27 p2t p2m vss vss nfet_01v8 W=8 L=0.15 nf=2 ; 0.4 pF of NMOS gate
+XM28 p2t p2m vdd vdd pfet_01v8 W=16 L=0.15 nf=4 ; as XM27
 
 * p1r drivers
 XM29 p1rb p1r vss vss nfet_01v8 W=1.5 L=0.15 nf=1 ; small short switch
