@@ -2,7 +2,7 @@
 .subckt fantail_sampler vdd vss inp inn outp outn sump sumn vcmi p1 p1e p1r p2
 
 * sampling capacitors
-XC1 sump plate_p cap_mim_m3_1 W=38.6 L=38.6 ; 3.0 pF for 62 uV of kT/C; top plate on the summing node to keep its parasitic off the OTA input
+XC1 sump plate_p cap_mim_m3_1 W=38.6 L=38.6 ; 3.0 pF, 1.5 times the first cut for its kT/C; top plate on the summing node to keep its parasitic off the OTA input
 XC2 sumn plate_n cap_mim_m3_1 W=38.6 L=38.6 ; as XC1
 
 * input gates on p1
