@@ -6,7 +6,7 @@ XM1 ng ng vss vss nfet_01v8 W=10 L=2 nf=2 ; wide, so the sinks under the PMOS re
 XM2 pg ng nr vss nfet_01v8 W=40 L=2 nf=8 ; four times XM1
 XM3 pg pg vdd vdd pfet_01v8 W=4 L=2 nf=1 ; long for supply rejection
 XM4 ng pg vdd vdd pfet_01v8 W=4 L=2 nf=1
-XR1 nr vss vss res_high_po W=1 L=19.2 ; sets the core current, so that a vbn device runs at 10 uA/um at tt
+XR1 nr vss vss res_high_po W=1 L=19.2 ; 9.3 uA in the core at tt
 
 * start-up
 XM5 su vss vdd vdd pfet_01v8 W=0.42 L=16 nf=1 ; weak pull-up, under 1 uA at every corner
@@ -15,59 +15,83 @@ XM7 pg su vss vss nfet_01v8 W=1 L=0.5 nf=1 ; pulls pg low while su is high. Not 
 
 * PMOS sources for the NMOS references
 XM10 ncas pg vdd vdd pfet_01v8 W=8 L=2 nf=2 ; twice the core current
-XM11 vbn pg vdd vdd pfet_01v8 W=8 L=2 nf=2
-XM12 vbp_boost pg vdd vdd pfet_01v8 W=7.5 L=2 nf=2 ; trimmed so the booster_p tail, at 0.75 V drain, gets 10 uA/um
-XM13 gn_rep pg vdd vdd pfet_01v8 W=8 L=2 nf=2
+XM12 vbp_boost pg vdd vdd pfet_01v8 W=4.3 L=2 nf=1 ; the booster_p tail, at 0.75 V drain, gets 0.225 mA
+XM13 gn_rep pg vdd vdd pfet_01v8 W=7.5 L=2 nf=2 ; near the sinks' current density in XM25
+
+* vbn reference current
+* A quarter of the tail's half and of one whole source, from copies of their own references, so
+* that the sinks follow the tail and the sources at every corner and leave cmfb near vbp.
+XM11 vbn vbp_tail vdd vdd pfet_01v8 W=24 L=0.5 nf=12 ; an eighth of the tail
+XM14 vbn vbp vdd vdd pfet_01v8 W=104 L=0.75 nf=52 ; a quarter of a source, trimmed for cmfb at vbp
 
 * NMOS cascode bias
-XM20 ncas ncas vss vss nfet_01v8 W=0.5 L=1 nf=1 ; a quarter of the mirror's W/L
+XM20 ncas ncas vss vss nfet_01v8 W=0.6 L=1 nf=1 ; about four times the sinks' current density, trimmed for vref_n
 
 * vbn reference
-XM21 xn_vbn vbn vss vss nfet_01v8 W=2 L=1 nf=1 ; one 2 um finger, as wide as each sink finger, so the narrow-width shift of Vt matches
-XM22 vbn ncas xn_vbn vss nfet_01v8 W=3 L=1 nf=1 ; 1.5 times the mirror's W/L, so XM21 sits near vref_n like the sinks
+XM21 xn_vbn vbn vss vss nfet_01v8 W=38 L=1 nf=19 ; 1:4 against each sink, in the same 2 um fingers
+XM22 vbn ncas xn_vbn vss nfet_01v8 W=57 L=1 nf=19 ; 1.5 times XM21, so XM21 sits near vref_n like the sinks
 
 * vbp_boost reference
 XM23 xn_boost vbp_boost vss vss nfet_01v8 W=2 L=1 nf=1
 XM24 vbp_boost ncas xn_boost vss nfet_01v8 W=3 L=1 nf=1
 
 * vref_n replica
-XM25 vref_n gn_rep vss vss nfet_01v8 W=2 L=1 nf=1 ; copy of XM21
-XM26 gn_rep ncas vref_n vss nfet_01v8 W=3.5 L=1 nf=1 ; a little wider than XM22 for 50 mV over Vdsat at sf_cold
+XM25 vref_n gn_rep vss vss nfet_01v8 W=2 L=1 nf=1 ; only needs to stay saturated
+XM26 gn_rep ncas vref_n vss nfet_01v8 W=3.5 L=1 nf=1 ; with XM20, puts the sinks 60 to 100 mV over Vdsat across the corners
 
 * NMOS sinks for the PMOS references
 XM30 pcas ng vss vss nfet_01v8 W=10 L=2 nf=2 ; copies XM1
-XM31 vbp_tail ng vss vss nfet_01v8 W=9.3 L=2 nf=2 ; with the tail's 67 fingers gives 0.6 mA at tt
-XM32 vbp ng vss vss nfet_01v8 W=10 L=2 nf=2
-XM33 vbn_boost ng vss vss nfet_01v8 W=9.4 L=2 nf=2 ; trimmed as XM31
-XM34 gp_rep ng vss vss nfet_01v8 W=10 L=2 nf=2
+XM31 vbp_tail ng vss vss nfet_01v8 W=220 L=2 nf=20 ; 0.225 mA, a quarter of the tail
+XM32 vbp ng vss vss nfet_01v8 W=108 L=2 nf=10 ; 0.107 mA, a quarter of the fixed source
+XM33 vbn_boost ng vss vss nfet_01v8 W=8.6 L=2 nf=2 ; 4 uA/um in XM45
+XM34 gp_rep ng vss vss nfet_01v8 W=9.4 L=2 nf=2 ; vref_p replica current
 
 * PMOS cascode bias
 XM40 pcas pcas vdd vdd pfet_01v8 W=0.5 L=0.5 nf=1 ; a quarter of the mirror's W/L
 
 * vbp_tail reference
-XM41 xp_tail vbp_tail vdd vdd pfet_01v8 W=2 L=0.5 nf=1 ; one 2 um finger, as wide as each tail finger
-XM42 vbp_tail pcas xp_tail xp_tail pfet_01v8 W=8 L=0.5 nf=1 ; four times the mirror's W/L, own well
+XM41 xp_tail vbp_tail vdd vdd pfet_01v8 W=50 L=0.5 nf=25 ; 1:4 against the tail, in the same 2 um fingers
+XM42 vbp_tail pcas xp_tail xp_tail pfet_01v8 W=200 L=0.5 nf=25 ; four times XM41, own well
 
 * vbp reference
-XM43 xp_vbp vbp vdd vdd pfet_01v8 W=2 L=0.5 nf=1 ; one 2 um finger, as wide as each PMOS source finger
-XM44 vbp pcas xp_vbp xp_vbp pfet_01v8 W=8 L=0.5 nf=1
+XM43 xp_vbp vbp vdd vdd pfet_01v8 W=88 L=0.75 nf=44 ; 1:4 against each fixed source, in the same 2 um fingers
+XM44 vbp pcas xp_vbp xp_vbp pfet_01v8 W=236 L=0.5 nf=44
 
 * vbn_boost reference
 XM45 xp_boost vbn_boost vdd vdd pfet_01v8 W=2 L=0.5 nf=1
 XM46 vbn_boost pcas xp_boost xp_boost pfet_01v8 W=8 L=0.5 nf=1
 
 * vref_p replica
-XM47 vref_p gp_rep vdd vdd pfet_01v8 W=2 L=0.5 nf=1 ; copy of XM43
-XM48 gp_rep pcas vref_p vref_p pfet_01v8 W=8 L=0.5 nf=1 ; own well, so vref_p sits at least 50 mV over Vdsat below vdd
+XM47 vref_p gp_rep vdd vdd pfet_01v8 W=8 L=0.75 nf=4 ; also carries the well divider
+XM48 gp_rep pcas vref_p vref_p pfet_01v8 W=2.4 L=0.5 nf=1 ; own well; trimmed so vref_p keeps the sources 60 to 85 mV over Vdsat
 
 * PMOS cascode well
-XR40 vref_p vwell vss res_high_po W=1 L=2 ; well at the cascode sources for now
+* The well sits 0.7 of a weak-inversion lvt Vsg under vref_p, which tracks the cascode's own Vt: about
+* 0.5 V at sf_cold, where booster_p needs the cascode's Vsg low, and near 0.25 V at the hot corners,
+* where a deeper well would leave the cascode almost no Vt and forward-bias its sources.
+XM36 well_diode well_diode vref_p vref_p pfet_01v8_lvt W=20 L=1 nf=2 ; weak inversion at every corner
+XM35 well_diode ng vss vss nfet_01v8 W=10 L=2 nf=2 ; the core current
+XR40 vref_p vwell vss res_high_po W=1 L=420
+XR41 vwell well_diode vss res_high_po W=1 L=180
 
-* vcm divider
-XR10 vdd rcm1 vss res_high_po W=1 L=150
-XR11 rcm1 vcm vss res_high_po W=1 L=150
-XR12 vcm rcm2 vss res_high_po W=1 L=150
-XR13 rcm2 vss vss res_high_po W=1 L=150
+* vcm divider, 9 units over 8, for 0.53 VDD
+XR50 vdd rcm1 vss res_high_po W=1 L=35
+XR51 rcm1 rcm2 vss res_high_po W=1 L=35
+XR52 rcm2 rcm3 vss res_high_po W=1 L=35
+XR53 rcm3 rcm4 vss res_high_po W=1 L=35
+XR54 rcm4 rcm5 vss res_high_po W=1 L=35
+XR55 rcm5 rcm6 vss res_high_po W=1 L=35
+XR56 rcm6 rcm7 vss res_high_po W=1 L=35
+XR57 rcm7 vcm vss res_high_po W=1 L=35
+XR58 vcm rcm8 vss res_high_po W=1 L=35
+XR59 rcm8 rcm9 vss res_high_po W=1 L=35
+XR60 rcm9 rcm10 vss res_high_po W=1 L=35
+XR61 rcm10 rcm11 vss res_high_po W=1 L=35
+XR62 rcm11 rcm12 vss res_high_po W=1 L=35
+XR63 rcm12 rcm13 vss res_high_po W=1 L=35
+XR64 rcm13 rcm14 vss res_high_po W=1 L=35
+XR65 rcm14 rcm15 vss res_high_po W=1 L=35
+XR66 rcm15 vss vss res_high_po W=1 L=35
 
 * vcmi divider, 13 units over 5
 XR20 vdd rci1 vss res_high_po W=1 L=40
