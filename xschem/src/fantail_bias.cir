@@ -63,16 +63,16 @@ XM46 vbn_boost pcas xp_boost xp_boost pfet_01v8 W=8 L=0.5 nf=1
 
 * vref_p replica
 XM47 vref_p gp_rep vdd vdd pfet_01v8 W=8 L=0.75 nf=4 ; also carries the well divider
-XM48 gp_rep pcas vref_p vref_p pfet_01v8 W=2.4 L=0.5 nf=1 ; own well; trimmed so vref_p keeps the sources 60 to 85 mV over Vdsat
+XM48 gp_rep pcas vref_p vref_p pfet_01v8 W=2.5 L=0.5 nf=1 ; own well; trimmed so vref_p keeps the sources 50 to 80 mV over Vdsat
 
 * PMOS cascode well
-* The well sits 0.7 of a weak-inversion lvt Vsg under vref_p, which tracks the cascode's own Vt: about
-* 0.5 V at sf_cold, where booster_p needs the cascode's Vsg low, and near 0.25 V at the hot corners,
+* The well sits three quarters of a weak-inversion lvt Vsg under vref_p, which tracks the cascode's own Vt: about
+* 0.55 V at sf_cold, where booster_p needs the cascode's Vsg low, and near 0.26 V at the hot corners,
 * where a deeper well would leave the cascode almost no Vt and forward-bias its sources.
 XM36 well_diode well_diode vref_p vref_p pfet_01v8_lvt W=20 L=1 nf=2 ; weak inversion at every corner
 XM35 well_diode ng vss vss nfet_01v8 W=10 L=2 nf=2 ; the core current
-XR40 vref_p vwell vss res_high_po W=1 L=420
-XR41 vwell well_diode vss res_high_po W=1 L=180
+XR40 vref_p vwell vss res_high_po W=1 L=450
+XR41 vwell well_diode vss res_high_po W=1 L=150
 
 * vcm divider, 9 units over 8, for 0.53 VDD
 XR50 vdd rcm1 vss res_high_po W=1 L=35

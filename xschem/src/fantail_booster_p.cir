@@ -8,6 +8,6 @@ XM2 mirror ref tail vss nfet_01v8 W=32 L=1.5 nf=4 ; near moderate inversion for 
 XM3 out sense tail vss nfet_01v8 W=32 L=1.5 nf=4 ; matches XM2
 
 * mirror
-XM4 mirror mirror vdd vdd pfet_01v8_lvt W=256 L=2 nf=32 ; L=2 for gain; wide, because at fs_hot the output device keeps only about 0.55 V
-XM5 out mirror vdd vdd pfet_01v8_lvt W=256 L=2 nf=32 ; matches XM4
+XM4 mirror mirror vdd vdd pfet_01v8_lvt W=384 L=2 nf=48 ; L=2 for gain; wide, because at fs_hot the output device keeps only about 0.55 V
+XM5 out mirror vdd vdd pfet_01v8_lvt W=384 L=2 nf=48 ; matches XM4
 .ends

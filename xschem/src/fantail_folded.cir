@@ -14,8 +14,8 @@ XM6 outp gn_p xn_p vss nfet_01v8_lvt W=160 L=0.5 nf=16 ; Vdsat 0.13 V at fs_hot;
 XM7 outn gn_n xn_n vss nfet_01v8_lvt W=160 L=0.5 nf=16 ; matches XM6
 
 * PMOS cascodes
-XM8 outp gp_p xp_p vwell pfet_01v8_lvt W=900 L=0.5 nf=60 ; well about 0.5 V under its source and a low current density put Vsg at 0.64 V at sf_cold, where booster_p needs it under 0.68 V
-XM9 outn gp_n xp_n vwell pfet_01v8_lvt W=900 L=0.5 nf=60 ; matches XM8
+XM8 outp gp_p xp_p vwell pfet_01v8_lvt W=960 L=0.5 nf=64 ; well about 0.5 V under its source and a low current density put Vsg at 0.64 V at sf_cold, where booster_p needs it under 0.68 V
+XM9 outn gp_n xp_n vwell pfet_01v8_lvt W=960 L=0.5 nf=64 ; matches XM8
 
 * PMOS sources
 XM10 xp_p vbp vdd vdd pfet_01v8 W=352 L=0.75 nf=176 ; fixed part; L=0.75 for the upper output resistance, wide for Vdsat near 0.2 V at the hot corners
