@@ -22,14 +22,14 @@ XM13 gn_rep pg vdd vdd pfet_01v8 W=7.5 L=2 nf=2 ; near the sinks' current densit
 * A quarter of the tail's half and of one whole source, from copies of their own references, so
 * that the sinks follow the tail and the sources at every corner and leave cmfb near vbp.
 XM11 vbn vbp_tail vdd vdd pfet_01v8 W=24 L=0.5 nf=12 ; an eighth of the tail
-XM14 vbn vbp vdd vdd pfet_01v8 W=104 L=0.75 nf=52 ; a quarter of a source, trimmed for cmfb at vbp
+XM14 vbn vbp vdd vdd pfet_01v8 W=142 L=1 nf=71 ; a quarter of a source, trimmed for cmfb at vbp
 
 * NMOS cascode bias
 XM20 ncas ncas vss vss nfet_01v8 W=0.6 L=1 nf=1 ; about four times the sinks' current density, trimmed for vref_n
 
 * vbn reference
-XM21 xn_vbn vbn vss vss nfet_01v8 W=38 L=1 nf=19 ; 1:4 against each sink, in the same 2 um fingers
-XM22 vbn ncas xn_vbn vss nfet_01v8 W=57 L=1 nf=19 ; 1.5 times XM21, so XM21 sits near vref_n like the sinks
+XM21 xn_vbn vbn vss vss nfet_01v8 W=56 L=1.5 nf=28 ; 1:4 against each sink, in the same 2 um fingers
+XM22 vbn ncas xn_vbn vss nfet_01v8 W=84 L=1.5 nf=28 ; 1.5 times XM21, so XM21 sits near vref_n like the sinks
 
 * vbp_boost reference
 XM23 xn_boost vbp_boost vss vss nfet_01v8 W=2 L=1 nf=1
@@ -54,15 +54,15 @@ XM41 xp_tail vbp_tail vdd vdd pfet_01v8 W=50 L=0.5 nf=25 ; 1:4 against the tail,
 XM42 vbp_tail pcas xp_tail xp_tail pfet_01v8 W=200 L=0.5 nf=25 ; four times XM41, own well
 
 * vbp reference
-XM43 xp_vbp vbp vdd vdd pfet_01v8 W=88 L=0.75 nf=44 ; 1:4 against each fixed source, in the same 2 um fingers
-XM44 vbp pcas xp_vbp xp_vbp pfet_01v8 W=236 L=0.5 nf=44
+XM43 xp_vbp vbp vdd vdd pfet_01v8 W=118 L=1 nf=59 ; 1:4 against each fixed source, in the same 2 um fingers
+XM44 vbp pcas xp_vbp xp_vbp pfet_01v8 W=236 L=0.5 nf=59
 
 * vbn_boost reference
 XM45 xp_boost vbn_boost vdd vdd pfet_01v8 W=2 L=0.5 nf=1
 XM46 vbn_boost pcas xp_boost xp_boost pfet_01v8 W=8 L=0.5 nf=1
 
 * vref_p replica
-XM47 vref_p gp_rep vdd vdd pfet_01v8 W=8 L=0.75 nf=4 ; also carries the well divider
+XM47 vref_p gp_rep vdd vdd pfet_01v8 W=8 L=1 nf=4 ; also carries the well divider
 XM48 gp_rep pcas vref_p vref_p pfet_01v8 W=2.5 L=0.5 nf=1 ; own well; trimmed so vref_p keeps the sources 50 to 80 mV over Vdsat
 
 * PMOS cascode well
