@@ -8,6 +8,6 @@ XM2 mirror ref tail tail pfet_01v8 W=60 L=0.75 nf=12 ; well at the tail takes 0.
 XM3 out sense tail tail pfet_01v8 W=60 L=0.75 nf=12 ; matches XM2
 
 * mirror
-XM4 mirror mirror vss vss nfet_01v8 W=22 L=1.5 nf=2 ; long for gain
-XM5 out mirror vss vss nfet_01v8 W=22 L=1.5 nf=2 ; matches XM4
+XM4 mirror mirror vss vss nfet_01v8 W=8 L=3 nf=1 ; long and narrow, so its gm and noise stay under the inputs'
+XM5 out mirror vss vss nfet_01v8 W=8 L=3 nf=1 ; matches XM4
 .ends
