@@ -63,7 +63,7 @@ XM46 vbn_boost pcas xp_boost xp_boost pfet_01v8 W=8 L=0.5 nf=1
 
 * vref_p replica
 XM47 vref_p gp_rep vdd vdd pfet_01v8 W=8 L=1 nf=4 ; also carries the well divider
-XM48 gp_rep pcas vref_p vref_p pfet_01v8 W=2.5 L=0.5 nf=1 ; own well; trimmed so vref_p keeps the sources 50 to 80 mV over Vdsat
+XM48 gp_rep pcas vref_p vref_p pfet_01v8 W=2.55 L=0.5 nf=1 ; own well; trimmed so vref_p keeps the sources 50 to 80 mV over Vdsat
 
 * PMOS cascode well
 * The well sits three quarters of a weak-inversion lvt Vsg under vref_p, which tracks the cascode's own Vt: about

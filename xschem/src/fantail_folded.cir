@@ -14,8 +14,8 @@ XM6 outp gn_p xn_p vss nfet_01v8_lvt W=240 L=0.75 nf=24 ; gm*ro near 80 at Vdsat
 XM7 outn gn_n xn_n vss nfet_01v8_lvt W=240 L=0.75 nf=24 ; matches XM6
 
 * PMOS cascodes
-XM8 outp gp_p xp_p vwell pfet_01v8_lvt W=960 L=0.5 nf=64 ; well about 0.5 V under its source and a low current density put Vsg at 0.64 V at sf_cold, where booster_p needs it under 0.68 V
-XM9 outn gp_n xp_n vwell pfet_01v8_lvt W=960 L=0.5 nf=64 ; matches XM8
+XM8 outp gp_p xp_p vwell pfet_01v8_lvt W=1024 L=0.5 nf=64 ; well about 0.55 V under its source and a low current density put Vsg near 0.64 V at sf_cold, where booster_p needs it under 0.68 V
+XM9 outn gp_n xp_n vwell pfet_01v8_lvt W=1024 L=0.5 nf=64 ; matches XM8
 
 * PMOS sources
 XM10 xp_p vbp vdd vdd pfet_01v8 W=472 L=1 nf=236 ; fixed part; L=1 for the upper output resistance, wide for Vdsat near 0.2 V at the hot corners
