@@ -10,4 +10,7 @@ XM3 out sense tail tail pfet_01v8 W=60 L=0.75 nf=12 ; matches XM2
 * mirror
 XM4 mirror mirror vss vss nfet_01v8 W=8 L=3 nf=1 ; long and narrow, so its gm and noise stay under the inputs'
 XM5 out mirror vss vss nfet_01v8 W=8 L=3 nf=1 ; matches XM4
+
+* output load
+XC1 out vss cap_mim_m3_1 W=8 L=8 ; slows the booster below the hold loop's crossover; at about 300 MHz its doublet cost 15 degrees of hold margin at ss_cold
 .ends
