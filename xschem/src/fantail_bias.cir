@@ -37,7 +37,7 @@ XM24 vbp_boost ncas xn_boost vss nfet_01v8 W=3 L=1 nf=1
 
 * vref_n replica
 XM25 vref_n gn_rep vss vss nfet_01v8 W=2 L=1 nf=1 ; only needs to stay saturated
-XM26 gn_rep ncas vref_n vss nfet_01v8 W=3.5 L=1 nf=1 ; with XM20, puts the sinks 60 to 100 mV over Vdsat across the corners
+XM26 gn_rep ncas vref_n vss nfet_01v8 W=3.5 L=1 nf=1 ; with XM20, puts the sinks 60 to 110 mV over Vdsat across the corners
 
 * NMOS sinks for the PMOS references
 XM30 pcas ng vss vss nfet_01v8 W=10 L=2 nf=2 ; copies XM1
@@ -63,11 +63,11 @@ XM46 vbn_boost pcas xp_boost xp_boost pfet_01v8 W=8 L=0.5 nf=1
 
 * vref_p replica
 XM47 vref_p gp_rep vdd vdd pfet_01v8 W=8 L=1 nf=4 ; also carries the well divider
-XM48 gp_rep pcas vref_p vref_p pfet_01v8 W=2.55 L=0.5 nf=1 ; own well; trimmed so vref_p keeps the sources 50 to 80 mV over Vdsat
+XM48 gp_rep pcas vref_p vref_p pfet_01v8 W=2.55 L=0.5 nf=1 ; own well; trimmed so vref_p keeps the sources 50 to 90 mV over Vdsat
 
 * PMOS cascode well
-* The well sits three quarters of a weak-inversion lvt Vsg under vref_p, which tracks the cascode's own Vt: about
-* 0.55 V at sf_cold, where booster_p needs the cascode's Vsg low, and near 0.26 V at the hot corners,
+* The well sits three quarters of a weak-inversion lvt Vsg under vref_p, which tracks the cascode's
+* own Vt: 0.57 V at sf_cold, where booster_p needs the cascode's Vsg low, and 0.26 to 0.31 V at the hot corners,
 * where a deeper well would leave the cascode almost no Vt and forward-bias its sources.
 XM36 well_diode well_diode vref_p vref_p pfet_01v8_lvt W=20 L=1 nf=2 ; weak inversion at every corner
 XM35 well_diode ng vss vss nfet_01v8 W=10 L=2 nf=2 ; the core current

@@ -12,5 +12,5 @@ XM4 mirror mirror vdd vdd pfet_01v8_lvt W=384 L=2 nf=48 ; L=2 for gain; wide, be
 XM5 out mirror vdd vdd pfet_01v8_lvt W=384 L=2 nf=48 ; matches XM4
 
 * output load
-XC1 out vdd cap_mim_m3_1 W=12 L=12 ; as in booster_n, keeps its doublet away from the hold loop's crossover
+XC1 out vdd cap_mim_m3_1 W=12 L=12 ; moves the doublet below the hold loop's crossover, as in booster_n
 .ends

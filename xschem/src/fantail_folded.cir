@@ -10,11 +10,11 @@ XM4 xn_p vbn vss vss nfet_01v8 W=224 L=1.5 nf=112 ; 0.975 mA at 0.2 V Vdsat at t
 XM5 xn_n vbn vss vss nfet_01v8 W=224 L=1.5 nf=112 ; matches XM4
 
 * NMOS cascodes
-XM6 outp gn_p xn_p vss nfet_01v8_lvt W=240 L=0.75 nf=24 ; gm*ro near 80 at Vdsat 0.15 V (fs_hot)
+XM6 outp gn_p xn_p vss nfet_01v8_lvt W=240 L=0.75 nf=24 ; L=0.75 for gm*ro, at Vdsat near 0.15 V at fs_hot
 XM7 outn gn_n xn_n vss nfet_01v8_lvt W=240 L=0.75 nf=24 ; matches XM6
 
 * PMOS cascodes
-XM8 outp gp_p xp_p vwell pfet_01v8_lvt W=1024 L=0.5 nf=64 ; well about 0.55 V under its source and a low current density put Vsg near 0.64 V at sf_cold, where booster_p needs it under 0.68 V
+XM8 outp gp_p xp_p vwell pfet_01v8_lvt W=1024 L=0.5 nf=64 ; well about 0.55 V under its source and a low current density put Vsg at 0.55 V at sf_cold, where booster_p needs it under 0.68 V
 XM9 outn gp_n xp_n vwell pfet_01v8_lvt W=1024 L=0.5 nf=64 ; matches XM8
 
 * PMOS sources
