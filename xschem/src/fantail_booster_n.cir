@@ -12,5 +12,5 @@ XM4 mirror mirror vss vss nfet_01v8 W=8 L=3 nf=1 ; long and narrow, so its gm an
 XM5 out mirror vss vss nfet_01v8 W=8 L=3 nf=1 ; matches XM4
 
 * output load
-XC1 out vss cap_mim_m3_1 W=8 L=8 ; Unloaded, both boosters crossed over within a factor of three of the hold loop (250 MHz at ss_cold), and their doublets took 15 degrees of its phase margin.
+XC1 out vss cap_mim_m3_1 W=8 L=8 ; moves the booster's doublet below the hold loop's crossover. Unloaded, both boosters crossed over within a factor of three of it (250 MHz at ss_cold), and the hold loop kept 50.6 degrees there. booster_p needs no load of its own.
 .ends

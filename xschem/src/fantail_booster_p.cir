@@ -10,7 +10,4 @@ XM3 out sense tail vss nfet_01v8 W=32 L=1.5 nf=4 ; matches XM2
 * mirror
 XM4 mirror mirror vdd vdd pfet_01v8_lvt W=384 L=2 nf=48 ; L=2 for gain; wide, because at fs_hot the output device keeps only about 0.55 V
 XM5 out mirror vdd vdd pfet_01v8_lvt W=384 L=2 nf=48 ; matches XM4
-
-* output load
-XC1 out vdd cap_mim_m3_1 W=12 L=12 ; moves the doublet below the hold loop's crossover, as in booster_n
 .ends
