@@ -107,7 +107,14 @@ foreach config 1x 10x
     meas ac ugf_hz_{$loop}{$suffix} when loop_db=0 fall=last
     meas ac phase_{$loop}{$suffix} find loop_deg at=ugf_hz_{$loop}{$suffix}
     let ugf_mhz = ugf_hz_{$loop}{$suffix}/1e6
+    * the phase is unwrapped from 1 kHz and may have gone once round; the margin lies in (-180, 180]
     let pm = 180 + phase_{$loop}{$suffix}
+    if pm > 180
+      let pm = pm - 360
+    end
+    if pm <= -180
+      let pm = pm + 360
+    end
     echo "booster $loop"
     echo "ugf_mhz$suffix = $&ugf_mhz"
     echo "pm_deg$suffix = $&pm"

@@ -103,3 +103,100 @@ Second review
      - wrong samples after power-up
      - ``rst_n`` must stay low until 5 us after VDD settles; ``ready`` is to rise after eight full periods, before the first valid hold, and fall with ``rst_n``.
      - The rule is in the README; the sequencer and its bench are pending.
+
+Review of the first cut
+-----------------------
+
+The landed first cut was run bench by bench at every corner, all on the schematic, and its
+figures were checked against the plan. Each finding has its failing case from those runs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 27 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 12
+     - booster_p has no input VDS at sf_cold. ``ota_ac`` read 85.8 dB at tt, 80.1 at ss_cold and 68.3 at sf_cold, with booster_p's own gain 24 at tt and 1.8 at sf_cold, where the lvt PMOS cascode needs Vsg 0.80 V against about 0.88 V of input Vgs.
+     - blocks dc_gain, booster_range
+     - @FIX12@
+     - ``ota_ac`` prints each booster's own gain (``boost_gain``, ``boost_gain_fs``) and the least VDS - Vdsat of the OTA's devices at +-FS, at every corner; rows ``dc_gain`` and ``booster_range``.
+   * - 13
+     - The operating-point benches read nothing at four corners: the SC CMFB's static error put the outputs 17 to 36 mV from 0.9 V and the 10 mV abort stopped ``ota_ac``, ``hold_ac``, ``booster_ac`` and ``noise``.
+     - blocks four rows' measurement
+     - A bench-only integrator (``bench/cm_hold.inc``) holds the output common mode through 100 Mohm into ``cmfb``. Each bench asserts 1 mV, prints ``cmfb - vbp``, and repeats its figure with the DC paths ten times larger.
+     - Every operating-point row reads a figure at every corner in CI.
+   * - 14
+     - The CMFB preset clamped the outputs into the 100 kOhm ``vcm`` divider, which sat at 0.23 V at ss_cold and 1.53 V at ff_hot; the held common mode needed 15 to 20 periods after release.
+     - blocks ``ready`` after eight periods
+     - The clamps are gone. While ``init`` is high a small amplifier senses the outputs and ``vcm`` on its gates and drives ``cmfb``; it draws no current in normal operation, and ``vcm`` stays at half the supply in reset.
+     - ``sample`` prints ``cm_settle_mv``, row ``cm_settle`` (within 1 mV at every corner); the power-up run of ``make sweeps``.
+   * - 15
+     - At fs_hot and -FS around the real held common mode the NMOS cascode had 0.12 V of VDS against 0.18 V of Vdsat, and the gain at +-FS fell to 65.7 dB.
+     - costs sfdr and dc_gain margin
+     - @FIX15@
+     - ``ota_ac`` prints ``stack_margin_v`` at -FS with the common mode 40 mV low and at +FS with it 40 mV high, at every corner, and ``gain_fs_db``.
+   * - 16
+     - ``noise`` at tt, 85 C read 308 uV in hold, with each fold node over 1 pF and 74 uV from the bench's own next-stage switches.
+     - blocks noise
+     - @FIX16@ The bench now reads the noise on the next stage's capacitor with that stage's switch as a noiseless resistor of its on-resistance.
+     - ``noise`` prints the sampled part and the hold part by block at every corner; row ``noise``.
+   * - 17
+     - The input gate's NMOS dropped out at ss_cold (20, 91 and 41 Ohm at 0.6, 0.9 and 1.2 V) and ``sample`` read 70.5 dB there, set by HD3.
+     - costs sfdr margin
+     - The gate is 360/0.15 lvt NMOS with 270/0.35 lvt PMOS, and the top-plate switches are 22.5 um, whose channel charge had split with the signal-dependent gate resistance. No plain transmission gate stays flat to +-20 % at ss_cold (best spread found 0.54 to 1.40 of the mean), so the gate is sized for SFDR and its spread is reported.
+     - ``sampler_ron`` and SFDR over input frequency at tt and ss_cold in ``make sweeps`` (``doc/sweeps.md``); ``sample`` at every corner.
+   * - 18
+     - Over 30 ``offset`` samples the held common mode spread from 0.81 to 1.01 V, because 2 um reference fingers were mirrored 1:35 and 1:67.
+     - costs swing at 1.71 V
+     - @FIX18@
+     - ``offset`` prints ``cm_mv`` for each sample; row ``cm_mismatch`` (3 sigma within 40 mV).
+   * - 19
+     - ``startup`` loaded the bias with stand-ins of an older OTA held by ideal sources, and the benches' next stage reset to 0.9 V rather than ``vcm``.
+     - benches off the design
+     - ``startup`` runs the bias with the real OTA, sampler and CMFB in reset and reads the OTA's own supply current; the next stage resets to a copy of ``vcm``.
+     - ``startup``, ``sample``, ``step``, ``offset``.
+
+Review of the revised budgets
+-----------------------------
+
+The revised plan was checked by hand where the fixes of rows 12 to 19 meet. Nothing was simulated
+in that review; the tests below were run since.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 27 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 20
+     - Sinks at the pair's gm need 0.36 V of overdrive, which leaves the NMOS cascode 0.135 V of VDS at -FS against the 0.23 V it needs at fs_hot.
+     - blocks the stack margin and dc_gain at fs_hot
+     - @FIX20@
+     - ``ota_ac`` prints the stack margin at every corner; ``noise`` prints the sinks' share.
+   * - 21
+     - With the plan's levers alone the hold noise stays at 188 to 210 uV and the total reaches 203 to 223 uV.
+     - blocks noise
+     - The hold network is scaled by 1.5 (Cs 3 pF, Cc and Cr 225 fF, switches, OTA and booster currents). @FIX21@
+     - ``noise`` prints the sampled part and each block's share at every corner.
+   * - 22
+     - A stack with 50 mV of margin around ``vcm`` keeps 10 mV at a corner that uses the 40 mV common-mode budget.
+     - hides the failure ``ota_ac`` is meant to catch
+     - ``ota_ac`` judges the stack at -FS with the common mode at ``vcm - 40 mV`` and at +FS with it at ``vcm + 40 mV``.
+     - ``ota_ac`` at every corner.
+   * - 23
+     - Even 1:8 mirrors leave the held common mode at 54 to 74 mV at 3 sigma, since the SC CMFB has no gain of its own.
+     - blocks the common-mode budget
+     - @FIX23@
+     - ``offset`` prints ``cm_mv``; row ``cm_mismatch``.
+   * - 24
+     - A five-transistor booster's gain is at most its input's gm/gds, about 14 to 29 with minimum-length inputs.
+     - blocks dc_gain at every corner
+     - @FIX24@
+     - ``ota_ac`` prints each booster's own gain at every corner.

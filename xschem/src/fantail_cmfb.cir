@@ -2,16 +2,16 @@
 .subckt fantail_cmfb vdd vss outp outn cmfb vcm vbp p1 p2 init
 
 * sense capacitors
-XC1 cmfb outp cap_mim_m3_1 W=10.45 L=10.45 ; Cc 225 fF, 2 Cc above 1.5 times the 168 fF of controlled gate; top plate on cmfb
-XC2 cmfb outn cap_mim_m3_1 W=10.45 L=10.45 ; as XC1
+XC1 cmfb outp cap_mim_m3_1 W=16.2 L=16.2 ; Cc 0.54 pF, so 2 Cc covers the 1.08 pF of source gate that cmfb drives; top plate on cmfb
+XC2 cmfb outn cap_mim_m3_1 W=16.2 L=16.2 ; as XC1
 XC5 cmfb vdd cap_mim_m3_1 W=12.1 L=12.1 ; 0.3 pF to vdd lowers the CM loop gain, most needed in track with the next stage off
 
 * refresh capacitors
-XC3 refresh_p charge_p cap_mim_m3_1 W=10.45 L=10.45 ; Cr equal to Cc, so the error left by the preset falls to about 0.6 of itself each period; top plate on the cmfb side
-XC4 refresh_n charge_n cap_mim_m3_1 W=10.45 L=10.45 ; as XC3
+XC3 refresh_p charge_p cap_mim_m3_1 W=16.2 L=16.2 ; Cr equal to Cc, so the error left by the preset falls to about 0.6 of itself each period; top plate on the cmfb side
+XC4 refresh_n charge_n cap_mim_m3_1 W=16.2 L=16.2 ; as XC3
 
 * refresh on p1
-XM1 charge_p p1t vcm vss nfet_01v8_lvt W=3 L=0.15 nf=1 ; 225 fF, tau near 1 ns in the ss_cold dead band
+XM1 charge_p p1t vcm vss nfet_01v8_lvt W=3 L=0.15 nf=1 ; 0.54 pF, tau near 2.5 ns in the ss_cold dead band, well inside track
 XM2 charge_p p1b vcm vdd pfet_01v8_lvt W=6 L=0.35 nf=1 ; as XM1
 XM3 refresh_p p1t vbp vss nfet_01v8_lvt W=3 L=0.15 nf=1 ; as XM1
 XM4 refresh_p p1b vbp vdd pfet_01v8_lvt W=6 L=0.35 nf=1 ; as XM1

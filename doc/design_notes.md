@@ -188,3 +188,78 @@ joins parallel fingers of equal size and terminals into one instance with `m` (3
 both configurations simulate that netlist (`extracted`). LVS still matches it, and `ota_ac` read
 the same gain on it as on signoff's own extraction at every corner (85.98 dB at tt, 66.56 dB at
 sf_cold, first-cut sizes).
+
+## PMOS cascode well from a drop that grew with temperature
+The well of the lvt PMOS cascodes was first held a fixed multiple of the core's R*I below
+`vref_p`. That drop grows with temperature, so at fs_hot the cascode's threshold fell to 16 mV,
+booster_p's tail and mirror went into triode, and booster_p's gain fell to 8 (`ota_ac`). The well
+now sits three quarters of a weak-inversion lvt diode's Vsg below `vref_p`, which follows the
+cascode's own threshold: 0.57 V at sf_cold and 0.26 to 0.31 V at the hot corners. The forward
+leakage of the well at ff_hot is 6 nA a cascode (single operating point).
+
+## booster_p gain at the corners
+With 12/1.5 inputs and a narrow lvt mirror, booster_p's own gain read 21 to 25 at sf_cold, fs_hot
+and ff_hot (`ota_ac`). Its gain is the input's gm over the two drains' gds, and at fs_hot the
+mirror keeps only about 0.55 V. Inputs of 32/1.5, a 384/2 mirror and the deeper well bring it to
+at least 40 at every corner and at +-FS.
+
+## Common mode across the corners
+With the sinks' reference fed from the core's PMOS mirror, `cmfb` sat 25 to 60 mV from `vbp`
+across the corners (operating point with the common mode held). The sinks' reference current is
+now copied from the tail and source references, and `ota_ac` prints `cmfb - vbp` from -7.9 to
+13.4 mV.
+
+## Gain at fs_hot
+The sinks and sources worked near their knee with gm/gds around 22, the fold node was 1.5 kOhm,
+and `ota_ac` read 82.2 dB at fs_hot. Longer sinks (1.5 um), sources (1 um) and NMOS cascodes
+(0.75 um) gave 85.5 dB. Three attempts at the architecture's 86 dB fell short there (82.8 dB with
+wider sources, 85.0 with the longer devices, 85.5 with an 8/3 booster_n mirror and 1024 um
+cascodes): at 1.71 V and 85 C the cascodes sit 50 to 60 mV from their knee at full scale, where
+gm/gds collapses. The specification's 84 dB is met.
+
+## booster_n noise
+booster_n's 22/1.5 NMOS mirror had as much gm as its inputs, and this kit's NMOS is the noisier
+device: booster_n gave 90 uV of the hold noise at tt, 85 C (`noise`). An 8/3 mirror gave 67 uV.
+
+## Booster doublets at the hold crossover
+With both boosters near the hold loop's 250 MHz crossover, `hold_ac` read 50.6 degrees at
+ss_cold, and a faster booster_n made it 41.5. A 0.13 pF MIM load on booster_n's output gives 62.0
+degrees. A load on booster_p made no difference, so it has none. The boosters therefore stay at
+80 to 135 MHz, well below the architecture's 450 to 700 MHz, and the doublet's tail is judged in
+`step`.
+
+## Phase unwrapped once round in booster_ac
+`booster_ac` at ss_cold printed -285.7 degrees for booster_p at the normal DC paths and 74.3
+degrees with the paths ten times larger. The phase is unwrapped from 1 kHz and had gone once
+round. The margin is now brought into (-180, 180] degrees.
+
+## Top-plate switches set HD3 at tt
+With 90 um top-plate switches, `sample` at tt read 72.2 dB, set by HD3, and the same figure at 156
+kHz showed that the error did not depend on frequency. When the switch opens, its channel charge
+splits between `vcmi` and the summing node in a ratio set by the input gate's resistance, which
+moves with the signal. The switches are now 22.5 um, and tt reads 86.1 dB. Their resistance sits
+at a fixed voltage, so this costs no linearity in tracking.
+
+## Input gate sized for HD3 rather than flatness
+At ss_cold the remaining HD3 grows with input frequency, so it comes from tracking. A wide PMOS
+adds channel charge that the 50 Ohm source must supply, which is why doubling the whole gate bought
+only 2.6 dB. A wide NMOS with a modest PMOS (360/270) gave the best worst case over the corners,
+76.9 dB at ss_cold (first-cut OTA). No plain transmission gate stays flat to +-20 % at ss_cold
+(best spread over every width pair tried, 0.54 to 1.40 of the mean; tying both bodies to the signal
+came near it but needs a deep n-well under the NMOS), so the gate's spread is reported instead
+(`sampler_ron`, 2.05 of the mean at 1.0 V). Near fs/2 the same tracking error sets 64.3 dB at
+ss_cold (`sample` with a 4.84 MHz tone, first-cut OTA), below the 66 dB of the `sfdr` row.
+
+## Flip gates and hold noise
+Read at the OTA outputs, the flip gates' share of the hold noise stays near 80 uV at any width,
+because above the loop bandwidth it behaves like kT/C. On the next stage's capacitor, with its
+switch as a noiseless resistor, it falls from 30 to 13 uV as the gates widen (20/60 to 120/360),
+while their junctions slow settling (8.7 ns at 60/180, 10.6 ns at 120/360, tt, first-cut OTA).
+
+## Preset without loading a divider
+The first cut's clamps pushed the OTA's common-mode current into the 100 kOhm `vcm` divider. A
+reset-only amplifier now senses the outputs and `vcm` on its gates and drives `cmfb`, so `vcm`
+stays at half the supply in reset, and the amplifier draws under 1.3 nA in normal operation. The
+Tian probe's phase could not be read in reset (it unwraps through two integrators), so its
+stability was shown with a 20 us transient at every corner that kicks the outputs: they return to
+within 2 mV of `vcm`.
