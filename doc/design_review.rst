@@ -122,7 +122,7 @@ figures were checked against the plan. Each finding has its failing case from th
    * - 12
      - booster_p has no input VDS at sf_cold. ``ota_ac`` read 85.8 dB at tt, 80.1 at ss_cold and 68.3 at sf_cold, with booster_p's own gain 24 at tt and 1.8 at sf_cold, where the lvt PMOS cascode needs Vsg 0.80 V against about 0.88 V of input Vgs.
      - blocks dc_gain, booster_range
-     - @FIX12@
+     - booster_p's inputs are nfet_01v8 of 32/1.5 with a 384/2 lvt mirror. The PMOS cascodes are 1024/0.5 lvt at a low current density, in a well held three quarters of an lvt diode's Vsg below their source (0.57 V at sf_cold), which brings their Vsg near 0.55 V there. Each booster's own gain is then at least 40 at every corner and at +-FS.
      - ``ota_ac`` prints each booster's own gain (``boost_gain``, ``boost_gain_fs``) and the least VDS - Vdsat of the OTA's devices at +-FS, at every corner; rows ``dc_gain`` and ``booster_range``.
    * - 13
      - The operating-point benches read nothing at four corners: the SC CMFB's static error put the outputs 17 to 36 mV from 0.9 V and the 10 mV abort stopped ``ota_ac``, ``hold_ac``, ``booster_ac`` and ``noise``.
@@ -137,12 +137,12 @@ figures were checked against the plan. Each finding has its failing case from th
    * - 15
      - At fs_hot and -FS around the real held common mode the NMOS cascode had 0.12 V of VDS against 0.18 V of Vdsat, and the gain at +-FS fell to 65.7 dB.
      - costs sfdr and dc_gain margin
-     - @FIX15@
+     - Sinks of 224/1.5 at about 0.2 V of Vdsat at tt (0.25 V at fs_hot), ``vref_n`` and ``vref_p`` retrimmed in their replicas, and ``vcm`` at 9/17 of the supply (0.53 VDD).
      - ``ota_ac`` prints ``stack_margin_v`` at -FS with the common mode 40 mV low and at +FS with it 40 mV high, at every corner, and ``gain_fs_db``.
    * - 16
      - ``noise`` at tt, 85 C read 308 uV in hold, with each fold node over 1 pF and 74 uV from the bench's own next-stage switches.
      - blocks noise
-     - @FIX16@ The bench now reads the noise on the next stage's capacitor with that stage's switch as a noiseless resistor of its on-resistance.
+     - The hold network is scaled by 1.5 (row 21), booster_n's mirror is 8/3 for less noise on the fold nodes, and the flip gates are 80/240. The fold nodes carry about 0.6 pF and the PMOS cascode sources about 1.0 pF (device estimate), over their 0.6 pF budget. The bench now reads the noise on the next stage's capacitor with that stage's switch as a noiseless resistor of its on-resistance.
      - ``noise`` prints the sampled part and the hold part by block at every corner; row ``noise``.
    * - 17
      - The input gate's NMOS dropped out at ss_cold (20, 91 and 41 Ohm at 0.6, 0.9 and 1.2 V) and ``sample`` read 70.5 dB there, set by HD3.
@@ -152,7 +152,7 @@ figures were checked against the plan. Each finding has its failing case from th
    * - 18
      - Over 30 ``offset`` samples the held common mode spread from 0.81 to 1.01 V, because 2 um reference fingers were mirrored 1:35 and 1:67.
      - costs swing at 1.71 V
-     - @FIX18@
+     - References of 1:4 for the tail, sinks and sources, in fingers as wide as the mirrored devices'; the sinks' reference current is copied from the tail and source references rather than from the core's PMOS mirror.
      - ``offset`` prints ``cm_mv`` for each sample; row ``cm_mismatch`` (3 sigma within 40 mV).
    * - 19
      - ``startup`` loaded the bias with stand-ins of an older OTA held by ideal sources, and the benches' next stage reset to 0.9 V rather than ``vcm``.
@@ -178,12 +178,12 @@ in that review; the tests below were run since.
    * - 20
      - Sinks at the pair's gm need 0.36 V of overdrive, which leaves the NMOS cascode 0.135 V of VDS at -FS against the 0.23 V it needs at fs_hot.
      - blocks the stack margin and dc_gain at fs_hot
-     - @FIX20@
+     - Sinks at about 0.2 V of Vdsat at tt and 0.25 V at fs_hot, 1.5 um long for their gds near the knee, with ``vref_n`` from its replica. Their noise is taken back by the scale of row 21, and they still carry the largest share of the hold noise.
      - ``ota_ac`` prints the stack margin at every corner; ``noise`` prints the sinks' share.
    * - 21
      - With the plan's levers alone the hold noise stays at 188 to 210 uV and the total reaches 203 to 223 uV.
      - blocks noise
-     - The hold network is scaled by 1.5 (Cs 3 pF, Cc and Cr 225 fF, switches, OTA and booster currents). @FIX21@
+     - The hold network is scaled by 1.5 (Cs 3 pF, Cc and Cr 225 fF, switches, OTA and booster currents). The OTA's tail is 0.9 mA with a 540/0.5 lvt input pair.
      - ``noise`` prints the sampled part and each block's share at every corner.
    * - 22
      - A stack with 50 mV of margin around ``vcm`` keeps 10 mV at a corner that uses the 40 mV common-mode budget.
@@ -193,10 +193,10 @@ in that review; the tests below were run since.
    * - 23
      - Even 1:8 mirrors leave the held common mode at 54 to 74 mV at 3 sigma, since the SC CMFB has no gain of its own.
      - blocks the common-mode budget
-     - @FIX23@
+     - References of 1:4 (row 18). The part of the PMOS sources that ``cmfb`` drives is a fifth of them, with 1.08 pF of gate at tt, and Cc and Cr are 0.54 pF each so that 2 Cc covers it.
      - ``offset`` prints ``cm_mv``; row ``cm_mismatch``.
    * - 24
      - A five-transistor booster's gain is at most its input's gm/gds, about 14 to 29 with minimum-length inputs.
      - blocks dc_gain at every corner
-     - @FIX24@
+     - booster_p's inputs are 32/1.5 nfet_01v8 with a 384/2 lvt mirror. booster_n keeps 60/0.75 pfet_01v8 inputs with their well on its tail, for the tail's headroom at ss_cold, and takes its gain from an 8/3 mirror.
      - ``ota_ac`` prints each booster's own gain at every corner.
