@@ -6,7 +6,7 @@ XSCHEM_HOME := $(abspath $(BUILD)/home)
 NETLISTS := $(CELLS:%=$(BUILD)/xschem/%.spice)
 PYTHON ?= python3
 
-.PHONY: all netlists schematics clkgen sample test crossings sweeps clean
+.PHONY: all netlists clkgen sample test crossings sweeps clean
 
 all: netlists clkgen
 
@@ -17,10 +17,6 @@ $(BUILD)/xschem/%.spice: xschem/%.sch xschem/xschemrc
 	@mkdir -p $(@D) $(XSCHEM_HOME)/.xschem
 	HOME=$(XSCHEM_HOME) xschem -n -s -q -x --rcfile xschem/xschemrc -o $(@D) -N $(@F) $<
 	@grep -q '^\.subckt $*' $@ || { echo "$@: no .subckt line"; rm -f $@; exit 1; }
-
-# the schematics are typed out from their device lists
-schematics:
-	$(PYTHON) xschem/gen_sch.py $(CELLS:%=xschem/src/%.cir)
 
 clkgen: $(BUILD)/clkgen/fantail_clkgen.spice
 
