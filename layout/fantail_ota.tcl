@@ -2,29 +2,29 @@
 
 # sizes: model, W and L in um, fingers
 set size {
-    M1     {pfet_01v8      134  0.5   67}
-    M2     {pfet_01v8_lvt  360  0.5   36}
-    M3     {pfet_01v8_lvt  360  0.5   36}
-    M4     {nfet_01v8       70  1     35}
-    M5     {nfet_01v8       70  1     35}
-    M6     {nfet_01v8_lvt  120  0.75  12}
-    M7     {nfet_01v8_lvt  120  0.75  12}
-    M8     {pfet_01v8_lvt  600  0.75  40}
-    M9     {pfet_01v8_lvt  600  0.75  40}
-    M10    {pfet_01v8       46  0.5   23}
-    M11    {pfet_01v8       30  0.5   15}
-    M12    {pfet_01v8       46  0.5   23}
-    M13    {pfet_01v8       30  0.5   15}
-    bn.M1  {pfet_01v8       25  0.5    5}
-    bn.M2  {pfet_01v8       60  0.75  12}
-    bn.M3  {pfet_01v8       60  0.75  12}
-    bn.M4  {nfet_01v8       10  1      2}
-    bn.M5  {nfet_01v8       10  1      2}
-    bp.M1  {nfet_01v8       15  1      2}
-    bp.M2  {nfet_01v8       14  0.5    2}
-    bp.M3  {nfet_01v8       14  0.5    2}
-    bp.M4  {pfet_01v8_lvt   16  0.6    4}
-    bp.M5  {pfet_01v8_lvt   16  0.6    4}
+    M1     {pfet_01v8      200   0.5  100}
+    M2     {pfet_01v8_lvt  540   0.5   54}
+    M3     {pfet_01v8_lvt  540   0.5   54}
+    M4     {nfet_01v8      224   1.5  112}
+    M5     {nfet_01v8      224   1.5  112}
+    M6     {nfet_01v8_lvt  240   0.75  24}
+    M7     {nfet_01v8_lvt  240   0.75  24}
+    M8     {pfet_01v8_lvt 1024   0.5   64}
+    M9     {pfet_01v8_lvt 1024   0.5   64}
+    M10    {pfet_01v8      472   1    236}
+    M11    {pfet_01v8      104   1     52}
+    M12    {pfet_01v8      472   1    236}
+    M13    {pfet_01v8      104   1     52}
+    bn.M1  {pfet_01v8       37.5 0.5    5}
+    bn.M2  {pfet_01v8       60   0.75  12}
+    bn.M3  {pfet_01v8       60   0.75  12}
+    bn.M4  {nfet_01v8        8   3      1}
+    bn.M5  {nfet_01v8        8   3      1}
+    bp.M1  {nfet_01v8       45   1      6}
+    bp.M2  {nfet_01v8       32   1.5    4}
+    bp.M3  {nfet_01v8       32   1.5    4}
+    bp.M4  {pfet_01v8_lvt  384   2     48}
+    bp.M5  {pfet_01v8_lvt  384   2     48}
 }
 set dummy_fingers 2
 
@@ -70,36 +70,56 @@ set ports {vdd vss inp inn outp outn cmfb vbp_tail vbn vbp vref_n vref_p vbn_boo
 # floor plan: rows from the top, groups from the left
 # A group is one guard ring around a row of units, with the ring's net and the channel that
 # the ring drops to. A device named more than once is split into that many parallel units,
-# and a dummy is a unit whose terminals are all on the ring's net.
+# and a dummy is a unit whose terminals are all on the ring's net. A flipped group sends each
+# strap to the other channel, so that two facing rows share the tracks of their drains.
 set groups {
-    sources    {vdd      up   {dummy M10 M11 M12 M13 M13 M12 M11 M10 dummy}}
-    bpp_n      {vss      up   {bpp.M1 bpp.M2 bpp.M3 bpp.M3 bpp.M2}}
-    pcas_top   {vwell    down {dummy M8 M9 M9 M8 dummy}}
-    bpn_n      {vss      up   {bpn.M2 bpn.M3 bpn.M3 bpn.M2 bpn.M1}}
-    bpp_p      {vdd      down {bpp.M4 bpp.M5 bpp.M5 bpp.M4}}
-    pcas_low   {vwell    up   {dummy M9 M8 M8 M9 dummy}}
-    bpn_p      {vdd      down {bpn.M4 bpn.M5 bpn.M5 bpn.M4}}
-    bnp_in     {bnp.tail down {bnp.M2 bnp.M3 bnp.M3 bnp.M2}}
-    ncas_top   {vss      down {dummy M6 M7 dummy}}
-    bnn_in     {bnn.tail down {bnn.M2 bnn.M3 bnn.M3 bnn.M2}}
-    bnp_n      {vss      down {bnp.M4 bnp.M5 bnp.M5 bnp.M4}}
-    bnp_tail   {vdd      up   {bnp.M1}}
-    ncas_low   {vss      down {dummy M7 M6 dummy}}
-    bnn_tail   {vdd      up   {bnn.M1}}
-    bnn_n      {vss      down {bnn.M4 bnn.M5 bnn.M5 bnn.M4}}
-    sinks_top  {vss      down {dummy M4 M5 M5 M4 dummy}}
-    sinks_low  {vss      up   {dummy M5 M4 M4 M5 dummy}}
-    pair       {tail     down {dummy M2 M3 M3 M2 dummy}}
-    tail       {vdd      down {dummy M1 M1 dummy}}
+    src1      {vdd      up   {dummy M10 M12 M11 M13 M13 M11 M12 M10 dummy}}
+    src2      {vdd      down {dummy M12 M10 M13 M11 M11 M13 M10 M12 dummy} flip}
+    src3      {vdd      up   {dummy M10 M12 M11 M13 M13 M11 M12 M10 dummy}}
+    src4      {vdd      down {dummy M12 M10 M13 M11 M11 M13 M10 M12 dummy} flip}
+    src5      {vdd      up   {dummy M10 M12 M11 M13 M13 M11 M12 M10 dummy}}
+    bpp_in    {vss      down {bpp.M2 bpp.M3 bpp.M3 bpp.M2}}
+    pcas_top  {vwell    down {dummy M8 M9 M9 M8 dummy}}
+    bpn_in    {vss      down {bpn.M2 bpn.M3 bpn.M3 bpn.M2}}
+    bpp_tail  {vss      up   {bpp.M1}}
+    pcas_low  {vwell    up   {dummy M9 M8 M8 M9 dummy} flip}
+    bpn_tail  {vss      up   {bpn.M1}}
+    bpp_m1    {vdd      down {bpp.M4 bpp.M5 bpp.M5 bpp.M4}}
+    bpn_m1    {vdd      down {bpn.M4 bpn.M5 bpn.M5 bpn.M4}}
+    bpp_m2    {vdd      up   {bpp.M5 bpp.M4 bpp.M4 bpp.M5} flip}
+    bpn_m2    {vdd      up   {bpn.M5 bpn.M4 bpn.M4 bpn.M5} flip}
+    bpp_m3    {vdd      up   {bpp.M4 bpp.M5 bpp.M5 bpp.M4} flip}
+    bpn_m3    {vdd      up   {bpn.M4 bpn.M5 bpn.M5 bpn.M4} flip}
+    bnp_n     {vss      up   {bnp.M4 bnp.M5}}
+    bnp_tail  {vdd      up   {bnp.M1}}
+    bnp_in    {bnp.tail up   {bnp.M2 bnp.M3 bnp.M3 bnp.M2}}
+    ncas      {vss      up   {dummy M6 M7 M7 M6 dummy}}
+    bnn_in    {bnn.tail up   {bnn.M2 bnn.M3 bnn.M3 bnn.M2}}
+    bnn_tail  {vdd      up   {bnn.M1}}
+    bnn_n     {vss      up   {bnn.M5 bnn.M4}}
+    sink1     {vss      down {dummy M4 M5 M5 M4 dummy}}
+    sink2     {vss      up   {dummy M5 M4 M4 M5 dummy} flip}
+    sink3     {vss      down {dummy M4 M5 M5 M4 dummy}}
+    sink4     {vss      up   {dummy M5 M4 M4 M5 dummy} flip}
+    pair      {tail     down {dummy M2 M3 M3 M2 dummy}}
+    tail      {vdd      down {dummy M1 M1 dummy}}
 }
 set rows {
-    {sources}
-    {bpp_n pcas_top bpn_n}
-    {bpp_p pcas_low bpn_p}
-    {bnp_in ncas_top bnn_in}
-    {bnp_n bnp_tail ncas_low bnn_tail bnn_n}
-    {sinks_top}
-    {sinks_low}
+    {src1}
+    {src2}
+    {src3}
+    {src4}
+    {src5}
+    {bpp_in pcas_top bpn_in}
+    {bpp_tail pcas_low bpn_tail}
+    {bpp_m1 bpn_m1}
+    {bpp_m2 bpn_m2}
+    {bpp_m3 bpn_m3}
+    {bnp_n bnp_tail bnp_in ncas bnn_in bnn_tail bnn_n}
+    {sink1}
+    {sink2}
+    {sink3}
+    {sink4}
     {pair}
     {tail}
 }
@@ -110,47 +130,60 @@ set drops {
     M1  {up   down down}
     M2  {up   down down}
     M3  {up   down down}
-    M4  {both down down}
-    M5  {both down down}
-    sinks_low.M4 {both up up}
-    sinks_low.M5 {both up up}
-    M6  {up   up   both}
-    M7  {up   up   both}
-    ncas_top.M6 {both down down}
-    ncas_top.M7 {both down down}
-    M8  {both up   up}
-    M9  {both up   up}
-    pcas_top.M8 {down down both}
-    pcas_top.M9 {down down both}
+    M4  {up   down down}
+    M5  {up   down down}
+    M6  {up   up   down}
+    M7  {up   up   down}
+    M8  {down down up}
+    M9  {down down up}
     M10 {down up   up}
     M11 {down up   up}
     M12 {down up   up}
     M13 {down up   up}
     bn.M1 {up   up   up}
-    bn.M2 {down up   down}
-    bn.M3 {down down down}
-    bn.M4 {up   up   down}
-    bn.M5 {up   up   down}
-    bp.M1 {up   down up}
-    bp.M2 {down down up}
-    bp.M3 {down down up}
-    bp.M4 {up   up   down}
-    bp.M5 {up   up   down}
+    bn.M2 {up   up   up}
+    bn.M3 {up   down up}
+    bn.M4 {up   up   up}
+    bn.M5 {up   up   up}
+    bp.M1 {up   up   up}
+    bp.M2 {down down down}
+    bp.M3 {down up   down}
+    bp.M4 {down down down}
+    bp.M5 {down down down}
 }
+
+set light_nets {xn_p xn_n xp_p xp_n}
+
 # tracks of each channel from the top, where a braced pair of nets shares one track
 set channels {
     {vdd vbp cmfb}
-    {xp_p xp_n vss {bpp.tail bpn.tail}}
-    {vbp_boost vref_p gp_p gp_n xp_p xp_n vwell outp outn {bpp.mirror bpn.mirror}}
-    {vdd outp outn vref_n}
-    {vss gn_p gn_n xn_p xn_n {bnp.tail bnn.tail} {bnp.mirror bnn.mirror} vdd vbn_boost outp outn}
-    {vss xn_p xn_n}
-    {vbn vss xn_p xn_n}
+    {xp_p xp_n}
+    {vdd vbp cmfb}
+    {xp_p xp_n}
+    {vdd vbp cmfb}
+    {xp_p xp_n}
+    {vref_p {bpp.mirror bpn.mirror} vss {bpp.tail bpn.tail} gp_p gp_n outp outn vwell vbp_boost}
+    {xp_p xp_n}
+    {vdd {bpp.mirror bpn.mirror} gp_p gp_n}
+    {vdd {bpp.mirror bpn.mirror} gp_p gp_n}
+    {vdd vss outp outn gn_p gn_n {bnp.mirror bnn.mirror} {bnp.tail bnn.tail} vref_n vbn_boost}
+    {xn_p xn_n}
+    {vss vbn}
+    {xn_p xn_n}
+    {vss vbn}
     {xn_p xn_n}
     {tail inp inn}
     {vdd vbp_tail}
 }
-set spines {vdd vss}
+
+# Metal 3 spines down the sides join a net's tracks in every channel, innermost first
+set spines {
+    xp_p left 0.44   xp_n right 0.44   xn_p left 0.44   xn_n right 0.44
+    outp left 0.44   outn right 0.44   gp_p left 0.44   gp_n right 0.44
+    bpp.mirror left 0.44   bpn.mirror right 0.44
+    vbp left 0.44   cmfb right 0.44   vbn left 0.44
+    vss both 1.0   vdd both 1.0
+}
 
 # rules and pitches, in um
 set unit_gap 0.4
@@ -165,7 +198,6 @@ set track_width 0.5
 set channel_margin 0.5
 set pad 0.44
 set m3_space 0.35
-set spine_width 1.0
 set spine_pitch 1.6
 
 proc grid {x} { expr {round($x * 200.0) / 200.0} }
@@ -211,13 +243,19 @@ proc gate_offset {model} {
 
 # One generator device in its own cell, with a gate bar on metal 1 and drain and source
 # straps on metal 2. Columns alternate drain and source from the left, as the generator draws them.
-proc unit_cell {model finger length fingers} {
-    set name [string map {. p} "fantail_${model}_w${finger}_l${length}_nf${fingers}"]
+# A light drain or source keeps its columns on local interconnect and has metal 1 only under its
+# strap, because full-height metal 1 columns put most of the wiring load on the fold nodes.
+proc unit_cell {model finger length fingers light} {
+    set name [string map {. p} "fantail_${model}_w${finger}_l${length}_nf${fingers}[join $light {}]"]
     if {[info exists ::cell_geometry($name)]} { return $name }
     load $name -silent
     box values 0 0 0 0
+    set reach [expr {min(100, int(ceil(100.0 / $finger)))}]
+    set vias {viadrn 100 viasrc 100}
+    if {"d" in $light} { dict set vias viadrn -$reach }
+    if {"s" in $light} { dict set vias viasrc +$reach }
     set params [dict merge [sky130::sky130_fd_pr__${model}_defaults] \
-        [list w $finger l $length nf $fingers guard 0 topc 1 botc 0]]
+        [list w $finger l $length nf $fingers guard 0 topc 1 botc 0] $vias]
     sky130::sky130_fd_pr__${model}_draw $params
 
     set pitch [expr {$length + 0.29}]
@@ -287,7 +325,7 @@ foreach {group spec} $groups {
 set split {}
 dict for {key n} $count { dict set split $key [split_units $key $n] }
 foreach {group spec} $groups {
-    lassign $spec ring_net ring_dir pattern
+    lassign $spec ring_net ring_dir pattern flip
     set reference [lindex [lsearch -inline -not -all $pattern dummy] 0]
     set units {}
     foreach key $pattern {
@@ -304,12 +342,16 @@ foreach {group spec} $groups {
             if {$well ne $ring_net} { error "$key: bulk $bulk in the ring of $ring_net" }
             set nets [list $drain $gate $source]
             set dirs [dict get $drops [expr {[dict exists $drops $group.$key] ? "$group.$key" : $key}]]
+            if {$flip eq "flip"} { set dirs [string map {up down down up} $dirs] }
             set n [lindex [dict get $split $key] 0]
             dict set split $key [lrange [dict get $split $key] 1 end]
         }
         if {$finger < 1.5} { error "$key: fingers of $finger um leave no room for two straps" }
         set finger [grid $finger]
-        lappend units [list [unit_cell $model $finger $length $n] $nets $dirs]
+        set light {}
+        if {[lindex $nets 0] in $light_nets} { lappend light d }
+        if {[lindex $nets 2] in $light_nets} { lappend light s }
+        lappend units [list [unit_cell $model $finger $length $n $light] $nets $dirs]
     }
     set well [expr {[string match pfet* $model] ? "n" : "p"}]
     set group_units($group) $units
@@ -319,6 +361,7 @@ foreach {group spec} $groups {
 # placement
 load fantail_ota -silent
 set widest 0
+set row_widths {}
 set channel_y {}
 set pins {}
 
@@ -346,6 +389,8 @@ for {set row 0} {$row < [llength $rows]} {incr row} {
     }
     set row_width [expr {$row_width - $group_gap}]
     set widest [expr {max($widest, $row_width)}]
+    lappend row_widths $row_width
+    puts "row $row: [format %.1f $row_width] um at y [format %.1f $y]"
     set top $y
     set center [grid [expr {$top - $ring_clear - $above}]]
     set bottom [grid [expr {$center - $below - $ring_clear}]]
@@ -443,20 +488,35 @@ foreach pin $pins {
     }
 }
 
-# spines on both sides for the supplies
-set edge [expr {$widest / 2 + $spine_pitch}]
-foreach net $spines side {0 1} {
-    foreach sign {-1 1} {
-        set sx [grid [expr {$sign * ($edge + $side * $spine_pitch)}]]
-        set ys {}
-        for {set channel 0} {$channel < [llength $channels]} {incr channel} {
-            if {[catch {track_y $channel $net} ty]} continue
-            lappend ys $ty
+# spines
+# Each spine sits just outside the widest row that it passes, in the first place clear of
+# the spines already drawn on that side.
+set spine_shapes {}
+foreach {net side width} $spines {
+    set channels_used {}
+    for {set channel 0} {$channel < [llength $channels]} {incr channel} {
+        if {![catch {track_y $channel $net}]} { lappend channels_used $channel }
+    }
+    if {[llength $channels_used] < 2} { error "spine $net joins fewer than two channels" }
+    set first [lindex $channels_used 0]
+    set last [lindex $channels_used end]
+    set edge [expr {[tcl::mathfunc::max {*}[lrange $row_widths [expr {max($first - 1, 0)}] $last]] / 2}]
+    set y0 [expr {[track_y $last $net] - $pad / 2}]
+    set y1 [expr {[track_y $first $net] + $pad / 2}]
+    foreach sign [dict get {left -1 right 1 both {-1 1}} $side] {
+        set slot [expr {$edge + $spine_pitch}]
+        foreach shape [lsort -real -index 1 $spine_shapes] {
+            lassign $shape other_sign other_x other_y0 other_y1 other_width
+            if {$other_sign != $sign || $y0 - $m3_space >= $other_y1 || $y1 + $m3_space <= $other_y0} continue
+            set slot [expr {max($slot, $other_x + ($width + $other_width) / 2 + $m3_space)}]
+        }
+        set sx [grid [expr {$sign * $slot}]]
+        lappend spine_shapes [list $sign [expr {abs($sx)}] $y0 $y1 $width]
+        rect m3 [expr {$sx - $width / 2}] $y0 [expr {$sx + $width / 2}] $y1
+        foreach channel $channels_used {
+            stack $sx [track_y $channel $net] 3 4
             dict lappend track_x "$channel $net" $sx
         }
-        rect m3 [expr {$sx - $spine_width / 2}] [expr {[tcl::mathfunc::min {*}$ys] - $pad / 2}] \
-            [expr {$sx + $spine_width / 2}] [expr {[tcl::mathfunc::max {*}$ys] + $pad / 2}]
-        foreach ty $ys { stack $sx $ty 3 4 }
     }
 }
 
