@@ -152,26 +152,30 @@ set drops {
     bp.M5 {down down down}
 }
 
-set light_nets {xn_p xn_n xp_p xp_n}
+# drains and sources whose columns stay on local interconnect
+set light {
+    M2 d   M3 d   M4 ds   M5 ds   M6 ds   M7 ds   M8 ds   M9 ds
+    M10 ds   M11 ds   M12 ds   M13 ds
+}
 
 # tracks of each channel from the top, where a braced pair of nets shares one track
 set channels {
     {vdd vbp cmfb}
-    {xp_p xp_n}
+    {xp_p {} xp_n}
     {vdd vbp cmfb}
-    {xp_p xp_n}
+    {xp_p {} xp_n}
     {vdd vbp cmfb}
-    {xp_p xp_n}
+    {xp_p {} xp_n}
     {vref_p {bpp.mirror bpn.mirror} vss {bpp.tail bpn.tail} gp_p gp_n outp outn vwell vbp_boost}
-    {xp_p xp_n}
+    {xp_p {} xp_n}
     {vdd {bpp.mirror bpn.mirror} gp_p gp_n}
     {vdd {bpp.mirror bpn.mirror} gp_p gp_n}
     {vdd vss outp outn gn_p gn_n {bnp.mirror bnn.mirror} {bnp.tail bnn.tail} vref_n vbn_boost}
-    {xn_p xn_n}
+    {xn_p {} xn_n}
     {vss vbn}
-    {xn_p xn_n}
+    {xn_p {} xn_n}
     {vss vbn}
-    {xn_p xn_n}
+    {xn_p {} xn_n}
     {tail inp inn}
     {vdd vbp_tail}
 }
@@ -246,14 +250,14 @@ proc gate_offset {model} {
 # A light drain or source keeps its columns on local interconnect and has metal 1 only under its
 # strap, because full-height metal 1 columns put most of the wiring load on the fold nodes.
 proc unit_cell {model finger length fingers light} {
-    set name [string map {. p} "fantail_${model}_w${finger}_l${length}_nf${fingers}[join $light {}]"]
+    set name [string map {. p} "fantail_${model}_w${finger}_l${length}_nf${fingers}$light"]
     if {[info exists ::cell_geometry($name)]} { return $name }
     load $name -silent
     box values 0 0 0 0
     set reach [expr {min(100, int(ceil(100.0 / $finger)))}]
     set vias {viadrn 100 viasrc 100}
-    if {"d" in $light} { dict set vias viadrn -$reach }
-    if {"s" in $light} { dict set vias viasrc +$reach }
+    if {[string match *d* $light]} { dict set vias viadrn -$reach }
+    if {[string match *s* $light]} { dict set vias viasrc +$reach }
     set params [dict merge [sky130::sky130_fd_pr__${model}_defaults] \
         [list w $finger l $length nf $fingers guard 0 topc 1 botc 0] $vias]
     sky130::sky130_fd_pr__${model}_draw $params
@@ -348,10 +352,8 @@ foreach {group spec} $groups {
         }
         if {$finger < 1.5} { error "$key: fingers of $finger um leave no room for two straps" }
         set finger [grid $finger]
-        set light {}
-        if {[lindex $nets 0] in $light_nets} { lappend light d }
-        if {[lindex $nets 2] in $light_nets} { lappend light s }
-        lappend units [list [unit_cell $model $finger $length $n $light] $nets $dirs]
+        set columns [expr {$key ne "dummy" && [dict exists $light $key] ? [dict get $light $key] : ""}]
+        lappend units [list [unit_cell $model $finger $length $n $columns] $nets $dirs]
     }
     set well [expr {[string match pfet* $model] ? "n" : "p"}]
     set group_units($group) $units
