@@ -90,17 +90,17 @@ set groups {
     bpn_m2    {vdd      up   {bpn.M5 bpn.M4 bpn.M4 bpn.M5} flip}
     bpp_m3    {vdd      up   {bpp.M4 bpp.M5 bpp.M5 bpp.M4} flip}
     bpn_m3    {vdd      up   {bpn.M4 bpn.M5 bpn.M5 bpn.M4} flip}
+    bnp_in    {bnp.tail down {bnp.M2 bnp.M3 bnp.M3 bnp.M2}}
+    ncas_top  {vss      down {dummy M6 M7 M7 M6 dummy}}
+    bnn_in    {bnn.tail down {bnn.M2 bnn.M3 bnn.M3 bnn.M2}}
     bnp_n     {vss      up   {bnp.M4 bnp.M5}}
     bnp_tail  {vdd      up   {bnp.M1}}
-    bnp_in    {bnp.tail up   {bnp.M2 bnp.M3 bnp.M3 bnp.M2}}
-    ncas      {vss      up   {dummy M6 M7 M7 M6 dummy}}
-    bnn_in    {bnn.tail up   {bnn.M2 bnn.M3 bnn.M3 bnn.M2}}
+    ncas_low  {vss      up   {dummy M7 M6 M6 M7 dummy} flip}
     bnn_tail  {vdd      up   {bnn.M1}}
     bnn_n     {vss      up   {bnn.M5 bnn.M4}}
-    sink1     {vss      down {dummy M4 M5 M5 M4 dummy}}
-    sink2     {vss      up   {dummy M5 M4 M4 M5 dummy} flip}
-    sink3     {vss      down {dummy M4 M5 M5 M4 dummy}}
-    sink4     {vss      up   {dummy M5 M4 M4 M5 dummy} flip}
+    sink1     {vss      up   {dummy M4 M5 M5 M4 dummy}}
+    sink2     {vss      down {dummy M5 M4 M4 M5 dummy} flip}
+    sink3     {vss      up   {dummy M4 M5 M5 M4 dummy}}
     pair      {tail     down {dummy M2 M3 M3 M2 dummy}}
     tail      {vdd      down {dummy M1 M1 dummy}}
 }
@@ -115,11 +115,11 @@ set rows {
     {bpp_m1 bpn_m1}
     {bpp_m2 bpn_m2}
     {bpp_m3 bpn_m3}
-    {bnp_n bnp_tail bnp_in ncas bnn_in bnn_tail bnn_n}
+    {bnp_in ncas_top bnn_in}
+    {bnp_n bnp_tail ncas_low bnn_tail bnn_n}
     {sink1}
     {sink2}
     {sink3}
-    {sink4}
     {pair}
     {tail}
 }
@@ -130,10 +130,10 @@ set drops {
     M1  {up   down down}
     M2  {up   down down}
     M3  {up   down down}
-    M4  {up   down down}
-    M5  {up   down down}
-    M6  {up   up   down}
-    M7  {up   up   down}
+    M4  {down up   up}
+    M5  {down up   up}
+    M6  {up   down down}
+    M7  {up   down down}
     M8  {down down up}
     M9  {down down up}
     M10 {down up   up}
@@ -141,8 +141,8 @@ set drops {
     M12 {down up   up}
     M13 {down up   up}
     bn.M1 {up   up   up}
-    bn.M2 {up   up   up}
-    bn.M3 {up   down up}
+    bn.M2 {down down down}
+    bn.M3 {down down down}
     bn.M4 {up   up   up}
     bn.M5 {up   up   up}
     bp.M1 {up   up   up}
@@ -170,9 +170,9 @@ set channels {
     {xp_p {} xp_n}
     {vdd {bpp.mirror bpn.mirror} gp_p gp_n}
     {vdd {bpp.mirror bpn.mirror} gp_p gp_n}
-    {vdd vss outp outn gn_p gn_n {bnp.mirror bnn.mirror} {bnp.tail bnn.tail} vref_n vbn_boost}
-    {xn_p {} xn_n}
-    {vss vbn}
+    {outp outn}
+    {xn_p {} xn_n {} vref_n {bnp.tail bnn.tail} {bnp.mirror bnn.mirror} gn_p gn_n vbn_boost vss vdd}
+    {outp outn vss vbn}
     {xn_p {} xn_n}
     {vss vbn}
     {xn_p {} xn_n}
@@ -198,7 +198,8 @@ set strap 0.5
 set ring_clear 0.7
 set group_gap 2.4
 set track_pitch 0.8
-set track_width 0.5
+set track_width 0.3
+set supply_width 0.5
 set channel_margin 0.5
 set pad 0.44
 set m3_space 0.35
@@ -536,7 +537,8 @@ dict for {key xs} $track_x {
         }
     }
     lappend metal4 [list $net $x0 $x1 $ty]
-    rect m4 $x0 [expr {$ty - $track_width / 2}] $x1 [expr {$ty + $track_width / 2}]
+    set half [expr {($net in {vdd vss} ? $supply_width : $track_width) / 2}]
+    rect m4 $x0 [expr {$ty - $half}] $x1 [expr {$ty + $half}]
     if {![info exists port_at($net)]} { set port_at($net) [list $x0 $ty] }
 }
 
