@@ -20,15 +20,17 @@ set size {
     bn.M3  {pfet_01v8       60   0.75  12}
     bn.M4  {nfet_01v8        8   3      1}
     bn.M5  {nfet_01v8        8   3      1}
+    bn.C1  {cap_mim_m3_1     8   8      1}
     bp.M1  {nfet_01v8       45   1      6}
     bp.M2  {nfet_01v8       32   1.5    4}
     bp.M3  {nfet_01v8       32   1.5    4}
     bp.M4  {pfet_01v8_lvt  384   2     48}
     bp.M5  {pfet_01v8_lvt  384   2     48}
+    bp.C1  {cap_mim_m3_1    12  12      1}
 }
 set dummy_fingers 2
 
-# netlist: drain gate source bulk
+# netlist: drain gate source bulk, or a capacitor's top and bottom plates
 set core {
     M1  {tail  vbp_tail vdd  vdd}
     M2  {xn_n  inp      tail tail}
@@ -50,6 +52,7 @@ set booster(bn) {
     M3 {out    sense  tail tail}
     M4 {mirror mirror vss  vss}
     M5 {out    mirror vss  vss}
+    C1 {out    vss}
 }
 set booster(bp) {
     M1 {tail   bias   vss  vss}
@@ -57,6 +60,7 @@ set booster(bp) {
     M3 {out    sense  tail vss}
     M4 {mirror mirror vdd  vdd}
     M5 {out    mirror vdd  vdd}
+    C1 {out    vdd}
 }
 # instance, cell, sense, ref, out, bias
 set boosters {
@@ -70,7 +74,7 @@ set ports {vdd vss inp inn outp outn cmfb vbp_tail vbn vbp vref_n vref_p vbn_boo
 # floor plan: rows from the top, groups from the left
 # A group is one guard ring around a row of units, with the ring's net and the channel that
 # the ring drops to. A device named more than once is split into that many parallel units,
-# and a dummy is a unit whose terminals are all on the ring's net. A flipped group sends each
+# and a dummy is a unit whose terminals are all on the ring's net. A capacitor has no ring. A flipped group sends each
 # strap to the other channel, so that two facing rows share the tracks of their drains.
 set groups {
     src1      {vdd      up   {dummy M10 M12 M11 M13 M13 M11 M12 M10 dummy}}
@@ -78,9 +82,11 @@ set groups {
     src3      {vdd      up   {dummy M10 M12 M11 M13 M13 M11 M12 M10 dummy}}
     src4      {vdd      down {dummy M12 M10 M13 M11 M11 M13 M10 M12 dummy} flip}
     src5      {vdd      up   {dummy M10 M12 M11 M13 M13 M11 M12 M10 dummy}}
+    bpp_cap   {-        -    {bpp.C1}}
     bpp_in    {vss      down {bpp.M2 bpp.M3 bpp.M3 bpp.M2}}
     pcas_top  {vwell    down {dummy M8 M9 M9 M8 dummy}}
     bpn_in    {vss      down {bpn.M2 bpn.M3 bpn.M3 bpn.M2}}
+    bpn_cap   {-        -    {bpn.C1}}
     bpp_tail  {vss      up   {bpp.M1}}
     pcas_low  {vwell    up   {dummy M9 M8 M8 M9 dummy} flip}
     bpn_tail  {vss      up   {bpn.M1}}
@@ -90,9 +96,11 @@ set groups {
     bpn_m2    {vdd      up   {bpn.M5 bpn.M4 bpn.M4 bpn.M5} flip}
     bpp_m3    {vdd      up   {bpp.M4 bpp.M5 bpp.M5 bpp.M4} flip}
     bpn_m3    {vdd      up   {bpn.M4 bpn.M5 bpn.M5 bpn.M4} flip}
+    bnp_cap   {-        -    {bnp.C1}}
     bnp_in    {bnp.tail down {bnp.M2 bnp.M3 bnp.M3 bnp.M2}}
     ncas_top  {vss      down {dummy M6 M7 M7 M6 dummy}}
     bnn_in    {bnn.tail down {bnn.M2 bnn.M3 bnn.M3 bnn.M2}}
+    bnn_cap   {-        -    {bnn.C1}}
     bnp_n     {vss      up   {bnp.M4 bnp.M5}}
     bnp_tail  {vdd      up   {bnp.M1}}
     ncas_low  {vss      up   {dummy M7 M6 M6 M7 dummy} flip}
@@ -110,12 +118,12 @@ set rows {
     {src3}
     {src4}
     {src5}
-    {bpp_in pcas_top bpn_in}
+    {bpp_cap bpp_in pcas_top bpn_in bpn_cap}
     {bpp_tail pcas_low bpn_tail}
     {bpp_m1 bpn_m1}
     {bpp_m2 bpn_m2}
     {bpp_m3 bpn_m3}
-    {bnp_in ncas_top bnn_in}
+    {bnp_cap bnp_in ncas_top bnn_in bnn_cap}
     {bnp_n bnp_tail ncas_low bnn_tail bnn_n}
     {sink1}
     {sink2}
@@ -145,11 +153,13 @@ set drops {
     bn.M3 {down down down}
     bn.M4 {up   up   up}
     bn.M5 {up   up   up}
+    bn.C1 {down down}
     bp.M1 {up   up   up}
     bp.M2 {down down down}
     bp.M3 {down up   down}
     bp.M4 {down down down}
     bp.M5 {down down down}
+    bp.C1 {down down}
 }
 
 # drains and sources whose columns stay on local interconnect
@@ -166,7 +176,7 @@ set channels {
     {xp_p {} xp_n}
     {vdd vbp cmfb}
     {xp_p {} xp_n}
-    {vref_p {bpp.mirror bpn.mirror} vss {bpp.tail bpn.tail} gp_p gp_n outp outn vwell vbp_boost}
+    {vref_p {bpp.mirror bpn.mirror} vss {bpp.tail bpn.tail} gp_p gp_n outp outn vwell vbp_boost vdd}
     {xp_p {} xp_n}
     {vdd {bpp.mirror bpn.mirror} gp_p gp_n}
     {vdd {bpp.mirror bpn.mirror} gp_p gp_n}
@@ -282,9 +292,37 @@ proc unit_cell {model finger length fingers light} {
         rect m1 [expr {$x - 0.13}] [expr {$y - 0.2}] [expr {$x + 0.13}] [expr {$y + 0.2}]
         square via1 $x $y 0.13
     }
+    set reach [expr {$half - 0.25}]
     set ::cell_geometry($name) [dict create footprint $footprint top $top \
-        bottom [expr {$center - $finger / 2 - 0.13}] center $center \
-        G [expr {$gate + 0.2}] D $drain_y S $source_y]
+        bottom [expr {$center - $finger / 2 - 0.13}] center $center pins [list \
+        [list $drain_y 2 0 -$reach $reach] \
+        [list [expr {$gate + 0.2}] 1 -$::pin_pitch -$reach $reach] \
+        [list $source_y 2 $::pin_pitch -$reach $reach]]]
+    return $name
+}
+
+# A MIM capacitor from the generator, its top plate brought out to a metal 3 pin beside the
+# bottom plate, so that both plates drop to the channels like any strap. The pin keeps 1.34 um
+# from the plates, which the rules ask of unrelated metal 3 near a MIM capacitor.
+proc cap_cell {model width length} {
+    set name [string map {. p} "fantail_${model}_w${width}_l${length}"]
+    if {[info exists ::cell_geometry($name)]} { return $name }
+    load $name -silent
+    box values 0 0 0 0
+    sky130::sky130_fd_pr__${model}_draw [dict merge [sky130::sky130_fd_pr__${model}_defaults] \
+        [list w $width l $length]]
+    select top cell
+    lassign [lmap value [box values] {expr {$value / 200.0}}] x0 y0 x1 y1
+
+    set pin_x [expr {$x0 - 1.45}]
+    set pin_y [expr {$y0 + 0.6}]
+    stack $pin_x $pin_y 3 4
+    rect m4 $pin_x [expr {$pin_y - 0.22}] [expr {$x0 + 0.7}] [expr {$pin_y + 0.22}]
+    set extent [expr {max($x1, 0.22 - $pin_x)}]
+    set ::cell_geometry($name) [dict create footprint [expr {2 * ($extent + $::unit_margin)}] \
+        top $y1 bottom $y0 center 0 pins [list \
+        [list $pin_y 3 $pin_x $pin_x $pin_x] \
+        [list [expr {$y0 + 0.3}] 3 [expr {$x1 - 0.6}] [expr {$x0 + 1}] [expr {$x1 - 0.3}]]]]
     return $name
 }
 
@@ -342,12 +380,16 @@ foreach {group spec} $groups {
             set n $dummy_fingers
         } else {
             lassign [dict get $device $key] model width length fingers drain gate source bulk
+            set dirs [dict get $drops [expr {[dict exists $drops $group.$key] ? "$group.$key" : $key}]]
+            if {$flip eq "flip"} { set dirs [string map {up down down up} $dirs] }
+            if {[string match cap* $model]} {
+                lappend units [list [cap_cell $model $width $length] [list $drain $gate] $dirs]
+                continue
+            }
             set finger [expr {double($width) / $fingers}]
             set well [expr {[string match pfet* $model] ? $bulk : "vss"}]
             if {$well ne $ring_net} { error "$key: bulk $bulk in the ring of $ring_net" }
             set nets [list $drain $gate $source]
-            set dirs [dict get $drops [expr {[dict exists $drops $group.$key] ? "$group.$key" : $key}]]
-            if {$flip eq "flip"} { set dirs [string map {up down down up} $dirs] }
             set n [lindex [dict get $split $key] 0]
             dict set split $key [lrange [dict get $split $key] 1 end]
         }
@@ -410,15 +452,19 @@ for {set row 0} {$row < [llength $rows]} {incr row} {
             set cy [grid [expr {$center - [dict get $geometry center]}]]
             box values 0 0 0 0
             getcell $name child 0 0 parent ${cx}um ${cy}um
-            set half [expr {$footprint / 2 - 0.1}]
-            # a dummy's three straps share one drop
-            set offsets [expr {[llength [lsort -unique $nets]] == 1 ? {0 0 0} : {0 -1 1}}]
-            foreach pin {D G S} net $nets dir $dirs offset $offsets layer {2 1 2} {
-                lappend pins [list $net $dir [expr {$cx + $offset * $pin_pitch}] \
-                    [expr {$cy + [dict get $geometry $pin]}] $layer \
-                    [expr {$cx - $half + 0.25}] [expr {$cx + $half - 0.25}] $row]
+            set shared [expr {[llength [lsort -unique $nets]] == 1}]
+            foreach pin [dict get $geometry pins] net $nets dir $dirs {
+                lassign $pin py layer offset low high
+                # a dummy's three straps share one drop
+                if {$shared} { set offset 0 }
+                lappend pins [list $net $dir [expr {$cx + $offset}] [expr {$cy + $py}] $layer \
+                    [expr {$cx + $low}] [expr {$cx + $high}] $row]
             }
             set ux [expr {$ux + $footprint + $unit_gap}]
+        }
+        if {$ring_net eq "-"} {
+            set x [expr {$x + $group_width($group) + $group_gap}]
+            continue
         }
         set ring_width [grid $group_width($group)]
         set ring_height [grid [expr {$top - $bottom}]]
