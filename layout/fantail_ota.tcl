@@ -73,9 +73,10 @@ set ports {vdd vss inp inn outp outn cmfb vbp_tail vbn vbp vref_n vref_p vbn_boo
 
 # floor plan: rows from the top, groups from the left
 # A group is one guard ring around a row of units, with the ring's net and the channel that
-# the ring drops to. A device named more than once is split into that many parallel units,
-# and a dummy is a unit whose terminals are all on the ring's net. A capacitor has no ring. A flipped group sends each
-# strap to the other channel, so that two facing rows share the tracks of their drains.
+# the ring drops to (a capacitor's group has no ring). A device named more than once is split
+# into that many parallel units, and a dummy is a unit whose terminals are all on the ring's net.
+# A flipped group sends each strap to the other channel, so that two facing rows share the
+# tracks of their drains.
 set groups {
     src1      {vdd      up   {dummy M10 M12 M11 M13 M13 M11 M12 M10 dummy}}
     src2      {vdd      down {dummy M12 M10 M13 M11 M11 M13 M10 M12 dummy} flip}

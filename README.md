@@ -104,18 +104,34 @@ kit's own Magic device generators, and `make layout` writes `build/layout/fantai
 device is split into parallel units, and each group of units of one bulk sits in its own guard
 ring: substrate taps around NMOS, n-well taps around PMOS, and separate n-wells for the input pair
 (at its tail), the PMOS cascodes (at `vwell`) and each booster_n input pair (at its own tail).
-The rows run from the PMOS sources at the top to the tail at the bottom. The PMOS cascodes, NMOS
-cascodes and sinks each take two rows, the lower one the mirror of the upper (ABBA over BAAB), so
-each pair shares its centroid in both directions. The input pair is ABBA in one row, and the core's
-arrays end in dummies. Each booster sits at the end of the cascode rows it regulates, the p side
-on the left.
 
-Inside a unit the drains and sources are strapped on metal 2 and the gates on metal 1. Metal 3
-drops from the straps to metal 4 tracks in the channels between rows, and the supplies join the
-channels through metal 3 spines on both sides. The sizes are one table at the top of the script,
-and the floor plan is a second table (groups, rows and channel tracks), so a new size needs no
-other edit. A much larger device can still make its row too wide, and then the rows table is where
-it gets folded.
+The rows run from the PMOS sources at the top to the tail at the bottom, and the wide devices are
+folded into several rows so that the core stays close to square:
+
+| Rows | Contents |
+|---|---|
+| 5 | PMOS sources, both halves of each side interleaved and mirrored about the middle of the row |
+| 2 | PMOS cascodes (ABBA over BAAB), with booster_p's input pairs, tails and output capacitors at the ends |
+| 3 | booster_p mirrors, the p side on the left |
+| 2 | NMOS cascodes (ABBA over BAAB), with booster_n beside them, the p side on the left |
+| 3 | sinks, ABBA and BAAB in turn |
+| 1 | input pair, ABBA |
+| 1 | tail |
+
+Every array of the core ends in dummies. Inside a unit the drains and sources are strapped on
+metal 2 and the gates on metal 1. Metal 3 drops from the straps to metal 4 tracks in the channels
+between rows, and metal 3 spines beside the rows join a net's tracks in different channels. Rows
+that face each other are flipped, so that the drains of two rows share one channel. This keeps
+the fold nodes (`xn_p`, `xn_n`) and the PMOS cascode sources (`xp_p`, `xp_n`) to three or four
+channels each, with an empty track between the two sides of a pair. The columns of the core's
+devices stay on local interconnect and get metal 1 only under their strap, because full-height
+metal 1 columns coupled most of the wiring load onto the fold nodes. Note that this leaves the
+column resistance to local interconnect, which capacitance-only extraction does not see.
+
+The sizes are one table at the top of the script, and the floor plan is a second table (groups,
+rows, the channel that each strap drops to, channel tracks and spines), so a new size needs no
+other edit. `magic.log` lists the width of every row, which shows where a larger device should be
+folded next.
 
 ![fantail_ota layout](doc/fantail_ota_layout.png)
 
@@ -123,8 +139,15 @@ it gets folded.
 |---|---|
 | DRC, KLayout deck and Magic's full rules | no errors |
 | LVS against `build/fantail_ota_schematic.spice` | match |
-| Area | 98.8 x 133.6 um (13,202 um2) |
-| Extracted wiring capacitance | 141 to 146 fF on each fold node, 152 to 154 fF on each output |
+| Area | 183.1 x 215.5 um (39,449 um2) |
+| Extracted capacitance on the fold nodes | 181 to 185 fF each, 133 fF of it inside the device units |
+| Extracted capacitance on the PMOS cascode sources | 292 fF each, 199 fF of it inside the device units |
+| Extracted capacitance on the outputs | 166 to 172 fF each, 94 fF of it inside the device units |
+
+The capacitances are the sums of the extracted capacitors on each net (the wiring, and the
+coupling between the columns, straps and gates of the devices), without the devices' own
+junction and gate capacitances. Most of what lies inside the units is coupling between the
+drain and source columns and the gates of the 2 um fingers (576 on each PMOS cascode source).
 
 `make ota_schematic` writes the schematic that LVS compares with, leaving out the estimated wire
 loads of `fantail_folded`. `signoff extract signoff/fantail_ota.toml` writes the extracted netlist
