@@ -293,7 +293,7 @@ proc unit_cell {model finger length fingers light} {
         rect m1 [expr {$x - 0.13}] [expr {$y - 0.2}] [expr {$x + 0.13}] [expr {$y + 0.2}]
         square via1 $x $y 0.13
     }
-    set reach [expr {$half - 0.25}]
+    set reach [expr {$half - 0.22}]
     set ::cell_geometry($name) [dict create footprint $footprint top $top \
         bottom [expr {$center - $finger / 2 - 0.13}] center $center pins [list \
         [list $drain_y 2 0 -$reach $reach] \
@@ -513,7 +513,7 @@ proc track_y {channel net} {
 }
 
 # Drops stay on their own strap. One that would come too near another net's metal 3
-# is moved along the strap by half a pin pitch at a time.
+# goes to the nearest free place along the strap, in steps of 0.1 um.
 foreach pin $pins {
     lassign $pin net dir x y layer low high row
     set targets {}
@@ -524,10 +524,11 @@ foreach pin $pins {
         set y0 [expr {min($y, $ty) - $pad / 2}]
         set y1 [expr {max($y, $ty) + $pad / 2}]
         set placed 0
-        foreach step {0 1 -1 2 -2 3 -3 4 -4 5 -5 6 -6 7 -7 8 -8 9 -9 10 -10} {
-            set dx [grid [expr {$x + $step * $pin_pitch / 2}]]
+        set steps [expr {2 * int(($high - $low) / 0.1 + 1)}]
+        for {set k 0} {$k <= $steps && !$placed} {incr k} {
+            set dx [grid [expr {$x + ($k % 2 ? 0.1 : -0.1) * (($k + 1) / 2)}]]
             if {$dx < $low - 0.001 || $dx > $high + 0.001} continue
-            if {[clear $dx $y0 $y1 $net]} { set placed 1; break }
+            set placed [clear $dx $y0 $y1 $net]
         }
         if {!$placed} { error "no room for a drop of $net at $x, $y" }
         stack $dx $y $layer 3
