@@ -26,7 +26,6 @@ set size {
     bp.M3  {nfet_01v8       32   1.5    4}
     bp.M4  {pfet_01v8_lvt  384   2     48}
     bp.M5  {pfet_01v8_lvt  384   2     48}
-    bp.C1  {cap_mim_m3_1    12  12      1}
 }
 set dummy_fingers 2
 
@@ -60,7 +59,6 @@ set booster(bp) {
     M3 {out    sense  tail vss}
     M4 {mirror mirror vdd  vdd}
     M5 {out    mirror vdd  vdd}
-    C1 {out    vdd}
 }
 # instance, cell, sense, ref, out, bias
 set boosters {
@@ -83,11 +81,9 @@ set groups {
     src3      {vdd      up   {dummy M10 M12 M11 M13 M13 M11 M12 M10 dummy}}
     src4      {vdd      down {dummy M12 M10 M13 M11 M11 M13 M10 M12 dummy} flip}
     src5      {vdd      up   {dummy M10 M12 M11 M13 M13 M11 M12 M10 dummy}}
-    bpp_cap   {-        -    {bpp.C1}}
     bpp_in    {vss      down {bpp.M2 bpp.M3 bpp.M3 bpp.M2}}
     pcas_top  {vwell    down {dummy M8 M9 M9 M8 dummy}}
     bpn_in    {vss      down {bpn.M2 bpn.M3 bpn.M3 bpn.M2}}
-    bpn_cap   {-        -    {bpn.C1}}
     bpp_tail  {vss      up   {bpp.M1}}
     pcas_low  {vwell    up   {dummy M9 M8 M8 M9 dummy} flip}
     bpn_tail  {vss      up   {bpn.M1}}
@@ -119,7 +115,7 @@ set rows {
     {src3}
     {src4}
     {src5}
-    {bpp_cap bpp_in pcas_top bpn_in bpn_cap}
+    {bpp_in pcas_top bpn_in}
     {bpp_tail pcas_low bpn_tail}
     {bpp_m1 bpn_m1}
     {bpp_m2 bpn_m2}
@@ -160,7 +156,6 @@ set drops {
     bp.M3 {down up   down}
     bp.M4 {down down down}
     bp.M5 {down down down}
-    bp.C1 {down down}
 }
 
 # drains and sources whose columns stay on local interconnect
@@ -177,7 +172,7 @@ set channels {
     {xp_p {} xp_n}
     {vdd vbp cmfb}
     {xp_p {} xp_n}
-    {vref_p {bpp.mirror bpn.mirror} vss {bpp.tail bpn.tail} gp_p gp_n outp outn vwell vbp_boost vdd}
+    {vref_p {bpp.mirror bpn.mirror} vss {bpp.tail bpn.tail} gp_p gp_n outp outn vwell vbp_boost}
     {xp_p {} xp_n}
     {vdd {bpp.mirror bpn.mirror} gp_p gp_n}
     {vdd {bpp.mirror bpn.mirror} gp_p gp_n}

@@ -111,27 +111,29 @@ folded into several rows so that the core stays close to square:
 | Rows | Contents |
 |---|---|
 | 5 | PMOS sources, both halves of each side interleaved and mirrored about the middle of the row |
-| 2 | PMOS cascodes (ABBA over BAAB), with booster_p's input pairs, tails and output capacitors at the ends |
+| 2 | PMOS cascodes (ABBA over BAAB), with booster_p's input pairs and tails at the ends |
 | 3 | booster_p mirrors, the p side on the left |
-| 2 | NMOS cascodes (ABBA over BAAB), with booster_n beside them, the p side on the left |
+| 2 | NMOS cascodes (ABBA over BAAB), with booster_n and its output capacitor beside them, the p side on the left |
 | 3 | sinks, ABBA and BAAB in turn |
 | 1 | input pair, ABBA |
 | 1 | tail |
 
 Every array of the core ends in dummies. Inside a unit the drains and sources are strapped on
 metal 2 and the gates on metal 1. Metal 3 drops from the straps to metal 4 tracks in the channels
-between rows, and metal 3 spines beside the rows join a net's tracks in different channels. Rows
-that face each other are flipped, so that the drains of two rows share one channel. This keeps
-the fold nodes (`xn_p`, `xn_n`) and the PMOS cascode sources (`xp_p`, `xp_n`) to three or four
-channels each, with an empty track between the two sides of a pair. The columns of the core's
-devices stay on local interconnect and get metal 1 only under their strap, because full-height
-metal 1 columns coupled most of the wiring load onto the fold nodes. Note that this leaves the
-column resistance to local interconnect, which capacitance-only extraction does not see.
+between rows, and metal 3 spines beside the rows join a net's tracks in different channels. Every
+second row of a folded device is flipped, so that two facing rows drop their drains into one
+shared channel. This keeps the fold nodes (`xn_p`, `xn_n`) and the PMOS cascode sources (`xp_p`,
+`xp_n`) to three and four channels, with an empty track between the two sides of a pair. The
+columns of the core's devices stay on local interconnect and get metal 1 only under their strap,
+because full-height metal 1 columns coupled most of the wiring load onto the fold nodes. Note that
+this leaves the column resistance to local interconnect, which capacitance-only extraction does
+not see. Each booster_n output capacitor is a kit MIM capacitor, whose top plate comes out on
+metal 3 beside the bottom plate.
 
 The sizes are one table at the top of the script, and the floor plan is a second table (groups,
 rows, the channel that each strap drops to, channel tracks and spines), so a new size needs no
-other edit. `magic.log` lists the width of every row, which shows where a larger device should be
-folded next.
+edit outside the tables. `magic.log` lists the width of every row, which shows where a larger
+device should be folded next.
 
 ![fantail_ota layout](doc/fantail_ota_layout.png)
 
@@ -139,15 +141,16 @@ folded next.
 |---|---|
 | DRC, KLayout deck and Magic's full rules | no errors |
 | LVS against `build/fantail_ota_schematic.spice` | match |
-| Area | 183.1 x 215.5 um (39,449 um2) |
+| Area | 183.1 x 214.7 um (39,302 um2) |
 | Extracted capacitance on the fold nodes | 181 to 185 fF each, 133 fF of it inside the device units |
-| Extracted capacitance on the PMOS cascode sources | 292 fF each, 199 fF of it inside the device units |
-| Extracted capacitance on the outputs | 166 to 172 fF each, 94 fF of it inside the device units |
+| Extracted capacitance on the PMOS cascode sources | 292 to 293 fF each, 199 fF of it inside the device units |
+| Extracted capacitance on the outputs | 165 to 170 fF each, 94 fF of it inside the device units |
 
 The capacitances are the sums of the extracted capacitors on each net (the wiring, and the
 coupling between the columns, straps and gates of the devices), without the devices' own
 junction and gate capacitances. Most of what lies inside the units is coupling between the
-drain and source columns and the gates of the 2 um fingers (576 on each PMOS cascode source).
+columns, straps and gates of the many narrow fingers (576 fingers of 2 um on each PMOS cascode
+source), and most of the rest is the metal 4 tracks, at about 0.16 fF/um.
 
 `make ota_schematic` writes the schematic that LVS compares with, leaving out the estimated wire
 loads of `fantail_folded`. `signoff extract signoff/fantail_ota.toml` writes the extracted netlist
