@@ -186,13 +186,12 @@ set channels {
     {vdd vbp_tail}
 }
 
-# Metal 3 spines down the sides join a net's tracks in every channel, innermost first
+# Metal 3 joins a net's tracks in every channel, by links through the rows near a given x or
+# by spines down one or both sides
 set spines {
-    xp_p left 0.44   xp_n right 0.44   xn_p left 0.44   xn_n right 0.44
-    outp left 0.44   outn right 0.44   gp_p left 0.44   gp_n right 0.44
-    bpp.mirror left 0.44   bpn.mirror right 0.44
-    vbp left 0.44   cmfb right 0.44   vbn left 0.44
-    vss both 1.0   vdd both 1.0
+    xp_p -5   xp_n 5   xn_p -5   xn_n 5   outp -5   outn 5
+    gp_p -40   gp_n 40   bpp.mirror -40   bpn.mirror 40
+    vbp -10   cmfb 10   vbn 0   vss both   vdd both
 }
 
 # rules and pitches, in um
@@ -210,6 +209,7 @@ set channel_margin 0.5
 set pad 0.44
 set m3_space 0.35
 set spine_pitch 1.6
+set spine_width 1.0
 
 proc grid {x} { expr {round($x * 200.0) / 200.0} }
 
@@ -316,7 +316,7 @@ proc cap_cell {model width length} {
     rect m4 $pin_x [expr {$pin_y - 0.22}] [expr {$x0 + 0.7}] [expr {$pin_y + 0.22}]
     set extent [expr {max($x1, 0.22 - $pin_x)}]
     set ::cell_geometry($name) [dict create footprint [expr {2 * ($extent + $::unit_margin)}] \
-        top $y1 bottom $y0 center 0 pins [list \
+        top $y1 bottom $y0 center 0 plate [list $x0 $y0 $x1 $y1] pins [list \
         [list $pin_y 3 $pin_x $pin_x $pin_x] \
         [list [expr {$y0 + 0.3}] 3 [expr {$x1 - 0.6}] [expr {$x0 + 1}] [expr {$x1 - 0.3}]]]]
     return $name
@@ -405,6 +405,7 @@ set widest 0
 set row_widths {}
 set channel_y {}
 set pins {}
+set plates {}
 
 proc channel_height {tracks} {
     expr {2 * $::channel_margin + [llength $tracks] * $::track_pitch}
@@ -448,6 +449,11 @@ for {set row 0} {$row < [llength $rows]} {incr row} {
             set cy [grid [expr {$center - [dict get $geometry center]}]]
             box values 0 0 0 0
             getcell $name child 0 0 parent ${cx}um ${cy}um
+            if {[dict exists $geometry plate]} {
+                lassign [dict get $geometry plate] x0 y0 x1 y1
+                lappend plates [list - [expr {$cx + $x0 - 1}] [expr {$cy + $y0 - 1}] \
+                    [expr {$cx + $x1 + 1}] [expr {$cy + $y1 + 1}]]
+            }
             set shared [expr {[llength [lsort -unique $nets]] == 1}]
             foreach pin [dict get $geometry pins] net $nets dir $dirs {
                 lassign $pin py layer offset low high
@@ -534,16 +540,44 @@ foreach pin $pins {
     }
 }
 
+# Metal 3 keeps 1.34 um from a MIM capacitor's plates, so they block a wider strip.
+set metal3 [concat $metal3 $plates]
+
+# A link joins the tracks of one net in two channels through the free place in the rows
+# between that is nearest to its own x.
+proc link {net upper lower start} {
+    set y0 [expr {[track_y $lower $net] - $::pad / 2}]
+    set y1 [expr {[track_y $upper $net] + $::pad / 2}]
+    for {set k 0} {$k < 4000} {incr k} {
+        set x [grid [expr {$start + ($k % 2 ? 0.1 : -0.1) * (($k + 1) / 2)}]]
+        if {![clear $x $y0 $y1 $net]} continue
+        rect m3 [expr {$x - $::pad / 2}] $y0 [expr {$x + $::pad / 2}] $y1
+        lappend ::metal3 [list $net [expr {$x - $::pad / 2}] $y0 [expr {$x + $::pad / 2}] $y1]
+        foreach channel [list $upper $lower] {
+            stack $x [track_y $channel $net] 3 4
+            dict lappend ::track_x "$channel $net" $x
+        }
+        return
+    }
+    error "no room to link $net between channels $upper and $lower"
+}
+
 # spines
-# Each spine sits just outside the widest row that it passes, in the first place clear of
-# the spines already drawn on that side.
+# A spine beside the rows sits just outside the widest row that it passes, in the first place
+# clear of the spines already drawn on that side.
 set spine_shapes {}
-foreach {net side width} $spines {
+foreach {net side} $spines {
     set channels_used {}
     for {set channel 0} {$channel < [llength $channels]} {incr channel} {
         if {![catch {track_y $channel $net}]} { lappend channels_used $channel }
     }
     if {[llength $channels_used] < 2} { error "spine $net joins fewer than two channels" }
+    if {[string is double $side]} {
+        foreach upper [lrange $channels_used 0 end-1] lower [lrange $channels_used 1 end] {
+            link $net $upper $lower $side
+        }
+        continue
+    }
     set first [lindex $channels_used 0]
     set last [lindex $channels_used end]
     set edge [expr {[tcl::mathfunc::max {*}[lrange $row_widths [expr {max($first - 1, 0)}] $last]] / 2}]
@@ -552,13 +586,13 @@ foreach {net side width} $spines {
     foreach sign [dict get {left -1 right 1 both {-1 1}} $side] {
         set slot [expr {$edge + $spine_pitch}]
         foreach shape [lsort -real -index 1 $spine_shapes] {
-            lassign $shape other_sign other_x other_y0 other_y1 other_width
+            lassign $shape other_sign other_x other_y0 other_y1
             if {$other_sign != $sign || $y0 - $m3_space >= $other_y1 || $y1 + $m3_space <= $other_y0} continue
-            set slot [expr {max($slot, $other_x + ($width + $other_width) / 2 + $m3_space)}]
+            set slot [expr {max($slot, $other_x + $spine_width + $m3_space)}]
         }
         set sx [grid [expr {$sign * $slot}]]
-        lappend spine_shapes [list $sign [expr {abs($sx)}] $y0 $y1 $width]
-        rect m3 [expr {$sx - $width / 2}] $y0 [expr {$sx + $width / 2}] $y1
+        lappend spine_shapes [list $sign [expr {abs($sx)}] $y0 $y1]
+        rect m3 [expr {$sx - $spine_width / 2}] $y0 [expr {$sx + $spine_width / 2}] $y1
         foreach channel $channels_used {
             stack $sx [track_y $channel $net] 3 4
             dict lappend track_x "$channel $net" $sx
