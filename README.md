@@ -118,17 +118,18 @@ folded into several rows so that the core stays close to square:
 | 1 | input pair, ABBA |
 | 1 | tail |
 
-Every array of the core ends in dummies. Inside a unit the drains and sources are strapped on
-metal 2 and the gates on metal 1. Metal 3 drops from the straps to metal 4 tracks in the channels
-between rows, and metal 3 spines beside the rows join a net's tracks in different channels. Every
-second row of a folded device is flipped, so that two facing rows drop their drains into one
-shared channel. This keeps the fold nodes (`xn_p`, `xn_n`) and the PMOS cascode sources (`xp_p`,
-`xp_n`) to three and four channels, with an empty track between the two sides of a pair. The
-columns of the core's devices stay on local interconnect and get metal 1 only under their strap,
-because full-height metal 1 columns coupled most of the wiring load onto the fold nodes. Note that
-this leaves the column resistance to local interconnect, which capacitance-only extraction does
-not see. Each booster_n output capacitor is a kit MIM capacitor, whose top plate comes out on
-metal 3 beside the bottom plate.
+Every array of the core ends in dummies. Inside a unit the drains and sources are strapped on metal
+2 and the gates on metal 1. Metal 3 drops from the straps to metal 4 tracks in the channels between
+rows. A signal's tracks in different channels are joined by metal 3 links through free places in
+the rows between, near an x given for each net, and the supplies by spines down both sides. Every
+second row of a folded device is flipped, so that two facing rows drop their drains into one shared
+channel. This keeps the fold nodes (`xn_p`, `xn_n`) and the PMOS cascode sources (`xp_p`, `xp_n`)
+to three and four channels, with an empty track between the two sides of a pair. The columns of the
+core's devices stay on local interconnect and get metal 1 only under their strap, because full-
+height metal 1 columns coupled most of the wiring load onto the fold nodes. Note that this leaves
+the column resistance to local interconnect, which capacitance-only extraction does not see. Each
+booster_n output capacitor is a kit MIM capacitor, whose top plate comes out on metal 3 beside the
+bottom plate.
 
 The sizes are one table at the top of the script, and the floor plan is a second table (groups,
 rows, the channel that each strap drops to, channel tracks and spines), so a new size needs no
@@ -141,16 +142,16 @@ device should be folded next.
 |---|---|
 | DRC, KLayout deck and Magic's full rules | no errors |
 | LVS against `build/fantail_ota_schematic.spice` | match |
-| Area | 183.1 x 214.7 um (39,302 um2) |
-| Extracted capacitance on the fold nodes | 181 to 185 fF each, 133 fF of it inside the device units |
-| Extracted capacitance on the PMOS cascode sources | 292 to 293 fF each, 199 fF of it inside the device units |
-| Extracted capacitance on the outputs | 165 to 170 fF each, 94 fF of it inside the device units |
+| Area | 173.5 x 214.7 um (37,245 um2) |
+| Extracted capacitance on the fold nodes | 185 to 186 fF each, 133 fF of it inside the device units |
+| Extracted capacitance on the PMOS cascode sources | 288 to 291 fF each, 199 fF of it inside the device units |
+| Extracted capacitance on the outputs | 152 to 153 fF each, 94 fF of it inside the device units |
 
 The capacitances are the sums of the extracted capacitors on each net (the wiring, and the
 coupling between the columns, straps and gates of the devices), without the devices' own
 junction and gate capacitances. Most of what lies inside the units is coupling between the
 columns, straps and gates of the many narrow fingers (576 fingers of 2 um on each PMOS cascode
-source), and most of the rest is the metal 4 tracks, at about 0.16 fF/um.
+source).
 
 `make ota_schematic` writes the schematic that LVS compares with, leaving out the estimated wire
 loads of `fantail_folded`. `signoff extract signoff/fantail_ota.toml` writes the extracted netlist
