@@ -125,11 +125,11 @@ the rows between, near an x given for each net, and the supplies by spines down 
 second row of a folded device is flipped, so that two facing rows drop their drains into one shared
 channel. This keeps the fold nodes (`xn_p`, `xn_n`) and the PMOS cascode sources (`xp_p`, `xp_n`)
 to three and four channels, with an empty track between the two sides of a pair. The columns of the
-core's devices stay on local interconnect and get metal 1 only under their strap, because full-
-height metal 1 columns coupled most of the wiring load onto the fold nodes. Note that this leaves
-the column resistance to local interconnect, which capacitance-only extraction does not see. Each
-booster_n output capacitor is a kit MIM capacitor, whose top plate comes out on metal 3 beside the
-bottom plate.
+core's devices stay on local interconnect and get metal 1 only under their strap, because
+full-height metal 1 columns coupled most of the wiring load onto the fold nodes. Note that this
+leaves the column resistance to local interconnect, which capacitance-only extraction does not see.
+Each booster_n output capacitor is a kit MIM capacitor, whose top plate comes out on metal 3 beside
+the bottom plate.
 
 The sizes are one table at the top of the script, and the floor plan is a second table (groups,
 rows, the channel that each strap drops to, channel tracks and spines), so a new size needs no
