@@ -158,10 +158,11 @@ set drops {
     bp.M5 {down down down}
 }
 
-# drains and sources whose columns stay on local interconnect
+# drains (d) and sources (s) whose columns stay on local interconnect, and gate contacts
+# below the device (b), away from a drain strap that must stay light
 set light {
-    M2 d   M3 d   M4 ds   M5 ds   M6 ds   M7 ds   M8 ds   M9 ds
-    M10 ds   M11 ds   M12 ds   M13 ds
+    M2 db   M3 db   M4 dsb   M5 dsb   M6 ds   M7 ds   M8 ds   M9 ds
+    M10 dsb   M11 dsb   M12 dsb   M13 dsb
 }
 
 # tracks of each channel from the top, where a braced pair of nets shares one track
@@ -265,19 +266,22 @@ proc unit_cell {model finger length fingers light} {
     set vias {viadrn 100 viasrc 100}
     if {[string match *d* $light]} { dict set vias viadrn -$reach }
     if {[string match *s* $light]} { dict set vias viasrc +$reach }
+    set side [expr {[string match *b* $light] ? -1 : 1}]
     set params [dict merge [sky130::sky130_fd_pr__${model}_defaults] \
-        [list w $finger l $length nf $fingers guard 0 topc 1 botc 0] $vias]
+        [list w $finger l $length nf $fingers guard 0 topc [expr {$side > 0}] botc [expr {$side < 0}]] $vias]
     sky130::sky130_fd_pr__${model}_draw $params
 
     set pitch [expr {$length + 0.29}]
-    set center [expr {-([gate_offset $model] + 0.035) / 2}]
-    set gate [expr {$center + $finger / 2 + [gate_offset $model]}]
+    set center [expr {-$side * ([gate_offset $model] + 0.035) / 2}]
+    set gate [expr {$center + $side * ($finger / 2 + [gate_offset $model])}]
     set width [expr {$fingers * $pitch + 0.29}]
     set footprint [expr {max($width + 2 * $::unit_margin, $::unit_min_width)}]
     set half [expr {$footprint / 2 - 0.1}]
-    set top [expr {$gate + 0.4}]
+    set outer [expr {$gate + $side * 0.4}]
+    set top [expr {$side > 0 ? $outer : $center + $finger / 2 + 0.13}]
+    set bottom [expr {$side > 0 ? $center - $finger / 2 - 0.13 : $outer}]
 
-    rect m1 -$half [expr {$gate - 0.115}] $half $top
+    rect m1 -$half [expr {min($outer, $gate - $side * 0.115)}] $half [expr {max($outer, $gate - $side * 0.115)}]
     set drain_y [expr {$center + $finger / 2 - 0.15 - $::strap / 2}]
     set source_y [expr {$center - $finger / 2 + 0.15 + $::strap / 2}]
     rect m2 -$half [expr {$drain_y - $::strap / 2}] $half [expr {$drain_y + $::strap / 2}]
@@ -290,9 +294,9 @@ proc unit_cell {model finger length fingers light} {
     }
     set reach [expr {$half - 0.22}]
     set ::cell_geometry($name) [dict create footprint $footprint top $top \
-        bottom [expr {$center - $finger / 2 - 0.13}] center $center pins [list \
+        bottom $bottom center $center pins [list \
         [list $drain_y 2 0 -$reach $reach] \
-        [list [expr {$gate + 0.2}] 1 -$::pin_pitch -$reach $reach] \
+        [list [expr {$gate + $side * 0.2}] 1 -$::pin_pitch -$reach $reach] \
         [list $source_y 2 $::pin_pitch -$reach $reach]]]
     return $name
 }
@@ -391,7 +395,8 @@ foreach {group spec} $groups {
         }
         if {$finger < 1.5} { error "$key: fingers of $finger um leave no room for two straps" }
         set finger [grid $finger]
-        set columns [expr {$key ne "dummy" && [dict exists $light $key] ? [dict get $light $key] : ""}]
+        set like [expr {$key eq "dummy" ? $reference : $key}]
+        set columns [expr {[dict exists $light $like] ? [dict get $light $like] : ""}]
         lappend units [list [unit_cell $model $finger $length $n $columns] $nets $dirs]
     }
     set well [expr {[string match pfet* $model] ? "n" : "p"}]
