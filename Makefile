@@ -46,10 +46,11 @@ $(BUILD)/layout/fantail_ota.gds: layout/fantail_ota.tcl
 # our own extraction, parallel fingers merged, for the benches
 extract: $(BUILD)/layout/fantail_ota_extracted.spice
 
-$(BUILD)/layout/fantail_ota_extracted.spice: $(BUILD)/layout/fantail_ota.gds layout/extract.tcl
-	rm -f $@
+$(BUILD)/layout/fantail_ota_extracted.spice: $(BUILD)/layout/fantail_ota.gds layout/extract.tcl layout/merge_fingers.py
+	rm -f $@ $(@D)/fantail_ota_fingers.spice
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/extract.tcl > $(@D)/extract.log 2>&1 || { tail -20 $(@D)/extract.log; exit 1; }
-	@test -s $@ || { tail -20 $(@D)/extract.log; exit 1; }
+	@test -s $(@D)/fantail_ota_fingers.spice || { tail -20 $(@D)/extract.log; exit 1; }
+	$(PYTHON) layout/merge_fingers.py $(@D)/fantail_ota_fingers.spice $@
 
 ota_schematic: $(BUILD)/fantail_ota_schematic.spice
 

@@ -1,7 +1,9 @@
 # fantail_ota: extracted netlist for simulation, capacitance only
 #
-# Parallel fingers of one device are merged into one instance with M, which simulates the same
-# as the separate fingers and keeps the whole-circuit transients near the schematic's speed.
+# Every finger is written out here, and merge_fingers.py then joins parallel fingers into one
+# instance with M, which keeps the whole-circuit transients near the schematic's speed. Magic's
+# own merge is not used: it keeps the first finger's junction areas, which can be a whole node's,
+# and M then multiplies them.
 crashbackups stop
 drc off
 gds read build/layout/fantail_ota.gds
@@ -17,6 +19,6 @@ ext2spice lvs
 ext2spice hierarchy off
 ext2spice subcircuit top on
 ext2spice cthresh 0
-ext2spice merge conservative
-ext2spice -o fantail_ota_extracted.spice
+ext2spice merge none
+ext2spice -o fantail_ota_fingers.spice
 quit -noprompt

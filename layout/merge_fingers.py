@@ -1,0 +1,60 @@
+"""Merge the parallel fingers of Magic's flat extraction into one instance each, with M."""
+
+import re
+import sys
+
+SCALE = {"": 1.0, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
+JUNCTIONS = ("ad", "pd", "as", "ps")
+
+
+def number(text):
+    match = re.fullmatch(r"([-+0-9.eE]+)([kmunpf]?)", text)
+    if not match:
+        raise ValueError(f"not a number: {text}")
+    return float(match.group(1)) * SCALE[match.group(2)]
+
+
+def merge(lines):
+    """Fingers with the same nets, model, W and L become one instance. Magic hands each node's
+    junction area and perimeter to its fingers in no useful proportion (one finger may hold a
+    whole node's), so every instance gets the areas that the kit's schematic symbols give a
+    device of that many fingers instead."""
+    groups = {}
+    head, tail = [], []
+    for line in lines:
+        words = line.split()
+        params = dict(word.split("=", 1) for word in words[6:] if "=" in word)
+        if line.startswith("X") and len(words) > 6 and all(name in params for name in JUNCTIONS):
+            key = (*words[1:6], params["w"], params["l"])
+            groups[key] = groups.get(key, 0) + 1
+        elif groups:
+            tail.append(line)
+        else:
+            head.append(line)
+    if not groups:
+        raise ValueError("no transistors in the extracted netlist")
+
+    merged = []
+    for index, (key, count) in enumerate(groups.items()):
+        drain, gate, source, bulk, model, width, length = key
+        finger = number(width)
+        drains = (count + 1) // 2 / count
+        sources = (count + 2) // 2 / count
+        junctions = (f"ad={drains * finger * 0.29:.6g} as={sources * finger * 0.29:.6g} "
+                     f"pd={2 * drains * (finger + 0.29):.6g} ps={2 * sources * (finger + 0.29):.6g}")
+        line = f"XM{index} {drain} {gate} {source} {bulk} {model} {junctions} w={width} l={length}"
+        merged.append(line + (f" m={count}\n" if count > 1 else "\n"))
+    return head + merged + tail
+
+
+def main():
+    if len(sys.argv) != 3:
+        sys.exit("usage: merge_fingers.py FLAT_NETLIST MERGED_NETLIST")
+    with open(sys.argv[1]) as source:
+        lines = merge(source.readlines())
+    with open(sys.argv[2], "w") as target:
+        target.writelines(lines)
+
+
+if __name__ == "__main__":
+    main()
