@@ -143,9 +143,9 @@ device should be folded next.
 | DRC, KLayout deck and Magic's full rules | no errors |
 | LVS against `build/fantail_ota_schematic.spice` | match |
 | Area | 173.5 x 214.7 um (37,245 um2) |
-| Extracted capacitance on the fold nodes | 185 to 186 fF each, 133 fF of it inside the device units |
-| Extracted capacitance on the PMOS cascode sources | 288 to 291 fF each, 199 fF of it inside the device units |
-| Extracted capacitance on the outputs | 152 to 153 fF each, 94 fF of it inside the device units |
+| Extracted capacitance on the fold nodes | 180 fF each, 114 fF of it inside the device units |
+| Extracted capacitance on the PMOS cascode sources | 281 to 285 fF each, 193 fF of it inside the device units |
+| Extracted capacitance on the outputs | 152 fF each, 105 fF of it inside the device units |
 
 The capacitances are the sums of the extracted capacitors on each net (the wiring, and the
 coupling between the columns, straps and gates of the devices), without the devices' own
@@ -154,8 +154,12 @@ columns, straps and gates of the many narrow fingers (576 fingers of 2 um on eac
 source).
 
 `make ota_schematic` writes the schematic that LVS compares with, leaving out the estimated wire
-loads of `fantail_folded`. `signoff extract signoff/fantail_ota.toml` writes the extracted netlist
-in a few seconds, and `doc/plot_layout.py` draws the picture above from the GDS.
+loads of `fantail_folded`. `make extract` writes our own extraction for the benches, in which
+`layout/merge_fingers.py` joins the parallel fingers of Magic's flat netlist into one instance
+each. Every instance gets the junction areas that the kit's symbols give a device of that many
+fingers, because Magic hands a node's whole area to one finger and its own merge then multiplies
+it by the finger count. `signoff extract signoff/fantail_ota.toml` writes the extracted netlist in
+a few seconds, and `doc/plot_layout.py` draws the picture above from the GDS.
 
 ## Layout of the repository
 
