@@ -169,7 +169,7 @@ a few seconds, and `doc/plot_layout.py` draws the picture above from the GDS.
 | `xschem` | the schematics, typed out from `xschem/src` by `gen_sch.py` |
 | `spice` | `fantail_ota` and `fantail_th`, hand-written |
 | `rtl` | `fantail_clkgen` in SystemVerilog, its Yosys script and the SPICE writer |
-| `layout` | the Magic script that draws `fantail_ota` |
+| `layout` | the Magic scripts that draw and extract `fantail_ota`, and the finger merge of the extraction |
 | `bench` | ngspice testbenches, one for each group of rows |
 | `fantail` | measurement code (SFDR, SNDR, settling, loop gain) and the benches' post scripts |
 | `signoff` | the locked limits, the sign-off configuration and the pending list |
