@@ -2,33 +2,34 @@
 
 # sizes: model, W and L in um, fingers
 set size {
-    M1     {pfet_01v8      134  0.5   67}
-    M2     {pfet_01v8_lvt  360  0.5   36}
-    M3     {pfet_01v8_lvt  360  0.5   36}
-    M4     {nfet_01v8       70  1     35}
-    M5     {nfet_01v8       70  1     35}
-    M6     {nfet_01v8_lvt  120  0.75  12}
-    M7     {nfet_01v8_lvt  120  0.75  12}
-    M8     {pfet_01v8_lvt  600  0.75  40}
-    M9     {pfet_01v8_lvt  600  0.75  40}
-    M10    {pfet_01v8       46  0.5   23}
-    M11    {pfet_01v8       30  0.5   15}
-    M12    {pfet_01v8       46  0.5   23}
-    M13    {pfet_01v8       30  0.5   15}
-    bn.M1  {pfet_01v8       25  0.5    5}
-    bn.M2  {pfet_01v8       60  0.75  12}
-    bn.M3  {pfet_01v8       60  0.75  12}
-    bn.M4  {nfet_01v8       10  1      2}
-    bn.M5  {nfet_01v8       10  1      2}
-    bp.M1  {nfet_01v8       15  1      2}
-    bp.M2  {nfet_01v8       14  0.5    2}
-    bp.M3  {nfet_01v8       14  0.5    2}
-    bp.M4  {pfet_01v8_lvt   16  0.6    4}
-    bp.M5  {pfet_01v8_lvt   16  0.6    4}
+    M1     {pfet_01v8      200   0.5  100}
+    M2     {pfet_01v8_lvt  540   0.5   54}
+    M3     {pfet_01v8_lvt  540   0.5   54}
+    M4     {nfet_01v8      224   1.5  112}
+    M5     {nfet_01v8      224   1.5  112}
+    M6     {nfet_01v8_lvt  240   0.75  24}
+    M7     {nfet_01v8_lvt  240   0.75  24}
+    M8     {pfet_01v8_lvt 1024   0.5   64}
+    M9     {pfet_01v8_lvt 1024   0.5   64}
+    M10    {pfet_01v8      472   1    236}
+    M11    {pfet_01v8      104   1     52}
+    M12    {pfet_01v8      472   1    236}
+    M13    {pfet_01v8      104   1     52}
+    bn.M1  {pfet_01v8       37.5 0.5    5}
+    bn.M2  {pfet_01v8       60   0.75  12}
+    bn.M3  {pfet_01v8       60   0.75  12}
+    bn.M4  {nfet_01v8        8   3      1}
+    bn.M5  {nfet_01v8        8   3      1}
+    bn.C1  {cap_mim_m3_1     8   8      1}
+    bp.M1  {nfet_01v8       45   1      6}
+    bp.M2  {nfet_01v8       32   1.5    4}
+    bp.M3  {nfet_01v8       32   1.5    4}
+    bp.M4  {pfet_01v8_lvt  384   2     48}
+    bp.M5  {pfet_01v8_lvt  384   2     48}
 }
 set dummy_fingers 2
 
-# netlist: drain gate source bulk
+# netlist: drain gate source bulk, or a capacitor's top and bottom plates
 set core {
     M1  {tail  vbp_tail vdd  vdd}
     M2  {xn_n  inp      tail tail}
@@ -50,6 +51,7 @@ set booster(bn) {
     M3 {out    sense  tail tail}
     M4 {mirror mirror vss  vss}
     M5 {out    mirror vss  vss}
+    C1 {out    vss}
 }
 set booster(bp) {
     M1 {tail   bias   vss  vss}
@@ -69,37 +71,60 @@ set ports {vdd vss inp inn outp outn cmfb vbp_tail vbn vbp vref_n vref_p vbn_boo
 
 # floor plan: rows from the top, groups from the left
 # A group is one guard ring around a row of units, with the ring's net and the channel that
-# the ring drops to. A device named more than once is split into that many parallel units,
-# and a dummy is a unit whose terminals are all on the ring's net.
+# the ring drops to (a capacitor's group has no ring). A device named more than once is split
+# into that many parallel units, and a dummy is a unit whose terminals are all on the ring's net.
+# A flipped group sends each strap to the other channel, so that two facing rows share the
+# tracks of their drains.
 set groups {
-    sources    {vdd      up   {dummy M10 M11 M12 M13 M13 M12 M11 M10 dummy}}
-    bpp_n      {vss      up   {bpp.M1 bpp.M2 bpp.M3 bpp.M3 bpp.M2}}
-    pcas_top   {vwell    down {dummy M8 M9 M9 M8 dummy}}
-    bpn_n      {vss      up   {bpn.M2 bpn.M3 bpn.M3 bpn.M2 bpn.M1}}
-    bpp_p      {vdd      down {bpp.M4 bpp.M5 bpp.M5 bpp.M4}}
-    pcas_low   {vwell    up   {dummy M9 M8 M8 M9 dummy}}
-    bpn_p      {vdd      down {bpn.M4 bpn.M5 bpn.M5 bpn.M4}}
-    bnp_in     {bnp.tail down {bnp.M2 bnp.M3 bnp.M3 bnp.M2}}
-    ncas_top   {vss      down {dummy M6 M7 dummy}}
-    bnn_in     {bnn.tail down {bnn.M2 bnn.M3 bnn.M3 bnn.M2}}
-    bnp_n      {vss      down {bnp.M4 bnp.M5 bnp.M5 bnp.M4}}
-    bnp_tail   {vdd      up   {bnp.M1}}
-    ncas_low   {vss      down {dummy M7 M6 dummy}}
-    bnn_tail   {vdd      up   {bnn.M1}}
-    bnn_n      {vss      down {bnn.M4 bnn.M5 bnn.M5 bnn.M4}}
-    sinks_top  {vss      down {dummy M4 M5 M5 M4 dummy}}
-    sinks_low  {vss      up   {dummy M5 M4 M4 M5 dummy}}
-    pair       {tail     down {dummy M2 M3 M3 M2 dummy}}
-    tail       {vdd      down {dummy M1 M1 dummy}}
+    src1      {vdd      up   {dummy M10 M12 M11 M13 M13 M11 M12 M10 dummy}}
+    src2      {vdd      down {dummy M12 M10 M13 M11 M11 M13 M10 M12 dummy} flip}
+    src3      {vdd      up   {dummy M10 M12 M11 M13 M13 M11 M12 M10 dummy}}
+    src4      {vdd      down {dummy M12 M10 M13 M11 M11 M13 M10 M12 dummy} flip}
+    src5      {vdd      up   {dummy M10 M12 M11 M13 M13 M11 M12 M10 dummy}}
+    bpp_in    {vss      down {bpp.M2 bpp.M3 bpp.M3 bpp.M2}}
+    pcas_top  {vwell    down {dummy M8 M9 M9 M8 dummy}}
+    bpn_in    {vss      down {bpn.M2 bpn.M3 bpn.M3 bpn.M2}}
+    bpp_tail  {vss      up   {bpp.M1}}
+    pcas_low  {vwell    up   {dummy M9 M8 M8 M9 dummy} flip}
+    bpn_tail  {vss      up   {bpn.M1}}
+    bpp_m1    {vdd      down {bpp.M4 bpp.M5 bpp.M5 bpp.M4}}
+    bpn_m1    {vdd      down {bpn.M4 bpn.M5 bpn.M5 bpn.M4}}
+    bpp_m2    {vdd      up   {bpp.M5 bpp.M4 bpp.M4 bpp.M5} flip}
+    bpn_m2    {vdd      up   {bpn.M5 bpn.M4 bpn.M4 bpn.M5} flip}
+    bpp_m3    {vdd      up   {bpp.M4 bpp.M5 bpp.M5 bpp.M4} flip}
+    bpn_m3    {vdd      up   {bpn.M4 bpn.M5 bpn.M5 bpn.M4} flip}
+    bnp_cap   {-        -    {bnp.C1}}
+    bnp_in    {bnp.tail down {bnp.M2 bnp.M3 bnp.M3 bnp.M2}}
+    ncas_top  {vss      down {dummy M6 M7 M7 M6 dummy}}
+    bnn_in    {bnn.tail down {bnn.M2 bnn.M3 bnn.M3 bnn.M2}}
+    bnn_cap   {-        -    {bnn.C1}}
+    bnp_n     {vss      up   {bnp.M4 bnp.M5}}
+    bnp_tail  {vdd      up   {bnp.M1}}
+    ncas_low  {vss      up   {dummy M7 M6 M6 M7 dummy} flip}
+    bnn_tail  {vdd      up   {bnn.M1}}
+    bnn_n     {vss      up   {bnn.M5 bnn.M4}}
+    sink1     {vss      up   {dummy M4 M5 M5 M4 dummy}}
+    sink2     {vss      down {dummy M5 M4 M4 M5 dummy} flip}
+    sink3     {vss      up   {dummy M4 M5 M5 M4 dummy}}
+    pair      {tail     down {dummy M2 M3 M3 M2 dummy}}
+    tail      {vdd      down {dummy M1 M1 dummy}}
 }
 set rows {
-    {sources}
-    {bpp_n pcas_top bpn_n}
-    {bpp_p pcas_low bpn_p}
-    {bnp_in ncas_top bnn_in}
+    {src1}
+    {src2}
+    {src3}
+    {src4}
+    {src5}
+    {bpp_in pcas_top bpn_in}
+    {bpp_tail pcas_low bpn_tail}
+    {bpp_m1 bpn_m1}
+    {bpp_m2 bpn_m2}
+    {bpp_m3 bpn_m3}
+    {bnp_cap bnp_in ncas_top bnn_in bnn_cap}
     {bnp_n bnp_tail ncas_low bnn_tail bnn_n}
-    {sinks_top}
-    {sinks_low}
+    {sink1}
+    {sink2}
+    {sink3}
     {pair}
     {tail}
 }
@@ -110,47 +135,65 @@ set drops {
     M1  {up   down down}
     M2  {up   down down}
     M3  {up   down down}
-    M4  {both down down}
-    M5  {both down down}
-    sinks_low.M4 {both up up}
-    sinks_low.M5 {both up up}
-    M6  {up   up   both}
-    M7  {up   up   both}
-    ncas_top.M6 {both down down}
-    ncas_top.M7 {both down down}
-    M8  {both up   up}
-    M9  {both up   up}
-    pcas_top.M8 {down down both}
-    pcas_top.M9 {down down both}
+    M4  {down up   up}
+    M5  {down up   up}
+    M6  {up   down down}
+    M7  {up   down down}
+    M8  {down down up}
+    M9  {down down up}
     M10 {down up   up}
     M11 {down up   up}
     M12 {down up   up}
     M13 {down up   up}
     bn.M1 {up   up   up}
-    bn.M2 {down up   down}
+    bn.M2 {down down down}
     bn.M3 {down down down}
-    bn.M4 {up   up   down}
-    bn.M5 {up   up   down}
-    bp.M1 {up   down up}
-    bp.M2 {down down up}
-    bp.M3 {down down up}
-    bp.M4 {up   up   down}
-    bp.M5 {up   up   down}
+    bn.M4 {up   up   up}
+    bn.M5 {up   up   up}
+    bn.C1 {down down}
+    bp.M1 {up   up   up}
+    bp.M2 {down down down}
+    bp.M3 {down up   down}
+    bp.M4 {down down down}
+    bp.M5 {down down down}
 }
+
+# drains (d) and sources (s) whose columns stay on local interconnect, and gate contacts
+# below the device (b), away from a drain strap that must stay light
+set light {
+    M2 db   M3 db   M4 dsb   M5 dsb   M6 ds   M7 ds   M8 ds   M9 ds
+    M10 dsb   M11 dsb   M12 dsb   M13 dsb
+}
+
 # tracks of each channel from the top, where a braced pair of nets shares one track
 set channels {
     {vdd vbp cmfb}
-    {xp_p xp_n vss {bpp.tail bpn.tail}}
-    {vbp_boost vref_p gp_p gp_n xp_p xp_n vwell outp outn {bpp.mirror bpn.mirror}}
-    {vdd outp outn vref_n}
-    {vss gn_p gn_n xn_p xn_n {bnp.tail bnn.tail} {bnp.mirror bnn.mirror} vdd vbn_boost outp outn}
-    {vss xn_p xn_n}
-    {vbn vss xn_p xn_n}
-    {xn_p xn_n}
+    {xp_p {} xp_n}
+    {vdd vbp cmfb}
+    {xp_p {} xp_n}
+    {vdd vbp cmfb}
+    {xp_p {} xp_n}
+    {vref_p {bpp.mirror bpn.mirror} vss {bpp.tail bpn.tail} gp_p gp_n outp outn vwell vbp_boost}
+    {xp_p {} xp_n}
+    {vdd {bpp.mirror bpn.mirror} gp_p gp_n}
+    {vdd {bpp.mirror bpn.mirror} gp_p gp_n}
+    {outp outn}
+    {xn_p {} xn_n {} vref_n {bnp.tail bnn.tail} {bnp.mirror bnn.mirror} gn_p gn_n vbn_boost vss vdd}
+    {outp outn vss vbn}
+    {xn_p {} xn_n}
+    {vss vbn}
+    {xn_p {} xn_n}
     {tail inp inn}
     {vdd vbp_tail}
 }
-set spines {vdd vss}
+
+# Metal 3 joins a net's tracks in every channel, by links through the rows near a given x or
+# by spines down one or both sides
+set spines {
+    xp_p -5   xp_n 5   xn_p -5   xn_n 5   outp -5   outn 5
+    gp_p -40   gp_n 40   bpp.mirror -40   bpn.mirror 40
+    vbp -10   cmfb 10   vbn 0   vss both   vdd both
+}
 
 # rules and pitches, in um
 set unit_gap 0.4
@@ -161,12 +204,13 @@ set strap 0.5
 set ring_clear 0.7
 set group_gap 2.4
 set track_pitch 0.8
-set track_width 0.5
+set track_width 0.3
+set supply_width 0.5
 set channel_margin 0.5
 set pad 0.44
 set m3_space 0.35
-set spine_width 1.0
 set spine_pitch 1.6
+set spine_width 1.0
 
 proc grid {x} { expr {round($x * 200.0) / 200.0} }
 
@@ -211,24 +255,33 @@ proc gate_offset {model} {
 
 # One generator device in its own cell, with a gate bar on metal 1 and drain and source
 # straps on metal 2. Columns alternate drain and source from the left, as the generator draws them.
-proc unit_cell {model finger length fingers} {
-    set name [string map {. p} "fantail_${model}_w${finger}_l${length}_nf${fingers}"]
+# A light drain or source keeps its columns on local interconnect and has metal 1 only under its
+# strap, because full-height metal 1 columns put most of the wiring load on the fold nodes.
+proc unit_cell {model finger length fingers light} {
+    set name [string map {. p} "fantail_${model}_w${finger}_l${length}_nf${fingers}$light"]
     if {[info exists ::cell_geometry($name)]} { return $name }
     load $name -silent
     box values 0 0 0 0
+    set reach [expr {min(100, int(ceil(100.0 / $finger)))}]
+    set vias {viadrn 100 viasrc 100}
+    if {[string match *d* $light]} { dict set vias viadrn -$reach }
+    if {[string match *s* $light]} { dict set vias viasrc +$reach }
+    set side [expr {[string match *b* $light] ? -1 : 1}]
     set params [dict merge [sky130::sky130_fd_pr__${model}_defaults] \
-        [list w $finger l $length nf $fingers guard 0 topc 1 botc 0]]
+        [list w $finger l $length nf $fingers guard 0 topc [expr {$side > 0}] botc [expr {$side < 0}]] $vias]
     sky130::sky130_fd_pr__${model}_draw $params
 
     set pitch [expr {$length + 0.29}]
-    set center [expr {-([gate_offset $model] + 0.035) / 2}]
-    set gate [expr {$center + $finger / 2 + [gate_offset $model]}]
+    set center [expr {-$side * ([gate_offset $model] + 0.035) / 2}]
+    set gate [expr {$center + $side * ($finger / 2 + [gate_offset $model])}]
     set width [expr {$fingers * $pitch + 0.29}]
     set footprint [expr {max($width + 2 * $::unit_margin, $::unit_min_width)}]
     set half [expr {$footprint / 2 - 0.1}]
-    set top [expr {$gate + 0.4}]
+    set outer [expr {$gate + $side * 0.4}]
+    set top [expr {$side > 0 ? $outer : $center + $finger / 2 + 0.13}]
+    set bottom [expr {$side > 0 ? $center - $finger / 2 - 0.13 : $outer}]
 
-    rect m1 -$half [expr {$gate - 0.115}] $half $top
+    rect m1 -$half [expr {min($outer, $gate - $side * 0.115)}] $half [expr {max($outer, $gate - $side * 0.115)}]
     set drain_y [expr {$center + $finger / 2 - 0.15 - $::strap / 2}]
     set source_y [expr {$center - $finger / 2 + 0.15 + $::strap / 2}]
     rect m2 -$half [expr {$drain_y - $::strap / 2}] $half [expr {$drain_y + $::strap / 2}]
@@ -239,9 +292,37 @@ proc unit_cell {model finger length fingers} {
         rect m1 [expr {$x - 0.13}] [expr {$y - 0.2}] [expr {$x + 0.13}] [expr {$y + 0.2}]
         square via1 $x $y 0.13
     }
+    set reach [expr {$half - 0.22}]
     set ::cell_geometry($name) [dict create footprint $footprint top $top \
-        bottom [expr {$center - $finger / 2 - 0.13}] center $center \
-        G [expr {$gate + 0.2}] D $drain_y S $source_y]
+        bottom $bottom center $center pins [list \
+        [list $drain_y 2 0 -$reach $reach] \
+        [list [expr {$gate + $side * 0.2}] 1 -$::pin_pitch -$reach $reach] \
+        [list $source_y 2 $::pin_pitch -$reach $reach]]]
+    return $name
+}
+
+# A MIM capacitor from the generator, its top plate brought out to a metal 3 pin beside the
+# bottom plate, so that both plates drop to the channels like any strap. The pin keeps 1.34 um
+# from the plates, which the rules ask of unrelated metal 3 near a MIM capacitor.
+proc cap_cell {model width length} {
+    set name [string map {. p} "fantail_${model}_w${width}_l${length}"]
+    if {[info exists ::cell_geometry($name)]} { return $name }
+    load $name -silent
+    box values 0 0 0 0
+    sky130::sky130_fd_pr__${model}_draw [dict merge [sky130::sky130_fd_pr__${model}_defaults] \
+        [list w $width l $length]]
+    select top cell
+    lassign [lmap value [box values] {expr {$value / 200.0}}] x0 y0 x1 y1
+
+    set pin_x [expr {$x0 - 1.45}]
+    set pin_y [expr {$y0 + 0.6}]
+    stack $pin_x $pin_y 3 4
+    rect m4 $pin_x [expr {$pin_y - 0.22}] [expr {$x0 + 0.7}] [expr {$pin_y + 0.22}]
+    set extent [expr {max($x1, 0.22 - $pin_x)}]
+    set ::cell_geometry($name) [dict create footprint [expr {2 * ($extent + $::unit_margin)}] \
+        top $y1 bottom $y0 center 0 plate [list $x0 $y0 $x1 $y1] pins [list \
+        [list $pin_y 3 $pin_x $pin_x $pin_x] \
+        [list [expr {$y0 + 0.3}] 3 [expr {$x1 - 0.6}] [expr {$x0 + 1}] [expr {$x1 - 0.3}]]]]
     return $name
 }
 
@@ -287,7 +368,7 @@ foreach {group spec} $groups {
 set split {}
 dict for {key n} $count { dict set split $key [split_units $key $n] }
 foreach {group spec} $groups {
-    lassign $spec ring_net ring_dir pattern
+    lassign $spec ring_net ring_dir pattern flip
     set reference [lindex [lsearch -inline -not -all $pattern dummy] 0]
     set units {}
     foreach key $pattern {
@@ -299,17 +380,24 @@ foreach {group spec} $groups {
             set n $dummy_fingers
         } else {
             lassign [dict get $device $key] model width length fingers drain gate source bulk
+            set dirs [dict get $drops [expr {[dict exists $drops $group.$key] ? "$group.$key" : $key}]]
+            if {$flip eq "flip"} { set dirs [string map {up down down up} $dirs] }
+            if {[string match cap* $model]} {
+                lappend units [list [cap_cell $model $width $length] [list $drain $gate] $dirs]
+                continue
+            }
             set finger [expr {double($width) / $fingers}]
             set well [expr {[string match pfet* $model] ? $bulk : "vss"}]
             if {$well ne $ring_net} { error "$key: bulk $bulk in the ring of $ring_net" }
             set nets [list $drain $gate $source]
-            set dirs [dict get $drops [expr {[dict exists $drops $group.$key] ? "$group.$key" : $key}]]
             set n [lindex [dict get $split $key] 0]
             dict set split $key [lrange [dict get $split $key] 1 end]
         }
         if {$finger < 1.5} { error "$key: fingers of $finger um leave no room for two straps" }
         set finger [grid $finger]
-        lappend units [list [unit_cell $model $finger $length $n] $nets $dirs]
+        set like [expr {$key eq "dummy" ? $reference : $key}]
+        set columns [expr {[dict exists $light $like] ? [dict get $light $like] : ""}]
+        lappend units [list [unit_cell $model $finger $length $n $columns] $nets $dirs]
     }
     set well [expr {[string match pfet* $model] ? "n" : "p"}]
     set group_units($group) $units
@@ -319,8 +407,10 @@ foreach {group spec} $groups {
 # placement
 load fantail_ota -silent
 set widest 0
+set row_widths {}
 set channel_y {}
 set pins {}
+set plates {}
 
 proc channel_height {tracks} {
     expr {2 * $::channel_margin + [llength $tracks] * $::track_pitch}
@@ -346,6 +436,8 @@ for {set row 0} {$row < [llength $rows]} {incr row} {
     }
     set row_width [expr {$row_width - $group_gap}]
     set widest [expr {max($widest, $row_width)}]
+    lappend row_widths $row_width
+    puts "row $row: [format %.1f $row_width] um at y [format %.1f $y]"
     set top $y
     set center [grid [expr {$top - $ring_clear - $above}]]
     set bottom [grid [expr {$center - $below - $ring_clear}]]
@@ -362,15 +454,24 @@ for {set row 0} {$row < [llength $rows]} {incr row} {
             set cy [grid [expr {$center - [dict get $geometry center]}]]
             box values 0 0 0 0
             getcell $name child 0 0 parent ${cx}um ${cy}um
-            set half [expr {$footprint / 2 - 0.1}]
-            # a dummy's three straps share one drop
-            set offsets [expr {[llength [lsort -unique $nets]] == 1 ? {0 0 0} : {0 -1 1}}]
-            foreach pin {D G S} net $nets dir $dirs offset $offsets layer {2 1 2} {
-                lappend pins [list $net $dir [expr {$cx + $offset * $pin_pitch}] \
-                    [expr {$cy + [dict get $geometry $pin]}] $layer \
-                    [expr {$cx - $half + 0.25}] [expr {$cx + $half - 0.25}] $row]
+            if {[dict exists $geometry plate]} {
+                lassign [dict get $geometry plate] x0 y0 x1 y1
+                lappend plates [list - [expr {$cx + $x0 - 1}] [expr {$cy + $y0 - 1}] \
+                    [expr {$cx + $x1 + 1}] [expr {$cy + $y1 + 1}]]
+            }
+            set shared [expr {[llength [lsort -unique $nets]] == 1}]
+            foreach pin [dict get $geometry pins] net $nets dir $dirs {
+                lassign $pin py layer offset low high
+                # a dummy's three straps share one drop
+                if {$shared} { set offset 0 }
+                lappend pins [list $net $dir [expr {$cx + $offset}] [expr {$cy + $py}] $layer \
+                    [expr {$cx + $low}] [expr {$cx + $high}] $row]
             }
             set ux [expr {$ux + $footprint + $unit_gap}]
+        }
+        if {$ring_net eq "-"} {
+            set x [expr {$x + $group_width($group) + $group_gap}]
+            continue
         }
         set ring_width [grid $group_width($group)]
         set ring_height [grid [expr {$top - $bottom}]]
@@ -418,7 +519,7 @@ proc track_y {channel net} {
 }
 
 # Drops stay on their own strap. One that would come too near another net's metal 3
-# is moved along the strap by half a pin pitch at a time.
+# goes to the nearest free place along the strap, in steps of 0.1 um.
 foreach pin $pins {
     lassign $pin net dir x y layer low high row
     set targets {}
@@ -429,10 +530,11 @@ foreach pin $pins {
         set y0 [expr {min($y, $ty) - $pad / 2}]
         set y1 [expr {max($y, $ty) + $pad / 2}]
         set placed 0
-        foreach step {0 1 -1 2 -2 3 -3 4 -4 5 -5 6 -6 7 -7 8 -8 9 -9 10 -10} {
-            set dx [grid [expr {$x + $step * $pin_pitch / 2}]]
+        set steps [expr {2 * int(($high - $low) / 0.1 + 1)}]
+        for {set k 0} {$k <= $steps && !$placed} {incr k} {
+            set dx [grid [expr {$x + ($k % 2 ? 0.1 : -0.1) * (($k + 1) / 2)}]]
             if {$dx < $low - 0.001 || $dx > $high + 0.001} continue
-            if {[clear $dx $y0 $y1 $net]} { set placed 1; break }
+            set placed [clear $dx $y0 $y1 $net]
         }
         if {!$placed} { error "no room for a drop of $net at $x, $y" }
         stack $dx $y $layer 3
@@ -443,20 +545,63 @@ foreach pin $pins {
     }
 }
 
-# spines on both sides for the supplies
-set edge [expr {$widest / 2 + $spine_pitch}]
-foreach net $spines side {0 1} {
-    foreach sign {-1 1} {
-        set sx [grid [expr {$sign * ($edge + $side * $spine_pitch)}]]
-        set ys {}
-        for {set channel 0} {$channel < [llength $channels]} {incr channel} {
-            if {[catch {track_y $channel $net} ty]} continue
-            lappend ys $ty
+# Metal 3 keeps 1.34 um from a MIM capacitor's plates, so they block a wider strip.
+set metal3 [concat $metal3 $plates]
+
+# A link joins the tracks of one net in two channels through the free place in the rows
+# between that is nearest to its own x.
+proc link {net upper lower start} {
+    set y0 [expr {[track_y $lower $net] - $::pad / 2}]
+    set y1 [expr {[track_y $upper $net] + $::pad / 2}]
+    for {set k 0} {$k < 4000} {incr k} {
+        set x [grid [expr {$start + ($k % 2 ? 0.1 : -0.1) * (($k + 1) / 2)}]]
+        if {![clear $x $y0 $y1 $net]} continue
+        rect m3 [expr {$x - $::pad / 2}] $y0 [expr {$x + $::pad / 2}] $y1
+        lappend ::metal3 [list $net [expr {$x - $::pad / 2}] $y0 [expr {$x + $::pad / 2}] $y1]
+        foreach channel [list $upper $lower] {
+            stack $x [track_y $channel $net] 3 4
+            dict lappend ::track_x "$channel $net" $x
+        }
+        return
+    }
+    error "no room to link $net between channels $upper and $lower"
+}
+
+# spines
+# A spine beside the rows sits just outside the widest row that it passes, in the first place
+# clear of the spines already drawn on that side.
+set spine_shapes {}
+foreach {net side} $spines {
+    set channels_used {}
+    for {set channel 0} {$channel < [llength $channels]} {incr channel} {
+        if {![catch {track_y $channel $net}]} { lappend channels_used $channel }
+    }
+    if {[llength $channels_used] < 2} { error "spine $net joins fewer than two channels" }
+    if {[string is double $side]} {
+        foreach upper [lrange $channels_used 0 end-1] lower [lrange $channels_used 1 end] {
+            link $net $upper $lower $side
+        }
+        continue
+    }
+    set first [lindex $channels_used 0]
+    set last [lindex $channels_used end]
+    set edge [expr {[tcl::mathfunc::max {*}[lrange $row_widths [expr {max($first - 1, 0)}] $last]] / 2}]
+    set y0 [expr {[track_y $last $net] - $pad / 2}]
+    set y1 [expr {[track_y $first $net] + $pad / 2}]
+    foreach sign [dict get {left -1 right 1 both {-1 1}} $side] {
+        set slot [expr {$edge + $spine_pitch}]
+        foreach shape [lsort -real -index 1 $spine_shapes] {
+            lassign $shape other_sign other_x other_y0 other_y1
+            if {$other_sign != $sign || $y0 - $m3_space >= $other_y1 || $y1 + $m3_space <= $other_y0} continue
+            set slot [expr {max($slot, $other_x + $spine_width + $m3_space)}]
+        }
+        set sx [grid [expr {$sign * $slot}]]
+        lappend spine_shapes [list $sign [expr {abs($sx)}] $y0 $y1]
+        rect m3 [expr {$sx - $spine_width / 2}] $y0 [expr {$sx + $spine_width / 2}] $y1
+        foreach channel $channels_used {
+            stack $sx [track_y $channel $net] 3 4
             dict lappend track_x "$channel $net" $sx
         }
-        rect m3 [expr {$sx - $spine_width / 2}] [expr {[tcl::mathfunc::min {*}$ys] - $pad / 2}] \
-            [expr {$sx + $spine_width / 2}] [expr {[tcl::mathfunc::max {*}$ys] + $pad / 2}]
-        foreach ty $ys { stack $sx $ty 3 4 }
     }
 }
 
@@ -474,7 +619,8 @@ dict for {key xs} $track_x {
         }
     }
     lappend metal4 [list $net $x0 $x1 $ty]
-    rect m4 $x0 [expr {$ty - $track_width / 2}] $x1 [expr {$ty + $track_width / 2}]
+    set half [expr {($net in {vdd vss} ? $supply_width : $track_width) / 2}]
+    rect m4 $x0 [expr {$ty - $half}] $x1 [expr {$ty + $half}]
     if {![info exists port_at($net)]} { set port_at($net) [list $x0 $ty] }
 }
 

@@ -104,18 +104,37 @@ kit's own Magic device generators, and `make layout` writes `build/layout/fantai
 device is split into parallel units, and each group of units of one bulk sits in its own guard
 ring: substrate taps around NMOS, n-well taps around PMOS, and separate n-wells for the input pair
 (at its tail), the PMOS cascodes (at `vwell`) and each booster_n input pair (at its own tail).
-The rows run from the PMOS sources at the top to the tail at the bottom. The PMOS cascodes, NMOS
-cascodes and sinks each take two rows, the lower one the mirror of the upper (ABBA over BAAB), so
-each pair shares its centroid in both directions. The input pair is ABBA in one row, and the core's
-arrays end in dummies. Each booster sits at the end of the cascode rows it regulates, the p side
-on the left.
 
-Inside a unit the drains and sources are strapped on metal 2 and the gates on metal 1. Metal 3
-drops from the straps to metal 4 tracks in the channels between rows, and the supplies join the
-channels through metal 3 spines on both sides. The sizes are one table at the top of the script,
-and the floor plan is a second table (groups, rows and channel tracks), so a new size needs no
-other edit. A much larger device can still make its row too wide, and then the rows table is where
-it gets folded.
+The rows run from the PMOS sources at the top to the tail at the bottom, and the wide devices are
+folded into several rows so that the core stays close to square:
+
+| Rows | Contents |
+|---|---|
+| 5 | PMOS sources, both halves of each side interleaved and mirrored about the middle of the row |
+| 2 | PMOS cascodes (ABBA over BAAB), with booster_p's input pairs and tails at the ends |
+| 3 | booster_p mirrors, the p side on the left |
+| 2 | NMOS cascodes (ABBA over BAAB), with booster_n and its output capacitor beside them, the p side on the left |
+| 3 | sinks, ABBA and BAAB in turn |
+| 1 | input pair, ABBA |
+| 1 | tail |
+
+Every array of the core ends in dummies. Inside a unit the drains and sources are strapped on metal
+2 and the gates on metal 1. Metal 3 drops from the straps to metal 4 tracks in the channels between
+rows. A signal's tracks in different channels are joined by metal 3 links through free places in
+the rows between, near an x given for each net, and the supplies by spines down both sides. Every
+second row of a folded device is flipped, so that two facing rows drop their drains into one shared
+channel. This keeps the fold nodes (`xn_p`, `xn_n`) and the PMOS cascode sources (`xp_p`, `xp_n`)
+to three and four channels, with an empty track between the two sides of a pair. The columns of the
+core's devices stay on local interconnect and get metal 1 only under their strap, because
+full-height metal 1 columns coupled most of the wiring load onto the fold nodes. Note that this
+leaves the column resistance to local interconnect, which capacitance-only extraction does not see.
+Each booster_n output capacitor is a kit MIM capacitor, whose top plate comes out on metal 3 beside
+the bottom plate.
+
+The sizes are one table at the top of the script, and the floor plan is a second table (groups,
+rows, the channel that each strap drops to, channel tracks and spines), so a new size needs no
+edit outside the tables. `magic.log` lists the width of every row, which shows where a larger
+device should be folded next.
 
 ![fantail_ota layout](doc/fantail_ota_layout.png)
 
@@ -123,12 +142,24 @@ it gets folded.
 |---|---|
 | DRC, KLayout deck and Magic's full rules | no errors |
 | LVS against `build/fantail_ota_schematic.spice` | match |
-| Area | 98.8 x 133.6 um (13,202 um2) |
-| Extracted wiring capacitance | 141 to 146 fF on each fold node, 152 to 154 fF on each output |
+| Area | 173.5 x 214.7 um (37,245 um2) |
+| Extracted capacitance on the fold nodes | 180 fF each, 114 fF of it inside the device units |
+| Extracted capacitance on the PMOS cascode sources | 281 to 285 fF each, 193 fF of it inside the device units |
+| Extracted capacitance on the outputs | 152 fF each, 105 fF of it inside the device units |
+
+The capacitances are the sums of the extracted capacitors on each net (the wiring, and the
+coupling between the columns, straps and gates of the devices), without the devices' own
+junction and gate capacitances. Most of what lies inside the units is coupling between the
+columns, straps and gates of the many narrow fingers (576 fingers of 2 um on each PMOS cascode
+source).
 
 `make ota_schematic` writes the schematic that LVS compares with, leaving out the estimated wire
-loads of `fantail_folded`. `signoff extract signoff/fantail_ota.toml` writes the extracted netlist
-in a few seconds, and `doc/plot_layout.py` draws the picture above from the GDS.
+loads of `fantail_folded`. `make extract` writes our own extraction for the benches, in which
+`layout/merge_fingers.py` joins the parallel fingers of Magic's flat netlist into one instance
+each. Every instance gets the junction areas that the kit's symbols give a device of that many
+fingers, because Magic hands a node's whole area to one finger and its own merge then multiplies
+it by the finger count. `signoff extract signoff/fantail_ota.toml` writes the extracted netlist in
+a few seconds, and `doc/plot_layout.py` draws the picture above from the GDS.
 
 ## Layout of the repository
 
@@ -138,7 +169,7 @@ in a few seconds, and `doc/plot_layout.py` draws the picture above from the GDS.
 | `xschem` | the schematics, typed out from `xschem/src` by `gen_sch.py` |
 | `spice` | `fantail_ota` and `fantail_th`, hand-written |
 | `rtl` | `fantail_clkgen` in SystemVerilog, its Yosys script and the SPICE writer |
-| `layout` | the Magic script that draws `fantail_ota` |
+| `layout` | the Magic scripts that draw and extract `fantail_ota`, and the finger merge of the extraction |
 | `bench` | ngspice testbenches, one for each group of rows |
 | `fantail` | measurement code (SFDR, SNDR, settling, loop gain) and the benches' post scripts |
 | `signoff` | the locked limits, the sign-off configuration and the pending list |
