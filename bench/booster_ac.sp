@@ -1,7 +1,11 @@
 fantail-hold booster_ac: local loop of each booster with its cascode, Tian's probe at the booster output
 
 *** include
-* the cells of fantail_ota, placed here so that a probe can go between each booster and its cascode gate
+* the cells of fantail_ota from their schematics, placed here so that a probe can go between each
+* booster and its cascode gate: the drawn core is one extracted netlist, with no place for the probe
+.include $ROOT/build/xschem/fantail_folded.spice
+.include $ROOT/build/xschem/fantail_booster_n.spice
+.include $ROOT/build/xschem/fantail_booster_p.spice
 .include $ROOT/bench/cm_hold.inc
 
 *** parameters

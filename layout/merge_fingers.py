@@ -1,4 +1,4 @@
-"""Merge the parallel fingers of Magic's flat extraction into one instance each, with M."""
+"""Merge the parallel fingers of Magic's flat extraction into one multi-finger device each."""
 
 import re
 import sys
@@ -15,18 +15,24 @@ def number(text):
 
 
 def merge(lines):
-    """Fingers with the same nets, model, W and L become one instance. Magic hands each node's
-    junction area and perimeter to its fingers in no useful proportion (one finger may hold a
-    whole node's), so every instance gets the areas that the kit's schematic symbols give a
-    device of that many fingers instead."""
+    """Fingers with the same nets (drain and source either way round), model, W and L become one
+    device of W times the count, in that many fingers, as the schematic draws it. Magic hands each
+    node's junction area and perimeter to its fingers in no useful proportion (one finger may hold
+    a whole node's), so every device gets the areas that the kit's schematic symbols give it.
+
+    One device, not M copies of a finger: copies made with M share one mismatch draw, which would
+    give the device the mismatch of a single finger."""
     groups = {}
     head, tail = [], []
     for line in lines:
         words = line.split()
         params = dict(word.split("=", 1) for word in words[6:] if "=" in word)
         if line.startswith("X") and len(words) > 6 and all(name in params for name in JUNCTIONS):
-            key = (*words[1:6], params["w"], params["l"])
-            groups[key] = groups.get(key, 0) + 1
+            drain, gate, source, bulk, model = words[1:6]
+            key = (*sorted((drain, source)), gate, bulk, model, params["w"], params["l"])
+            if key not in groups:
+                groups[key] = [drain, source, 0]
+            groups[key][2] += 1
         elif groups:
             tail.append(line)
         else:
@@ -35,15 +41,14 @@ def merge(lines):
         raise ValueError("no transistors in the extracted netlist")
 
     merged = []
-    for index, (key, count) in enumerate(groups.items()):
-        drain, gate, source, bulk, model, width, length = key
+    for index, (key, (drain, source, count)) in enumerate(groups.items()):
+        gate, bulk, model, width, length = key[2:]
         finger = number(width)
-        drains = (count + 1) // 2 / count
-        sources = (count + 2) // 2 / count
+        drains, sources = (count + 1) // 2, (count + 2) // 2
         junctions = (f"ad={drains * finger * 0.29:.6g} as={sources * finger * 0.29:.6g} "
                      f"pd={2 * drains * (finger + 0.29):.6g} ps={2 * sources * (finger + 0.29):.6g}")
-        line = f"XM{index} {drain} {gate} {source} {bulk} {model} {junctions} w={width} l={length}"
-        merged.append(line + (f" m={count}\n" if count > 1 else "\n"))
+        merged.append(f"XM{index} {drain} {gate} {source} {bulk} {model} {junctions} "
+                      f"w={count * finger:.6g} l={length} nf={count}\n")
     return head + merged + tail
 
 

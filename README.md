@@ -1,10 +1,12 @@
 # fantail-hold
 
 fantail-hold is a 10 MS/s fully differential track-and-hold for the baseband ADC of a narrowband
-receiver, on SKY130 with 1.8 V devices only. The input is sampled onto 2 pF MIM capacitors through
+receiver, on SKY130 with 1.8 V devices only. The input is sampled onto 3 pF MIM capacitors through
 bottom-plate switches, and the same capacitors are flipped around a gain-boosted folded-cascode
 OTA to hold the sample into 1 pF per side. Each of the OTA's four cascodes is regulated by its
-own five-transistor booster. Full scale is 1.2 Vpp differential around 0.9 V.
+own five-transistor booster. Full scale is 1.2 Vpp differential, and the outputs sit around
+`vcm`, 9/17 of the supply (0.95 V at 1.8 V), which balances the headroom of the two output stacks
+at 1.71 V.
 
 ```
             p1                 p1e
@@ -20,44 +22,23 @@ own five-transistor booster. Full scale is 1.2 Vpp differential around 0.9 V.
   inn ---o/ o---+---||Cs---+---o/ o--- vcmi    p1r shorts outp and outn in track
             p1                 p1e
 
-  fantail_bias     constant-gm core, cascode mirrors, booster references, vcm, vcmi
+  fantail_bias     constant-gm core, 1:4 cascode mirrors, booster references, vcm, vcmi, vwell
   fantail_clkgen   clk, rst_n -> p1, p1e, p1r, p2, init (kit standard cells)
 ```
 
 ## Results
 
-Rows of the specification at tt (1.8 V, 27 C; the noise row at 85 C), all from the schematic
-with estimated wire loads, from the CI run of `make test`. The other corners and the rows that are
-not met yet are listed in `signoff/pending`, which CI prints.
+Every row of the specification, and the project's own rows, as signed off by `make test`. The
+OTA core `fantail_ota` is simulated from its extracted layout in every row, and the bias generator,
+sampler and CMFB from their schematics. "Worst corner" is the figure furthest on the failing side
+over the five corners; mismatch rows run 3 or 30 fixed-seed samples at tt.
 
-| Row | Bench | Limit | tt | |
-|---|---|---|---|---|
-| Open-loop DC gain at 0.9 V output common mode | `ota_ac` | at least 84 dB | 85.8 dB | met |
-| Hold settling of a 1.2 V step to 0.05 % | `step` | at most 20 ns | 8.4 ns | met |
-| Phase margin in hold | `hold_ac` | at least 60 deg | 77.1 deg | met |
-| SFDR, 1.2 Vpp at 1.09375 MHz, 64 samples | `sample` | at least 66 dB | 73.7 dB | met |
-| Sampled output noise at 85 C (estimate from .noise) | `noise` | at most 220 uV | 312 uV | missed |
-| Power | `sample` | at most 6.5 mW | 3.55 mW | met |
-| Whole circuit, SNDR of the 64-sample record without noise | `sample` | at least 60 dB | 73.6 dB | met |
-| Shift of a regulated cascode source between +FS and -FS | `step` | at most 2 mV | 0.69 mV | met |
-| Booster phase margin, worst booster | `booster_ac` | at least 45 deg | 50.3 deg | met |
-| Common-mode loop phase margin, worse of hold and track | `hold_ac` | at least 45 deg | 57.0 deg | met |
-| Bias start-up after a 1 us VDD ramp | `startup` | at most 5 us | 0.14 us | met |
-| SFDR over three mismatch samples, worst | `sample` | at least 66 dB | 73.6 dB | met |
-| Input-referred offset, sigma of 30 mismatch samples | `offset` | reported | 2.0 mV | |
-| Model SFDR against the transistors | model | within 3 dB | not built | |
+<!-- results: begin -->
+<!-- results: end -->
 
-The other corners hold the whole-circuit rows (SFDR 70.5 to 97.5 dB, settling at most 14.9 ns),
-but the operating-point benches read no figure there yet, because the outputs sit 17 to 36 mV from
-0.9 V (see `doc/design_notes.md`).
-
-![Spectrum of the 64 held samples at tt](doc/sample_spectrum.png)
-
-The spectrum above is the tt record of the same CI run, drawn by `doc/plot_spectrum.py`.
-
-CI took 408 s on 8 cores. The longest runs are `sample` (166 to 183 s of ngspice analysis time
-for each corner and mismatch sample), `step` (115 to 122 s) and the 30 `offset` samples (27 to
-36 s each); `.ci/run` prints every run's time.
+Rows that are not met stand in `signoff/pending`, with their best figure and the reason, and CI
+prints that list. The design targets of the architecture that no row judges, and how far each is
+missed, are listed there too. `doc/design_notes.md` explains each miss.
 
 ## Getting started
 
@@ -69,10 +50,22 @@ make sample
 make test
 ```
 
-The project needs ngspice, xschem, Yosys and the sky130A PDK under `$PDK_ROOT`, Python 3 with
-numpy, scipy, matplotlib and pytest, and `signoff`, the sign-off command that judges every row.
-Only a last line of `SIGNOFF PASS` from `signoff run` is a sign-off; `SIGNOFF OPEN` means every
-failure is in `signoff/pending`.
+The project needs ngspice, xschem, Yosys, Magic, Netgen, KLayout and the sky130A PDK under
+`$PDK_ROOT`, Python 3 with numpy, scipy, matplotlib and pytest, and `signoff`, the sign-off command
+that judges every row. Only a last line of `SIGNOFF PASS` from `signoff run` is a sign-off;
+`SIGNOFF OPEN` means every failure is in `signoff/pending`. `make test` runs `signoff run` on both
+configurations: `signoff/fantail.toml` (kind models) holds every row of the whole circuit, and
+`signoff/fantail_ota.toml` (kind analog) judges the drawn core alone, with its DRC, LVS and
+extraction.
+
+| Target | What it does |
+|---|---|
+| `make all` | the leaf netlists from the schematics, and the phase generator mapped to kit cells |
+| `make layout`, `make extract` | the drawn core's GDS, and its extracted netlist for the benches |
+| `make crossings` | each block's shortest bench at the crossings of the specification's ranges, into `doc/crossings.md` |
+| `make sweeps` | the sampler's on-resistance, SFDR against input frequency, a whole-circuit power-up and the boosters' reference shift, into `doc/sweeps.md` |
+
+The last two run outside CI and take about a quarter of an hour each on 8 cores.
 
 ## Operation
 
@@ -92,8 +85,9 @@ of the low phase.
 | `outp`, `outn` | output | held sample, 1 pF per side |
 
 `rst_n` must stay low until 5 us after VDD has settled. The bias generator needs up to that time
-to start, and while `rst_n` is low the CMFB capacitors are preset from the bias, so releasing it
-earlier stores wrong presets that take tens of periods to clear. The benches record from the
+to start. While `rst_n` is low a small amplifier in the CMFB holds the outputs' common mode at
+`vcm` by driving `cmfb`, which charges each sense capacitor to its working voltage without loading
+the `vcm` divider, so releasing `rst_n` earlier stores wrong presets. The benches record from the
 ninth full period after `rst_n` rises. A `ready` output that rises after those eight periods, before the
 first valid hold, and falls with `rst_n`, will come with the sequencer.
 
@@ -165,15 +159,15 @@ a few seconds, and `doc/plot_layout.py` draws the picture above from the GDS.
 
 | Folder | Contents |
 |---|---|
-| `xschem/src` | device lists of the leaf cells, with the reason for each size |
-| `xschem` | the schematics, typed out from `xschem/src` by `gen_sch.py` |
+| `xschem` | the leaf cells' schematics, with the reason for each size beside its device |
 | `spice` | `fantail_ota` and `fantail_th`, hand-written |
 | `rtl` | `fantail_clkgen` in SystemVerilog, its Yosys script and the SPICE writer |
 | `layout` | the Magic scripts that draw and extract `fantail_ota`, and the finger merge of the extraction |
 | `bench` | ngspice testbenches, one for each group of rows |
 | `fantail` | measurement code (SFDR, SNDR, settling, loop gain) and the benches' post scripts |
 | `signoff` | the locked limits, the sign-off configuration and the pending list |
-| `doc` | design review, design notes |
+| `sweeps` | the crossings and sweeps outside CI: their configurations and scripts |
+| `doc` | design review, design notes, crossings, sweeps, and the scripts of the plots and tables |
 
 The Makefile builds the leaf netlists with xschem and maps the phase generator to
 sky130_fd_sc_hd cells (`make all`). Generated files stay in `build/`.

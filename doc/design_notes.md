@@ -164,11 +164,16 @@ The kit's guard-ring procedure sets `FIXED_BBOX` on its cell, so flattening warn
 that the boundary was redefined. The ring cells now clear that property.
 
 ## Wiring on the fold nodes and outputs
-`signoff extract signoff/fantail_ota.toml` puts 141 to 146 fF of wiring on each fold node and 152
-to 154 fF on each output, against estimates of 20 and 50 fF. Most of it is sidewall coupling
-between the generator's full-height metal 1 columns (fold node to tail 42 fF in the input pair,
-output to PMOS cascode source 49 fF). The open-loop phase margin of `ota_ac` at tt fell from 68.8
-degrees on the schematic to 63.8 extracted, with the first-cut sizes.
+With the first-cut sizes, `signoff extract signoff/fantail_ota.toml` put 141 to 146 fF of wiring on
+each fold node and 152 to 154 fF on each output, against estimates of 20 and 50 fF; the open-loop
+phase margin of `ota_ac` at tt fell from 68.8 degrees on the schematic to 63.8 extracted. With the
+redesigned sizes (the capacitors summed net by net in the extracted netlist) each fold node carries
+180 fF, each PMOS cascode source 283 fF and each output 152 fF. About two thirds of it is coupling
+inside the device units, between the columns, straps and gates of the many 2 um fingers: moving
+the signal links inside the rows shortened the fold-node metal 4 by a quarter but moved the totals
+by less than 1 %, and moving the gate contacts away from the drains took about 7 fF off each net.
+Wiring alone is 30 % of the 0.6 pF budget on a fold node and 47 % on a cascode source, and the
+devices are already over that budget (the PMOS cascode's gate-source capacitance is about 2.6 pF).
 
 ## Finger count changes the kit model's current
 The extracted core is a device for each finger, and the kit's model gives a multi-finger device a
@@ -183,11 +188,16 @@ own instance, which would confirm the cause, has not been run.
 Magic extracts the drawn core finger by finger, 519 devices with the first-cut sizes, and
 `sample` at tt on that netlist had not finished after 12 minutes, against 3 minutes on the
 schematic. The redesigned OTA has about twice as many fingers, which would put CI past its 30
-minutes. `layout/extract.tcl` now extracts the core itself with Magic's conservative merge, which
-joins parallel fingers of equal size and terminals into one instance with `m` (38 devices), and
-both configurations simulate that netlist (`extracted`). LVS still matches it, and `ota_ac` read
-the same gain on it as on signoff's own extraction at every corner (85.98 dB at tt, 66.56 dB at
-sf_cold, first-cut sizes).
+minutes. `make extract` now extracts the core itself, finger by finger, and
+`layout/merge_fingers.py` joins parallel fingers of equal size and terminals into one instance
+with `m`; both configurations simulate that netlist (`extracted`). LVS still matches it, and
+`ota_ac` read the same gain on it as on signoff's own extraction at every corner (85.98 dB at tt,
+66.56 dB at sf_cold, first-cut sizes). Magic's own merge was tried first and was wrong: it kept the
+first finger's junction area, which can be a whole node's, and multiplied it by M, so `xp_n`
+carried 12,486 um2 of junction against 232 um2 on `xp_p`, and the extracted sf_cold gain moved
+from 86.27 to 83.84 dB between two layouts that differ only in the side of the gate contacts. The
+script gives each merged instance the areas the kit's symbols use, and the same layout reads 86.48
+dB.
 
 ## PMOS cascode well from a drop that grew with temperature
 The well of the lvt PMOS cascodes was first held a fixed multiple of the core's R*I below
@@ -263,3 +273,25 @@ stays at half the supply in reset, and the amplifier draws under 1.3 nA in norma
 Tian probe's phase could not be read in reset (it unwraps through two integrators), so its
 stability was shown with a 20 us transient at every corner that kicks the outputs: they return to
 within 2 mV of `vcm`.
+
+## Source vias missing on light columns
+LVS of the refitted core found 24 lvt NMOS and 70 lvt PMOS in the layout against 2 and 8 in the
+schematic. The generator's via coverage "+N" went through Tcl's `expr`, which drops the plus sign,
+so the vias were centred and the bottom source strap missed them. The coverage is now built as a
+string.
+
+## No room for drops between the PMOS cascode rows
+Drops from the row above and the row below crossed in the shared channel, and the narrow booster_p
+units ran out of places. The channel now lists the upper row's nets at its top and the lower row's
+at its bottom, and a drop searches the whole strap in 0.1 um steps for a free column.
+
+## MIM capacitor pin too close to its plates
+Magic's capm.11 and KLayout's capm.2b_a and m3.3cd flagged booster_n's output capacitor, whose
+top-plate pin sat 0.33 um from the bottom plate. The pin now sits 1.45 um out, and each plate
+keeps metal 3 away for 1 um around it.
+
+## Start-up fault not caught
+`signoff run signoff/fantail.toml --only faults` reported that `startup` failed without the fault
+too. The run simulated the first-cut drawn core with the redesigned bias generator, because the
+layout had not yet been refitted. With the refitted core, `startup` passes at every corner
+(0.36 to 1.44 us after a 1 us ramp).
