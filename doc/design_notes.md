@@ -295,3 +295,14 @@ keeps metal 3 away for 1 um around it.
 too. The run simulated the first-cut drawn core with the redesigned bias generator, because the
 layout had not yet been refitted. With the refitted core, `startup` passes at every corner
 (0.36 to 1.44 us after a 1 us ramp).
+
+## Merged fingers as copies with m
+The first merged extraction gave each device's fingers as one 2 um finger with `m`. `make test`
+then read `cm_mismatch` at 74.6 mV (3 sigma of 30 samples) and `cm_settle` at 5.9 mV at fs_hot,
+against 24 mV and 0.12 mV on the schematic. Copies made with `m` share one mismatch draw, so each
+device mismatched like a single finger, and the kit's model gives a multi-finger device a
+different current from the same fingers apart (see above), so the core's mirrors no longer matched
+their schematic-drawn references in the bias generator. `layout/merge_fingers.py` now writes each
+device as one instance of the total width in that many fingers, as the schematic draws it:
+`offset` at tt then read 24.6 mV of held common mode at 3 sigma and `sample` at fs_hot 0.28 mV of
+`cm_settle`, on the extracted core.
