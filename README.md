@@ -149,10 +149,11 @@ source).
 
 `make ota_schematic` writes the schematic that LVS compares with, leaving out the estimated wire
 loads of `fantail_folded`. `make extract` writes our own extraction for the benches, in which
-`layout/merge_fingers.py` joins the parallel fingers of Magic's flat netlist into one instance
-each. Every instance gets the junction areas that the kit's symbols give a device of that many
-fingers, because Magic hands a node's whole area to one finger and its own merge then multiplies
-it by the finger count. `signoff extract signoff/fantail_ota.toml` writes the extracted netlist in
+`layout/merge_fingers.py` joins the parallel fingers of Magic's flat netlist into one device of
+that many fingers, as the schematic draws it. Each device gets the junction areas that the kit's
+symbols give it, because Magic hands a node's whole area to one finger. Fingers left apart, or
+merged as copies with `m`, would each take a mismatch draw of their own or share one, and the
+sign-off's mismatch samples would no longer judge the drawn devices. `signoff extract signoff/fantail_ota.toml` writes the extracted netlist in
 a few seconds, and `doc/plot_layout.py` draws the picture above from the GDS.
 
 ## Layout of the repository
