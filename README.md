@@ -151,9 +151,10 @@ source).
 loads of `fantail_folded`. `make extract` writes our own extraction for the benches, in which
 `layout/merge_fingers.py` joins the parallel fingers of Magic's flat netlist into one device of
 that many fingers, as the schematic draws it. Each device gets the junction areas that the kit's
-symbols give it, because Magic hands a node's whole area to one finger. Fingers left apart, or
-merged as copies with `m`, would each take a mismatch draw of their own or share one, and the
-sign-off's mismatch samples would no longer judge the drawn devices. `signoff extract signoff/fantail_ota.toml` writes the extracted netlist in
+symbols give it, because Magic hands a node's whole area to one finger. Copies made with `m` would
+share one mismatch draw and give a device the mismatch of a single finger, while one device of
+many fingers takes the mismatch of its whole area, as the fingers apart do. Left apart, the
+fingers simulate several times slower. `signoff extract signoff/fantail_ota.toml` writes the extracted netlist in
 a few seconds, and `doc/plot_layout.py` draws the picture above from the GDS.
 
 ## Layout of the repository
