@@ -24,7 +24,8 @@ def first(figures, key):
 
 def sampler_ron():
     figures, command = run("sampler_ron", "ss_cold", "sampler_ron")
-    points = sorted((key, values[0]) for key, values in figures.items() if key.startswith("ron_"))
+    points = [(key, values[0]) for key, values in figures.items() if key.startswith("ron_")]
+    points.sort(key=lambda item: (not item[0][4:].isdigit(), int(item[0][4:]) if item[0][4:].isdigit() else 0, item[0]))
     lines = ["## Sampler on-resistance at ss_cold", "", f"`{command}`", "", "| Figure | Value |", "|---|---|"]
     lines += [f"| {key} | {value:.4g} |" for key, value in points] or ["| none | the bench printed nothing |"]
     return lines
@@ -44,7 +45,7 @@ def sfdr_over_frequency(jobs):
         "## SFDR against input frequency",
         "",
         "`sample` (64 coherent samples, 1.2 Vpp differential) with the tone in bin k of 64 at 10 MS/s,",
-        "on the schematic. Each run is `signoff sim sweeps/sweeps.toml sample --corner C --samples 0 --at fin=F`.",
+        "each run `signoff sim sweeps/sweeps.toml sample --corner C --samples 0 --at fin=F`.",
         "",
         "| Corner | k | fin (MHz) | SFDR (dB) | SNDR (dB) | HD3 (dBc) |",
         "|---|---|---|---|---|---|",
@@ -99,8 +100,8 @@ def main(jobs):
     text = [
         "# Sweeps",
         "",
-        "The longer runs outside CI, from `make sweeps` (`sweeps/sweeps.py`), all on the schematic",
-        "unless a section says otherwise. Misses stand as they came.",
+        "The longer runs outside CI, from `make sweeps` (`sweeps/sweeps.py`), with the OTA core from",
+        "its extracted layout and the other blocks from their schematics. Misses stand as they came.",
         "",
     ]
     for section in sections:
