@@ -16,6 +16,10 @@ CONFIGS = {
 }
 BEGIN, END = "<!-- results: begin -->", "<!-- results: end -->"
 SOURCES = {"schematic": "schematic", "layout": "extracted"}
+# In signoff/fantail.toml the OTA is its extraction and the other blocks their schematics, which
+# signoff files as "schematic"; booster_ac alone builds the OTA from its leaf schematics.
+MIXED = "OTA extracted, other blocks schematic"
+SCHEMATIC_BENCHES = ("booster_ac.",)
 
 
 def rows_of(config):
@@ -67,6 +71,10 @@ def table():
                 lines.append(f"| {label} | {limit_text(row)} | not measured | | | |")
                 continue
             sources = ", ".join(sorted({SOURCES.get(netlist, netlist) for *_, netlist in found}))
+            if config == "fantail" and sources == "schematic" and not row["figure"].startswith(SCHEMATIC_BENCHES):
+                sources = MIXED if not row["figure"].startswith("fantail_ota.") else "extracted"
+            if sources == "configured":
+                sources = "drawn"
             if "samples" in row:
                 where, value, _ = worst(row, found)
                 lines.append(f"| {label} | {limit_text(row)} | | | {value:.4g} {unit} ({where}) | {sources} |")

@@ -141,10 +141,38 @@ def by_block(totals_path, *netlists):
     total, devices = read_totals(totals_path)
     subcircuits = read_subcircuits(*netlists)
     top_cells = top_instances(*netlists)
+    groups = {path: classify(path, subcircuits, top_cells) for path in devices}
+    groups.update(booster_mirrors(groups, subcircuits, top_cells))
     power = dict.fromkeys(GROUPS, 0.0)
     for path, value in devices.items():
-        power[classify(path, subcircuits, top_cells)] += value
+        power[groups[path]] += value
     return total, {group: np.sqrt(value) for group, value in power.items()}
+
+
+def booster_mirrors(groups, subcircuits, top_cells):
+    """Devices of an extracted core left in core_other that sit on a booster's inner net.
+
+    In a flat extraction a booster's mirror has only nets that the layout named itself, so it is
+    found through the nets that the booster's own input and tail devices touch."""
+    named = set(CORE_GATES) | BOOSTER_N_NETS | BOOSTER_P_NETS | {"vdd", "vss", "outp", "outn", "vwell", "tail"}
+    inner = {"booster_n": set(), "booster_p": set()}
+    nets = {}
+    for path, group in groups.items():
+        head, _, rest = path.lower().partition(".")
+        if top_cells.get(head) != "fantail_ota" or not rest:
+            continue
+        nets[path] = set(device_nets(subcircuits, "fantail_ota", rest)) - named
+        if group in inner:
+            inner[group] |= nets[path]
+    found = {}
+    for path, own in nets.items():
+        if groups[path] != "core_other":
+            continue
+        for group, touched in inner.items():
+            if own & touched:
+                found[path] = group
+                break
+    return found
 
 
 def top_instances(*paths):

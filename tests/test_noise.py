@@ -31,6 +31,8 @@ def test_flat_extracted_core(tmp_path):
         ".subckt fantail_ota vdd vss inp inn outp outn cmfb vbp_tail vbn vbp vref_n vref_p vbn_boost vbp_boost vwell\n"
         "X0 outp gn_p xn_p vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.75\n"
         "X1 xboost_n_p_out xboost_n_p_mirror vss vss sky130_fd_pr__nfet_01v8 w=5 l=1\n"
+        "X2 a_5_7# vref_n a_9_9# a_9_9# sky130_fd_pr__pfet_01v8 w=60 l=0.75\n"
+        "X3 a_5_7# a_5_7# vss vss sky130_fd_pr__nfet_01v8 w=8 l=3\n"
         ".ends\n"
         "Xota vdd vss sumn sump outp outn cmfb vbp_tail vbn vbp vref_n vref_p vbn_boost vbp_boost vwell fantail_ota\n"
     )
@@ -39,10 +41,36 @@ def test_flat_extracted_core(tmp_path):
         "onoise_total = 5.0e-05\n"
         "onoise_total.m.xota.x0.msky130_fd_pr__nfet_01v8_lvt = 3.0e-05\n"
         "onoise_total.m.xota.x1.msky130_fd_pr__nfet_01v8 = 4.0e-05\n"
+        "onoise_total.m.xota.x2.msky130_fd_pr__pfet_01v8 = 0.0\n"
+        "onoise_total.m.xota.x3.msky130_fd_pr__nfet_01v8 = 0.0\n"
     )
     _, groups = by_block(totals, netlist)
     assert groups["ncas"] == pytest.approx(30e-6)
     assert groups["booster_n"] == pytest.approx(40e-6)
+
+
+def test_flat_booster_mirror_found_through_its_inner_net(tmp_path):
+    # the mirror X3 has only a net named by the layout, which the booster's input X2 also touches
+    netlist = tmp_path / "flat.sp"
+    netlist.write_text(
+        ".subckt fantail_ota vdd vss inp inn outp outn cmfb vbp_tail vbn vbp vref_n vref_p vbn_boost vbp_boost vwell\n"
+        "X2 a_5_7# vref_n a_9_9# a_9_9# sky130_fd_pr__pfet_01v8 w=60 l=0.75\n"
+        "X3 a_5_7# a_5_7# vss vss sky130_fd_pr__nfet_01v8 w=8 l=3\n"
+        "X4 a_1_1# a_1_1# vss vss sky130_fd_pr__nfet_01v8 w=8 l=3\n"
+        ".ends\n"
+        "Xota vdd vss sumn sump outp outn cmfb vbp_tail vbn vbp vref_n vref_p vbn_boost vbp_boost vwell fantail_ota\n"
+    )
+    totals = tmp_path / "totals.txt"
+    totals.write_text(
+        "onoise_total = 5.0e-05\n"
+        "onoise_total.m.xota.x2.msky130_fd_pr__pfet_01v8 = 3.0e-05\n"
+        "onoise_total.m.xota.x3.msky130_fd_pr__nfet_01v8 = 3.0e-05\n"
+        "onoise_total.m.xota.x4.msky130_fd_pr__nfet_01v8 = 2.5e-05\n"
+    )
+    totals.write_text(totals.read_text().replace("5.0e-05", f"{(2 * 3e-5**2 + 2.5e-5**2) ** 0.5:.6e}", 1))
+    _, groups = by_block(totals, netlist)
+    assert groups["booster_n"] == pytest.approx(2**0.5 * 30e-6)
+    assert groups["core_other"] == pytest.approx(25e-6)
 
 
 def test_totals_that_do_not_add_up_fail(tmp_path):
