@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was designed, and a second review of the plan followed. Each finding below has a failing case that was worked by hand, a fix that is folded into the design, and the test or run that covers it. The first case of the second review was also shown in simulation before its fix. Rows marked *pending* name the part that is not built yet; they stand in ``signoff/pending`` too.
+The plan was reviewed before any circuit was designed, and a second review of the plan followed. The landed first cut was then reviewed at every corner, and the plan's revised budgets once more. Each finding below has a failing case that was worked by hand, a fix that is folded into the design, and the test or run that covers it. The first case of the second review was also shown in simulation before its fix. Rows marked *pending* name the part that is not built yet; they stand in ``signoff/pending`` too.
 
 First review
 ------------
@@ -24,7 +24,7 @@ First review
      - Standard-Vt transmission gates have a dead band near 0.9 V at ss, 1.71 V, -40 C.
      - blocks sfdr and function at ss_cold
      - Every signal switch is lvt.
-     - ``sample`` at ss_cold. The on-resistance sweep of the sampler at ss_cold is a make target still to come (pending).
+     - ``sample`` at ss_cold; the on-resistance sweep of the sampler at ss_cold in ``make sweeps`` (``doc/sweeps.md``).
    * - 3
      - booster_p cannot keep its NMOS input saturated at sf, -40 C, where its output must sit below its input by less than Vtn.
      - blocks dc_gain, booster_range
@@ -34,12 +34,12 @@ First review
      - With a unit replica cascode, vref_n sits 85 mV short of Vdsat + 50 mV at every corner.
      - costs dc_gain margin
      - The replica cascodes are wider than the mirror's W/L (lvt at four times for the PMOS, standard nfet at 1.75 times for the NMOS), so the sinks and sources keep Vdsat plus 50 to 80 mV.
-     - ``ota_ac`` prints the sinks' and sources' VDS - Vdsat at every corner; 3 sigma of the shift from ``offset`` samples is still to come (pending).
+     - ``ota_ac`` prints the least VDS - Vdsat of the OTA's devices at every corner; ``make sweeps`` reads 3 sigma of the boosters' reference shift over the 30 ``offset`` samples (``doc/sweeps.md``).
    * - 5
      - Operating-point benches that tie ``cmfb`` and the summing nodes to fixed voltages leave both loops open, and the outputs rail.
      - blocks four rows' measurement
      - Paths from each output to ``cmfb`` in series with vcm - vbp and across each Cs in series with its held voltage. They are 100 Mohm in ``hold_ac`` and ``noise``, because leakage through 1 Tohm moves the outputs by more than 10 mV.
-     - ``ota_ac``, ``booster_ac``, ``hold_ac`` and ``noise`` print the output error and read no figure beyond 10 mV; ``ota_ac`` and ``hold_ac`` repeat the figure with paths ten times larger.
+     - ``ota_ac``, ``booster_ac``, ``hold_ac`` and ``noise`` print the output error and read no figure beyond 1 mV, and repeat the figure with paths ten times larger. The output common mode is now held by a bench-only integrator (row 13).
    * - 6
      - The output short resets both outputs each track phase, so the step bench never makes the 1.2 V step.
      - costs settling margin
@@ -54,7 +54,7 @@ First review
      - At a 1 us ramp ``cmfb`` follows VDD through the sources' gates and the outputs rail for about 45 periods.
      - costs margin
      - Preset switches on ``init`` hold ``cmfb`` at vbp and each Cc at vcm - vbp; ``cmfb`` drives only part of the sources.
-     - Every whole-circuit bench releases ``rst_n`` and checks held samples. The whole-circuit power-up run is a make target still to come (pending).
+     - Every whole-circuit bench releases ``rst_n`` and checks held samples; the whole-circuit power-up run of ``make sweeps`` (``doc/sweeps.md``).
    * - 9
      - The constant-gm core gives 1.76 times the current but 1.14 times the gm at ff_hot with res low, and the gain falls about 10 dB.
      - blocks dc_gain

@@ -71,10 +71,10 @@ Figures of `.ci/run` on a clean clone of commit 12dd44c (2026-12-25, 8 cores), w
 ![Spectrum of the 64 held samples at tt](doc/sample_spectrum.png)
 
 The spectrum is the tt record of the same run, drawn by `doc/plot_spectrum.py`. The third harmonic
-sets the SFDR at four corners (the fifth, 0.4 dB above the third, at fs_hot); it grows with the
-input frequency at ss_cold, where the input gate's
-resistance moves most with the signal (`doc/sweeps.md`). `make crossings` found no row missed at
-the seven crossings of the specification's ranges (`doc/crossings.md`).
+sets the SFDR at four corners, and at fs_hot the fifth, 1.6 dB above the third. The third grows
+with the input frequency at ss_cold, where the input gate's resistance moves most with the signal
+(`doc/sweeps.md`). `make crossings` found no row missed at the seven crossings of the
+specification's ranges (`doc/crossings.md`).
 
 That run took 9 minutes 23 seconds on 8 cores. The longest simulations are `sample` (168 to 206
 s of ngspice analysis time for each corner and mismatch sample), `step` (117 to 133 s) and the 30

@@ -102,10 +102,14 @@ the hold-phase `.noise` (taken before the booster_n change, at 285 uV) put two t
 folded core: the sinks and the NMOS cascodes about 96 uV each a device, the input pair 56 uV each.
 The sinks' gm is above the input pair's, and the cascodes' noise reaches the output above the
 boosters' bandwidth through the fold node's capacitance. The row stays in `signoff/pending` with
-this figure.
+this figure. Closed by the scale of the hold network and the bench that reads the
+noise on the next stage's capacitor: the clean-clone run of 12dd44c reads 126 to 148 uV at 85 C
+over the corners, on the extracted core.
 
 ## Output common mode off by 17 to 36 mV at the corners
-Open. `ota_ac` at ss_cold, ff_hot, sf_cold and fs_hot puts the outputs 17 to 36 mV from 0.9 V,
+Closed by the redesign below (1:4 references, the sinks' reference copied from the tail and source
+references); the first cut's note follows.
+`ota_ac` at ss_cold, ff_hot, sf_cold and fs_hot puts the outputs 17 to 36 mV from 0.9 V,
 so it and the other operating-point benches read no figure there. The sources and sinks run only
 60 to 80 mV above Vdsat, so a few millivolts of difference between their VDS and their
 references' (booster offset, the replica branches) moves their currents by 2 to 4 %, and the tail
@@ -306,3 +310,14 @@ their schematic-drawn references in the bias generator. `layout/merge_fingers.py
 device as one instance of the total width in that many fingers, as the schematic draws it:
 `offset` at tt then read 24.6 mV of held common mode at 3 sigma and `sample` at fs_hot 0.28 mV of
 `cm_settle`, on the extracted core.
+
+## Settling on the extracted core
+`step` reads 11.4 to 14.9 ns over the corners with the OTA's schematic, and 12.4 to 18.1 ns with
+its extraction (clean-clone run of 12dd44c), against the architecture's aim of 10 ns. The worse
+of the two holds is always the full-scale one, from -FS to +FS, which slews first; the hold from
+reset settles in 10.4 to 12.4 ns. `hold_ac` puts the hold loop's crossover at 121 to 167 MHz,
+where the plan had 320 MHz: the hold network is 1.5 times larger, Cc and Cr are 0.54 pF each to
+cover the controlled gate, and the PMOS cascodes' 1024 um drains and the core's wiring load the
+outputs. Flip gates of 40/120 and 60/180 in place of 80/240 gave 16.4 and 16.6 ns at tt, 17.9 and
+18.0 ns at fs_hot (`step`, extracted core), so the gates were kept. The specification's 20 ns is
+met at every corner, with 1.9 ns to spare at fs_hot.
