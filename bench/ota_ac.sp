@@ -89,7 +89,6 @@ foreach point mid mid10 low high
   let outp_v = v(outp)
   let outn_v = v(outn)
   let cmfb_vbp_mv = 1000*(v(cmfb) - v(vbp))
-  let vcm_v = v(vcm)
   echo "outp_v_$point = $&outp_v"
   echo "outn_v_$point = $&outn_v"
   echo "out_error_mv_$point = $&out_error_mv"

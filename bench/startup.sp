@@ -35,9 +35,9 @@ Xnext_p outp ns_off ns_on_b vcm vdd vss next_stage
 Xnext_n outn ns_off ns_on_b vcm vdd vss next_stage
 
 * The OTA's supply current is the sum of every current that the bias sets in it (tail,
-* sources, booster tails), so its settling is the bias's. A current that ends below a third of
-* its tt value means that the core never started, and the row gets the whole window, so that
-* it fails.
+* sources, booster tails), so its settling is the bias's. A current that ends below 1 mA, about
+* half of its lowest corner value (1.93 mA at ss_cold), means that the core never started, and
+* the row gets the whole window, so that it fails.
 .control
 set num_threads=1
 save i(Vota) outp outn vcm

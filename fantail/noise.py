@@ -70,8 +70,9 @@ def read_totals(path):
 
 
 def read_subcircuits(*paths):
-    """{name: (ports, [(instance, nodes, model)])} from SPICE files, continuation lines joined."""
-    subcircuits, current = {}, None
+    """({name: (ports, [(instance, nodes, model)])}, {top instance: cell}) from SPICE files,
+    continuation lines joined."""
+    subcircuits, top, current = {}, {}, None
     for path in paths:
         joined = []
         for raw in Path(path).read_text().splitlines():
@@ -84,16 +85,17 @@ def read_subcircuits(*paths):
             if not words or words[0].startswith("*"):
                 continue
             keyword = words[0].lower()
+            plain = [word.lower() for word in words[1:] if "=" not in word]
             if keyword == ".subckt":
                 current = words[1].lower()
-                ports = [word.lower() for word in words[2:] if "=" not in word]
-                subcircuits[current] = (ports, [])
+                subcircuits[current] = (plain[1:], [])
             elif keyword.startswith(".ends"):
                 current = None
             elif current and keyword[0] in "xmr":
-                plain = [word.lower() for word in words[1:] if "=" not in word]
                 subcircuits[current][1].append((keyword, plain[:-1], plain[-1]))
-    return subcircuits
+            elif current is None and keyword.startswith("x") and plain:
+                top[keyword] = plain[-1]
+    return subcircuits, top
 
 
 def device_nets(subcircuits, cell, path):
@@ -139,8 +141,7 @@ def classify(path, subcircuits, top_cells):
 def by_block(totals_path, *netlists):
     """Noise of each block (V rms, in power), for a noise plot printed to `totals_path`."""
     total, devices = read_totals(totals_path)
-    subcircuits = read_subcircuits(*netlists)
-    top_cells = top_instances(*netlists)
+    subcircuits, top_cells = read_subcircuits(*netlists)
     groups = {path: classify(path, subcircuits, top_cells) for path in devices}
     groups.update(booster_mirrors(groups, subcircuits, top_cells))
     power = dict.fromkeys(GROUPS, 0.0)
@@ -172,24 +173,4 @@ def booster_mirrors(groups, subcircuits, top_cells):
             if own & touched:
                 found[path] = group
                 break
-    return found
-
-
-def top_instances(*paths):
-    """{instance: cell} of the X lines outside any subcircuit."""
-    found, inside = {}, False
-    for path in paths:
-        for line in Path(path).read_text().splitlines():
-            words = line.split()
-            if not words:
-                continue
-            keyword = words[0].lower()
-            if keyword == ".subckt":
-                inside = True
-            elif keyword.startswith(".ends"):
-                inside = False
-            elif not inside and keyword.startswith("x"):
-                plain = [word for word in words[1:] if "=" not in word]
-                if plain:
-                    found[keyword] = plain[-1].lower()
     return found

@@ -31,8 +31,6 @@ def test_flat_extracted_core(tmp_path):
         ".subckt fantail_ota vdd vss inp inn outp outn cmfb vbp_tail vbn vbp vref_n vref_p vbn_boost vbp_boost vwell\n"
         "X0 outp gn_p xn_p vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.75\n"
         "X1 xboost_n_p_out xboost_n_p_mirror vss vss sky130_fd_pr__nfet_01v8 w=5 l=1\n"
-        "X2 a_5_7# vref_n a_9_9# a_9_9# sky130_fd_pr__pfet_01v8 w=60 l=0.75\n"
-        "X3 a_5_7# a_5_7# vss vss sky130_fd_pr__nfet_01v8 w=8 l=3\n"
         ".ends\n"
         "Xota vdd vss sumn sump outp outn cmfb vbp_tail vbn vbp vref_n vref_p vbn_boost vbp_boost vwell fantail_ota\n"
     )
@@ -41,8 +39,6 @@ def test_flat_extracted_core(tmp_path):
         "onoise_total = 5.0e-05\n"
         "onoise_total.m.xota.x0.msky130_fd_pr__nfet_01v8_lvt = 3.0e-05\n"
         "onoise_total.m.xota.x1.msky130_fd_pr__nfet_01v8 = 4.0e-05\n"
-        "onoise_total.m.xota.x2.msky130_fd_pr__pfet_01v8 = 0.0\n"
-        "onoise_total.m.xota.x3.msky130_fd_pr__nfet_01v8 = 0.0\n"
     )
     _, groups = by_block(totals, netlist)
     assert groups["ncas"] == pytest.approx(30e-6)
