@@ -3,7 +3,7 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from runs import simulate
+from runs import commit, simulate
 
 CONFIG = "sweeps/crossings.toml"
 CORNERS = ("ss_hot", "ff_hot_low", "ff_cold", "sf_hot", "fs_cold", "ss_cold_rc_low", "ff_hot_rc_high")
@@ -44,7 +44,7 @@ def main(jobs):
         "Each block's shortest bench at the corners that the specification's ranges allow beyond",
         "the five sign-off corners (definitions in `sweeps/crossings.toml`), with the OTA core from its",
         "extracted layout (in `booster_ac` from its schematic) and the other blocks from their schematics.",
-        "Written by `make crossings` (`sweeps/crossings.py`); misses are listed as they came.",
+        f"Written by `make crossings` (`sweeps/crossings.py`) at commit {commit()}; misses are listed as they came.",
         "",
         "| Corner | Bench | Row | Verdict | Figure |",
         "|---|---|---|---|---|",

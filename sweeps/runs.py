@@ -7,6 +7,11 @@ ROW = re.compile(r"^row (\w+), (met|missed|not measured)[^:]*: (.*?) at (\S+)")
 FIGURE = re.compile(r"^(\w+) = ([-+0-9.eE]+)\s*$", re.M)
 
 
+def commit():
+    """The short hash of the checkout that the runs use."""
+    return subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True).stdout.strip()
+
+
 def simulate(config, bench, corner, out, *extra):
     """(rows, figures, command): the row verdicts printed, every figure in the run logs by name."""
     command = ["signoff", "sim", config, bench, "--corner", corner, "--out", str(out), *extra]

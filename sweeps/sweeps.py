@@ -5,7 +5,7 @@ from pathlib import Path
 
 import numpy as np
 
-from runs import simulate
+from runs import commit, simulate
 
 CONFIG = "sweeps/sweeps.toml"
 OUT = Path("build/sweeps")
@@ -101,7 +101,8 @@ def main(jobs):
         "# Sweeps",
         "",
         "The longer runs outside CI, from `make sweeps` (`sweeps/sweeps.py`), with the OTA core from",
-        "its extracted layout and the other blocks from their schematics. Misses stand as they came.",
+        "its extracted layout and the other blocks from their schematics, at commit " + commit() + ".",
+        "Misses stand as they came.",
         "",
     ]
     for section in sections:

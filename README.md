@@ -185,7 +185,8 @@ device should be folded next.
 | Extracted capacitance on the PMOS cascode sources | 281 to 285 fF each, 193 fF of it inside the device units |
 | Extracted capacitance on the outputs | 152 fF each, 105 fF of it inside the device units |
 
-The capacitances are the sums of the extracted capacitors on each net (the wiring, and the
+The figures come from `signoff extract signoff/fantail_ota.toml` on the committed layout (commit
+a38d28d, unchanged since). The capacitances are the sums of the extracted capacitors on each net (the wiring, and the
 coupling between the columns, straps and gates of the devices), without the devices' own
 junction and gate capacitances. Most of what lies inside the units is coupling between the
 columns, straps and gates of the many narrow fingers (576 fingers of 2 um on each PMOS cascode

@@ -3,7 +3,7 @@
 Each block's shortest bench at the corners that the specification's ranges allow beyond
 the five sign-off corners (definitions in `sweeps/crossings.toml`), with the OTA core from its
 extracted layout (in `booster_ac` from its schematic) and the other blocks from their schematics.
-Written by `make crossings` (`sweeps/crossings.py`); misses are listed as they came.
+Written by `make crossings` (`sweeps/crossings.py`) at commit d6500c4; misses are listed as they came.
 
 | Corner | Bench | Row | Verdict | Figure |
 |---|---|---|---|---|

@@ -1,7 +1,9 @@
 # Design notes
 
-Failures met while building the first cut, each with its cause and fix. Figures are from the
-schematic at tt unless a note says otherwise, and name the bench that printed them.
+Failures met while building the design, each with its cause and fix. Figures come from single
+`signoff sim` runs of the named bench, on the schematic at tt, made while designing at the state
+the note describes, unless a note names another source (the extracted core, an operating point)
+or a CI run.
 
 ## Output common mode drifted 55 mV over temperature
 `noise` at tt, 85 C, found the held outputs 20.7 mV above `vcm`, and an operating-point sweep of
@@ -186,7 +188,9 @@ uA where 23 separate 2 um devices gave 83.2 uA, and an nfet_01v8 of W=70, L=1, n
 against 757 uA (single-device operating points). The mirror ratios of the layout therefore differ
 from the schematic's: at sf_cold `cmfb - vbp` moved from +26.8 mV on the schematic to -22.4 mV
 extracted, and the extracted gain there was 3.4 dB lower. The schematic with every finger as its
-own instance, which would confirm the cause, has not been run.
+own instance, which would confirm the cause, has not been run. `sample` at tt on that extracted
+core read 66.4 dB of SFDR, with the held common mode drifting from 0.93 to 0.89 V over the record
+and `cm_settle` at 33 mV; the merge into multi-finger devices below removed the difference.
 
 ## Whole-circuit benches slow on the extracted core
 Magic extracts the drawn core finger by finger, 519 devices with the first-cut sizes, and

@@ -1,7 +1,8 @@
 # Sweeps
 
 The longer runs outside CI, from `make sweeps` (`sweeps/sweeps.py`), with the OTA core from
-its extracted layout and the other blocks from their schematics. Misses stand as they came.
+its extracted layout and the other blocks from their schematics, at commit d6500c4.
+Misses stand as they came.
 
 ## Sampler on-resistance at ss_cold
 
