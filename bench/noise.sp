@@ -88,6 +88,9 @@ alterparam ron = $&ron_ohm
 
 noise v(cap_p, cap_n) Vsrc dec 20 10k 100G 1
 print all > track_devices.txt
+setplot previous
+wrdata track_density.txt onoise_spectrum
+setplot next
 * kept as a variable, since a vector stays in the plot of its analysis
 let sampled_uv = onoise_total*1e6
 set sampled_uv = "$&sampled_uv"
@@ -124,6 +127,8 @@ foreach config 1x 10x
   else
     print all > hold_devices.txt
     set hold_uv = "$&hold"
+    setplot previous
+    wrdata hold_density.txt onoise_spectrum
   end
 end
 
