@@ -175,7 +175,7 @@ def hold_record(parameters, count, tone_bin, amplitude=AMPLITUDE, mechanisms=MEC
 
     if "tracking" in mechanisms:
         low, high = parameters.gate_voltage[0], parameters.gate_voltage[-1]
-        if not low <= INPUT_COMMON_MODE - amplitude and INPUT_COMMON_MODE + amplitude <= high:
+        if not (low <= INPUT_COMMON_MODE - amplitude and INPUT_COMMON_MODE + amplitude <= high):
             raise ModelError(f"an input of {amplitude} V a side leaves the gate's sweep ({low} to {high} V)")
         sampled = track(instants, frequency, amplitude, gate_resistance(parameters), parameters.track_capacitance)
     else:
@@ -319,12 +319,13 @@ def read_current(folder):
 
 def transconductance_and_slew(vid, current):
     """Slope at zero input and the largest current, of half the output current difference."""
-    near = np.argsort(np.abs(vid))[:5]
+    near = np.argsort(np.abs(vid))[:3]
     slope = np.polyfit(vid[near], current[near], 1)[0]
     largest = float(np.max(np.abs(current)))
     if slope <= 0 or largest <= 0:
         raise ModelError("the OTA's output current does not follow its input")
-    if np.max(np.abs(current[[0, -1]])) < 0.95 * largest:
+    ends = [np.polyfit(vid[part], current[part], 1)[0] for part in (slice(0, 2), slice(-2, None))]
+    if max(abs(end) for end in ends) > 0.05 * slope:
         raise ModelError("the input sweep does not reach the OTA's slew current")
     return float(slope), largest
 
