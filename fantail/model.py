@@ -62,6 +62,7 @@ class Parameters:
     slew_current: float
     gate_voltage: tuple
     gate_resistance: tuple
+    gate_resistance_n: tuple
     series_resistance: float
     track_capacitance: float
     sampling_capacitance: float
@@ -75,8 +76,11 @@ def track(instants, frequency, amplitude, resistance, capacitance, common_mode=I
     """Differential voltage on the two sampling capacitors at each instant, for a sine input.
 
     Each side follows C dv/dt = (vin - v)/R(v), where R is the whole series resistance of the
-    input network at the capacitor's voltage; the sides carry the tone in opposite phase."""
+    input network at the capacitor's voltage; the sides carry the tone in opposite phase.
+    `resistance` is one function for both sides or a pair (positive side, negative side)."""
     instants = np.asarray(instants, dtype=float)
+    count = instants.size
+    positive, negative = resistance if isinstance(resistance, tuple) else (resistance, resistance)
     omega = 2 * np.pi * frequency
     signs = np.concatenate([np.ones_like(instants), -np.ones_like(instants)])
     ends = np.concatenate([instants, instants])
@@ -85,13 +89,13 @@ def track(instants, frequency, amplitude, resistance, capacitance, common_mode=I
         return common_mode + signs * amplitude * np.sin(omega * (ends - TRACK_SPAN + t))
 
     def slope(t, v):
-        return (source(t) - v) / (resistance(v) * capacitance)
+        series = np.concatenate([positive(v[:count]), negative(v[count:])])
+        return (source(t) - v) / (series * capacitance)
 
     solution = solve_ivp(slope, (0.0, TRACK_SPAN), source(0.0), method="RK45", rtol=1e-11, atol=1e-13)
     if not solution.success:
         raise ModelError(f"tracking did not solve: {solution.message}")
     held = solution.y[:, -1]
-    count = instants.size
     return held[:count] - held[count:]
 
 
@@ -155,14 +159,18 @@ def noise_rms(parameters):
 
 
 def gate_resistance(parameters):
-    spline = CubicSpline(parameters.gate_voltage, parameters.gate_resistance)
+    """Series resistance of each side's input network against the capacitor's voltage."""
     low, high = parameters.gate_voltage[0], parameters.gate_voltage[-1]
+    functions = []
+    for values in (parameters.gate_resistance, parameters.gate_resistance_n):
+        spline = CubicSpline(parameters.gate_voltage, values)
 
-    # the solver's trial steps may overshoot the sweep a little, so they are clipped to it
-    def resistance(voltage):
-        return parameters.series_resistance + spline(np.clip(voltage, low, high))
+        # the solver's trial steps may overshoot the sweep a little, so they are clipped to it
+        def resistance(voltage, spline=spline):
+            return parameters.series_resistance + spline(np.clip(voltage, low, high))
 
-    return resistance
+        functions.append(resistance)
+    return tuple(functions)
 
 
 def hold_record(parameters, count, tone_bin, amplitude=AMPLITUDE, mechanisms=MECHANISMS, seed=NOISE_SEED):
@@ -346,16 +354,16 @@ def read_loop(folder):
 
 
 def read_gate(folder):
-    voltage, (gate, top) = read_columns(folder / "sampler_ron.txt", 2)
-    if np.any(gate <= 0) or np.any(top <= 0):
+    voltage, (positive, negative, top) = read_columns(folder / "sampler_ron.txt", 3)
+    if min(positive.min(), negative.min(), top.min()) <= 0:
         raise ModelError("a switch reads a resistance that is not positive")
-    return voltage, gate, float(np.median(top))
+    return voltage, positive, negative, float(np.median(top))
 
 
 def block_parameters(folder, header, netlist, temperature):
     """Run the block benches and fit the model's parameters."""
     sampler = simulate("model_sampler.sp", folder, header, netlist, capacitor_copies(netlist))
-    voltage, gate, top = read_gate(folder)
+    voltage, positive, negative, top = read_gate(folder)
 
     ota = simulate("model_ota.sp", folder, header, netlist)
     figure(ota, "ota_out_error_mv", "model_ota.sp")
@@ -373,7 +381,8 @@ def block_parameters(folder, header, netlist, temperature):
         transconductance=transconductance,
         slew_current=slew_current,
         gate_voltage=tuple(voltage),
-        gate_resistance=tuple(gate),
+        gate_resistance=tuple(positive),
+        gate_resistance_n=tuple(negative),
         series_resistance=SOURCE_RESISTANCE + top,
         track_capacitance=figure(sampler, "plate_pf", "model_sampler.sp") * 1e-12,
         sampling_capacitance=figure(sampler, "cs_pf", "model_sampler.sp") * 1e-12,
@@ -390,8 +399,9 @@ def print_parameters(parameters):
     print(f"phase_margin_deg = {parameters.phase_margin_deg:.3f}")
     print(f"transconductance_ms = {parameters.transconductance * 1e3:.4f}")
     print(f"slew_current_ua = {parameters.slew_current * 1e6:.2f}")
-    print(f"gate_resistance_min_ohm = {min(parameters.gate_resistance):.3f}")
-    print(f"gate_resistance_max_ohm = {max(parameters.gate_resistance):.3f}")
+    for side, values in (("p", parameters.gate_resistance), ("n", parameters.gate_resistance_n)):
+        print(f"gate_{side}_resistance_min_ohm = {min(values):.3f}")
+        print(f"gate_{side}_resistance_max_ohm = {max(values):.3f}")
     print(f"series_resistance_ohm = {parameters.series_resistance:.3f}")
     print(f"track_capacitance_pf = {parameters.track_capacitance * 1e12:.4f}")
     print(f"sampling_capacitance_pf = {parameters.sampling_capacitance * 1e12:.4f}")
@@ -412,7 +422,7 @@ def figures(parameters):
         "sfdr_long_db": long_quiet["sfdr_db"],
         "sndr_long_db": long_noisy["sndr_db"],
     }
-    for order in (3, 5):
+    for order in (2, 3, 5):
         result[f"harmonic{order}_dbc"] = short["harmonics_dbc"][order]
     # each mechanism alone on the 64-sample record, to show which one sets the SFDR
     for mechanism in quiet:

@@ -25,6 +25,7 @@ def parameters(**changes):
         slew_current=0.48e-3,
         gate_voltage=tuple(np.linspace(0.5, 1.3, 81)),
         gate_resistance=tuple(np.full(81, 8.0)),
+        gate_resistance_n=tuple(np.full(81, 8.0)),
         series_resistance=100.0,
         track_capacitance=3e-12,
         sampling_capacitance=3e-12,
@@ -273,3 +274,13 @@ def test_main_fails_on_a_garbled_block_output(tmp_path, monkeypatch, capsys):
     monkeypatch.setenv("SIGNOFF_TEMP", "27")
     assert model.main(["model"]) != 0
     assert "sfdr" not in capsys.readouterr().out
+
+
+def test_one_sided_slope_gives_second_harmonic():
+    middle = model.INPUT_COMMON_MODE
+    sloped = lambda v: 60 + 100 * (v - middle)
+    plain = lambda v: np.full_like(v, 60.0)
+    harmonics = tone_metrics(model.track(INSTANTS, FREQUENCY, 0.3, (sloped, plain), 3e-12))["harmonics_dbc"]
+    assert harmonics[2] > -100
+    swapped = tone_metrics(model.track(INSTANTS, FREQUENCY, 0.3, (plain, sloped), 3e-12))["harmonics_dbc"]
+    assert swapped[2] == pytest.approx(harmonics[2], abs=0.01)
