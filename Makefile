@@ -6,7 +6,7 @@ XSCHEM_HOME := $(abspath $(BUILD)/home)
 NETLISTS := $(CELLS:%=$(BUILD)/xschem/%.spice)
 PYTHON ?= python3
 
-.PHONY: all netlists clkgen sample test crossings sweeps clean
+.PHONY: all netlists clkgen sample test crossings sweeps model_sweep clean
 
 all: netlists clkgen
 
@@ -73,6 +73,13 @@ crossings: all
 
 sweeps: all
 	$(PYTHON) sweeps/sweeps.py 4
+
+# outside CI: the system model at tt against input frequency and level
+MODEL_RUN := signoff sim signoff/fantail.toml model --corner tt --out $(BUILD)/model_sweep
+
+model_sweep: all layout extract ota_schematic
+	$(MODEL_RUN)
+	$(PYTHON) -m fantail.model sweep $(BUILD)/model_sweep/spec/model/tt doc/model_sweep.md "$(MODEL_RUN)"
 
 clean:
 	rm -rf $(BUILD)

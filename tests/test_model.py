@@ -284,3 +284,15 @@ def test_one_sided_slope_gives_second_harmonic():
     assert harmonics[2] > -100
     swapped = tone_metrics(model.track(INSTANTS, FREQUENCY, 0.3, (plain, sloped), 3e-12))["harmonics_dbc"]
     assert swapped[2] == pytest.approx(harmonics[2], abs=0.01)
+
+
+def test_parameters_survive_the_file(tmp_path):
+    original = parameters()
+    model.save_parameters(original, tmp_path / "parameters.json")
+    assert model.load_parameters(tmp_path / "parameters.json") == original
+
+
+def test_garbled_parameter_file_fails(tmp_path):
+    (tmp_path / "parameters.json").write_text('{"beta": 0.75}\n')
+    with pytest.raises(model.ModelError):
+        model.load_parameters(tmp_path / "parameters.json")
