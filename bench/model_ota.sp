@@ -15,13 +15,6 @@ Vss vss 0 0
 Xbias vdd vss vbp_tail vbn vbp vref_n vref_p vbn_boost vbp_boost vcm vcmi vwell fantail_bias
 Xota vdd vss inp inn outp outn cmfb vbp_tail vbn vbp vref_n vref_p vbn_boost vbp_boost vwell fantail_ota
 
-*** hold load
-* 1 pF next stage, plus 1.3 pF for the CMFB capacitors, Cs in series with the OTA input, and wiring
-XCnext_p outp vss sky130_fd_pr__cap_mim_m3_1 W=22.2 L=22.2
-XCnext_n outn vss sky130_fd_pr__cap_mim_m3_1 W=22.2 L=22.2
-XCrest_p outp vss sky130_fd_pr__cap_mim_m3_1 W=25.3 L=25.3
-XCrest_n outn vss sky130_fd_pr__cap_mim_m3_1 W=25.3 L=25.3
-
 *** output pins, open unless rpin is small
 Rpin_p outp pin_p {rpin} noisy=0
 Rpin_n outn pin_n {rpin} noisy=0
@@ -38,7 +31,9 @@ Edm_n dms_n inp vcm vcmi 1
 Rdm_p outp dm_p {rbig} noisy=0
 Rdm_n outn dm_n {rbig} noisy=0
 
-* each point must resolve microvolts at the inputs
+* each point must resolve microvolts at the inputs. Most points of these sweeps converge only by
+* ngspice's true gmin stepping, after its dynamic stepping fails; that costs time, and a finer
+* step or more iterations give the same values
 .options reltol=1e-6 vntol=1e-10 abstol=1e-15
 
 .control
@@ -59,18 +54,18 @@ if out_error_mv > 1
   echo "error: the OTA outputs sit more than 1 mV from vcm, so no transfer is read"
   quit 1
 end
-dc Vswing 0 0.36 0.01
+dc Vswing 0 0.36 0.02
 wrdata ota_transfer_up.txt v(outp)-v(outn) v(inp)-v(inn)
-dc Vswing 0 -0.36 -0.01
+dc Vswing 0 -0.36 -0.02
 wrdata ota_transfer_down.txt v(outp)-v(outn) v(inp)-v(inn)
 
 * pinned outputs: the differential output current against the differential input
 alterparam rpin=1
 reset
 op
-dc Vswing 0 0.3 0.005
+dc Vswing 0 0.3 0.01
 wrdata ota_current_up.txt v(inp)-v(inn) (i(Vpin_p)-i(Vpin_n))/2
-dc Vswing 0 -0.3 -0.005
+dc Vswing 0 -0.3 -0.01
 wrdata ota_current_down.txt v(inp)-v(inn) (i(Vpin_p)-i(Vpin_n))/2
 rusage time
 .endc
