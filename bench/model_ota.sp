@@ -32,8 +32,8 @@ Rdm_p outp dm_p {rbig} noisy=0
 Rdm_n outn dm_n {rbig} noisy=0
 
 * each point must resolve microvolts at the inputs. Most points of these sweeps converge only by
-* ngspice's true gmin stepping, after its dynamic stepping fails; that costs time, and a finer
-* step or more iterations give the same values
+* ngspice's true gmin stepping, after its dynamic stepping fails; that costs time, and a higher
+* iteration limit (itl2=500) gives the same values
 .options reltol=1e-6 vntol=1e-10 abstol=1e-15
 
 .control

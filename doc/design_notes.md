@@ -333,7 +333,7 @@ The model (`model` at tt, extracted core) reads 84.70 dB of SFDR on the 64-sampl
 alone, 128.6 dB for the OTA's fitted static transfer alone, and nothing measurable for settling
 with slew, since the hold loop settles within microvolts in the 47 ns hold. So at tt the input
 gate limits linearity, as the frequency sweep in `doc/sweeps.md` already suggested. What matters
-is the even part of its on-resistance against input (3.4 Ohm at 0.5 V, 27.5 Ohm at 1.25 V in
+is the even part of its on-resistance against input (3.4 Ohm at 0.5 V, 27.5 Ohm at 1.17 V in
 `model_sampler`). Both sides lag by C*R(v)*dv/dt with the same even part, which the differential
 output does not cancel, and that gives HD3 = C*r2*A^2*omega/4 for R = R0 + r2*(v - 0.9 V)^2. The
 model stays 1.3 to 1.9 dB below the transistors from 1.1 to 4.8 MHz (`doc/model_sweep.md` against
@@ -343,6 +343,6 @@ model stays 1.3 to 1.9 dB below the transistors from 1.1 to 4.8 MHz (`doc/model_
 For the second circuit fault we first took a dropped zero in the negative side's PMOS input switch
 (W = 27 instead of 270). Its on-resistance rises to 271 Ohm near 1.2 V, but the model still reads
 71.0 dB, above the 66 dB of `model_sfdr_long`. The same PMOS on `p1t` instead of `p1b` conducts in
-hold and stops `model_hold` at its operating point, which the fault check counts as a crash. The
-fault in `tests/faults/sampler_standard_vt.patch` draws the whole negative input gate from
+hold and stops `model_hold` at its operating point, so the model fails to run instead of reading a
+low figure. The fault in `tests/faults/sampler_standard_vt.patch` draws the whole negative input gate from
 standard-Vt devices, and the model reads 60.7 dB with it.
