@@ -1,9 +1,4 @@
-"""System model of the track-and-hold, fitted to block simulations at one corner.
-
-    python3 -m fantail.model                      block simulations in $SIGNOFF_DIR, then the figures
-    python3 -m fantail.model sweep FOLDER DOC RUN SFDR and SNDR against frequency and level into DOC
-                                                  and its CSV, from the parameters that RUN left in FOLDER
-"""
+"""System model of the track-and-hold, fitted to block simulations at one corner."""
 import json
 import math
 import os
@@ -35,11 +30,12 @@ LONG_RECORD = 4096
 LONG_TONE_BIN = 449
 NOISE_SEED = 1
 
-# the next stage samples 47 ns after p2 rises (its switch is on from 52 to 99 ns of the period)
+# the next stage samples about 47 ns after p2 rises (its switch is on from 52 to 99 ns of the period)
 HOLD_TIME = 47e-9
 
-# tracking is solved over the last stretch of track, long against the input network's time constant
-TRACK_SPAN = 10e-9
+# tracking is solved over the last stretch of track, this many of the input network's slowest
+# time constants long
+TRACK_SPAN = 40
 
 MECHANISMS = ("tracking", "gain", "settling", "noise")
 TRANSFER_ORDER = 5
@@ -87,14 +83,17 @@ def track(instants, frequency, amplitude, resistance, capacitance, common_mode=I
     signs = np.concatenate([np.ones_like(instants), -np.ones_like(instants)])
     ends = np.concatenate([instants, instants])
 
+    probe = common_mode + amplitude * np.linspace(-1, 1, 41)
+    span = TRACK_SPAN * capacitance * max(np.max(positive(probe)), np.max(negative(probe)))
+
     def source(t):
-        return common_mode + signs * amplitude * np.sin(omega * (ends - TRACK_SPAN + t))
+        return common_mode + signs * amplitude * np.sin(omega * (ends - span + t))
 
     def slope(t, v):
         series = np.concatenate([positive(v[:count]), negative(v[count:])])
         return (source(t) - v) / (series * capacitance)
 
-    solution = solve_ivp(slope, (0.0, TRACK_SPAN), source(0.0), method="RK45", rtol=1e-11, atol=1e-13)
+    solution = solve_ivp(slope, (0.0, span), source(0.0), method="RK45", rtol=1e-11, atol=1e-13)
     if not solution.success:
         raise ModelError(f"tracking did not solve: {solution.message}")
     held = solution.y[:, -1]
@@ -510,6 +509,14 @@ def write_sweep(parameters, rows, document, source):
     document.write_text("\n".join(text) + "\n")
 
 
+USAGE = """usage: python3 -m fantail.model
+       python3 -m fantail.model sweep FOLDER DOC RUN
+
+The first runs the block simulations in $SIGNOFF_DIR and prints the model's figures. The second
+writes SFDR and SNDR against frequency and level into DOC and a CSV beside it, from the parameters
+that the command RUN left in FOLDER."""
+
+
 def main(argv):
     try:
         if len(argv) == 5 and argv[1] == "sweep":
@@ -517,7 +524,7 @@ def main(argv):
             write_sweep(parameters, sweep(parameters), Path(argv[3]), argv[4])
             return 0
         if len(argv) != 1:
-            print(__doc__, file=sys.stderr)
+            print(USAGE, file=sys.stderr)
             return 2
         parameters = corner_parameters()
         save_parameters(parameters, Path(os.environ["SIGNOFF_DIR"]) / "parameters.json")
