@@ -6,7 +6,7 @@ fantail-hold model_hold: hold loop gain, feedback factor and hold noise with sta
 
 *** parameters
 * ron: the next stage's switch, measured below; vdm, idm: Tian's probe runs
-.param rbig=1e8 kint=1e3 ron=100 vdm=0 idm=0
+.param rbig=1e8 kint=1e3 ron=100 vdm=0 idm=0 vin_ac=0
 
 *** supplies
 Vdd vdd 0 {vdd}
@@ -14,8 +14,8 @@ Vss vss 0 0
 Vdd_bench vdd_bench 0 {vdd}
 
 *** input from 50 ohm, at mid-scale, noiseless
-* AC 1 only because .noise stops without converging when its input source has no AC value
-Vsrc src 0 0.9 AC 1
+* AC 1 for .noise only, which stops without converging when its input source has no AC value
+Vsrc src 0 DC 0.9 AC {vin_ac}
 Rsrc_p src inp 50 noisy=0
 Rsrc_n src inn 50 noisy=0
 
@@ -94,6 +94,7 @@ wrdata hold_dm_i.txt i(Vprobe_p) i(Vprobe_n)
 alterparam idm=0
 
 * the amplifier's own noise on the next stage's capacitors
+alterparam vin_ac=1
 reset
 noise v(ns_p, ns_n) Vsrc dec 20 10k 100G 1
 let hold_noise_uv = onoise_total*1e6
