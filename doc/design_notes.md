@@ -339,6 +339,19 @@ output does not cancel, and that gives HD3 = C*r2*A^2*omega/4 for R = R0 + r2*(v
 model stays 1.3 to 1.9 dB below the transistors from 1.1 to 4.8 MHz (`doc/model_sweep.md` against
 `doc/sweeps.md`), so the gap does not grow with frequency.
 
+## The input gate's own capacitance in the model
+The input gate's own capacitance moves with the input as much as its resistance does. An AC run
+of the sampler in track at 1 MHz, with Cs and the plate's wiring capacitor (3.03 pF) taken off,
+leaves 1.05 to 1.74 pF at each input over 0.5 to 1.3 V at tt, largest near mid-scale. Charged
+through the 50 Ohm source, its even part lags the sample the other way from the on-resistance's,
+so the two partly cancel in HD3. We tried it in the model as a second node in front of the gate.
+It then read 90.10 dB at tt, 4.1 dB above `sample` (86.04 dB), and 78.83 dB at ss_cold, where
+`sample` reads 77.02 dB and the model without it 79.89 dB (`model` at both corners, extracted
+core). It brings ss_cold closer but misses at tt by more than the 3 dB that the model is allowed,
+so some other HD3 source at tt must make up the difference, and the model keeps the simpler form.
+The charge of the top-plate switches, which splits with the input gate's resistance (see
+"Top-plate switches set HD3 at tt"), is not in the model, and is the first thing to add.
+
 ## A narrower PMOS in the input gate is not enough to show in the model
 For the second circuit fault we first took a dropped zero in the negative side's PMOS input switch
 (W = 27 instead of 270). Its on-resistance rises to 271 Ohm near 1.2 V, but the model still reads
