@@ -350,7 +350,7 @@ It then read 90.10 dB at tt, 4.1 dB above `sample` (86.04 dB), and 78.83 dB at s
 core). It brings ss_cold closer but misses at tt by more than the 3 dB that the model is allowed,
 so some other HD3 source at tt must make up the difference, and the model keeps the simpler form.
 The charge of the top-plate switches, which splits with the input gate's resistance (see
-"Top-plate switches set HD3 at tt"), is not in the model, and is the first thing to add.
+"Top-plate switches set HD3 at tt"), is one such source that the model leaves out.
 
 ## A narrower PMOS in the input gate is not enough to show in the model
 For the second circuit fault we first took a dropped zero in the negative side's PMOS input switch
