@@ -340,9 +340,9 @@ model stays 1.3 to 1.9 dB below the transistors from 1.1 to 4.8 MHz (`doc/model_
 `doc/sweeps.md`), so the gap does not grow with frequency.
 
 ## The input gate's own capacitance in the model
-The input gate's own capacitance moves with the input as much as its resistance does. An AC run
+The input gate's own capacitance also moves with the input. An AC run
 of the sampler in track at 1 MHz, with Cs and the plate's wiring capacitor (3.03 pF) taken off,
-leaves 1.05 to 1.74 pF at each input over 0.5 to 1.3 V at tt, largest near mid-scale. Charged
+leaves 1.05 to 1.74 pF at each input over 0.5 to 1.3 V at tt, largest near 1.0 V. Charged
 through the 50 Ohm source, its even part lags the sample the other way from the on-resistance's,
 so the two partly cancel in HD3. We tried it in the model as a second node in front of the gate.
 It then read 90.10 dB at tt, 4.1 dB above `sample` (86.04 dB), and 78.83 dB at ss_cold, where
