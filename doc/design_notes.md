@@ -339,18 +339,28 @@ output does not cancel, and that gives HD3 = C*r2*A^2*omega/4 for R = R0 + r2*(v
 model stays 1.3 to 1.9 dB below the transistors from 1.1 to 4.8 MHz (`doc/model_sweep.md` against
 `doc/sweeps.md`), so the gap does not grow with frequency.
 
-## The input gate's own capacitance in the model
-The input gate's own capacitance also moves with the input. An AC run
-of the sampler in track at 1 MHz, with Cs and the plate's wiring capacitor (3.03 pF) taken off,
-leaves 1.05 to 1.74 pF at each input over 0.5 to 1.3 V at tt, largest near 1.0 V. Charged
-through the 50 Ohm source, its even part lags the sample the other way from the on-resistance's,
-so the two partly cancel in HD3. We tried it in the model as a second node in front of the gate.
-It then read 90.10 dB at tt, 4.1 dB above `sample` (86.04 dB), and 78.83 dB at ss_cold, where
-`sample` reads 77.02 dB and the model without it 79.89 dB (`model` at both corners, extracted
-core). It brings ss_cold closer but misses at tt by more than the 3 dB that the model is allowed,
-so some other HD3 source at tt must make up the difference, and the model keeps the simpler form.
-The charge of the top-plate switches, which splits with the input gate's resistance (see
-"Top-plate switches set HD3 at tt"), is one such source that the model leaves out.
+## Tracking mechanisms tried in the model
+The input gate's own capacitance also moves with the input. An AC run of the sampler in track at
+1 MHz, with Cs and the plate's wiring capacitor (3.03 pF) taken off, leaves 1.05 to 1.74 pF at
+each input over 0.5 to 1.3 V at tt, largest near 1.0 V. Charged through the 50 Ohm source, its
+even part lags the sample the other way from the on-resistance's, so the two partly cancel in
+HD3. The charge that each top-plate switch leaves on its floating plate when `p1e` opens also
+moves with the level sampled (a transient of the sampler alone, with the OTA's input as a load
+from the feedback factor, gives 4.18 to 4.30 mV on each Cs at tt). We added each to the model in
+turn, and read `model` at tt and ss_cold on the extracted core against `sample`:
+
+| Model | SFDR at tt (dB) | SFDR at ss_cold (dB) |
+|---|---|---|
+| `sample` (transistors) | 86.04 | 77.02 |
+| on-resistance, finite gain, settling (the model as it stands) | 84.70 | 79.89 |
+| and the gate's own capacitance | 90.10 | 78.83 |
+| and the top-plate switches' charge | 89.97 | 74.12 |
+
+Each addition moves the model towards the transistors at one corner and away from them at the
+other, and with either of them it misses at tt by more than the 3 dB that the model is allowed.
+The model therefore keeps the on-resistance alone, which is within 1.4 dB at tt and 2.9 dB
+optimistic at ss_cold. The HD3 of this input network is a difference of terms of similar size,
+so a model of it needs more than their first-order forms.
 
 ## A narrower PMOS in the input gate is not enough to show in the model
 For the second circuit fault we first took a dropped zero in the negative side's PMOS input switch
