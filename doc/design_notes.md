@@ -357,7 +357,7 @@ turn, and read `model` at tt and ss_cold on the extracted core against `sample`:
 | and the top-plate switches' charge | 89.97 | 74.12 |
 
 Each addition moves the model towards the transistors at one corner and away from them at the
-other, and with either of them it misses at tt by more than the 3 dB that the model is allowed.
+other, and with them the model misses at tt by more than the 3 dB that it is allowed.
 The model therefore keeps the on-resistance alone, which is within 1.4 dB at tt and 2.9 dB
 optimistic at ss_cold. The HD3 of this input network is a difference of terms of similar size,
 so a model of it needs more than their first-order forms.
