@@ -117,11 +117,11 @@ def sfdr_frequency(sweeps="doc/sweeps.md", model="doc/model_sweep.csv", output="
     rows = sweep_table(sweeps, "## SFDR against input frequency")
     for corner in sorted({row["Corner"] for row in rows}, key=lambda c: c != "tt"):
         points = [(float(row["fin (MHz)"]), float(row["SFDR (dB)"])) for row in rows if row["Corner"] == corner]
-        axes.plot(*zip(*sorted(points)), "o-", label=f"transistors, {corner}")
+        axes.plot(*zip(*sorted(points)), "o-", label=f"transistors, {corner}, 64 samples")
     with open(model) as handle:
         model_rows = [row for row in csv.DictReader(line for line in handle if not line.startswith("#"))]
-    full_scale = [row for row in model_rows if float(row["amplitude_dbfs"]) == 0]
-    points = sorted((float(row["fin_mhz"]), float(row["sfdr_db"])) for row in full_scale)
+    full_scale = [row for row in model_rows if float(row["level_dbfs"]) == 0]
+    points = sorted((float(row["frequency_mhz"]), float(row["sfdr_db"])) for row in full_scale)
     axes.plot(*zip(*points), "s--", label="model, tt, 4096 samples")
     axes.axhline(66, color="k", linestyle=":", linewidth=0.8)
     axes.set_xlabel("input frequency (MHz)")
