@@ -6,9 +6,9 @@ XSCHEM_HOME := $(abspath $(BUILD)/home)
 NETLISTS := $(CELLS:%=$(BUILD)/xschem/%.spice)
 PYTHON ?= python3
 
-.PHONY: all netlists clkgen sample test crossings sweeps clean
+.PHONY: all netlists clkgen routed sample test crossings sweeps clean
 
-all: netlists clkgen
+all: netlists clkgen routed
 
 netlists: $(NETLISTS)
 
@@ -24,6 +24,14 @@ $(BUILD)/clkgen/fantail_clkgen.spice: rtl/fantail_clkgen.sv rtl/synth.ys rtl/gen
 	@mkdir -p $(@D)
 	TMPDIR=/tmp yosys -q -l $(@D)/yosys.log -s rtl/synth.ys
 	$(PYTHON) rtl/gen_spice.py $(@D)/fantail_clkgen.v $@
+
+# the stock OpenROAD flow, and the routed netlist with its wire capacitance for the benches
+FLOW_RESULTS := $(BUILD)/flow/results/sky130hd/fantail_clkgen/base
+
+routed: clkgen
+	flow/run.sh
+	$(PYTHON) rtl/gen_spice.py --routed $(FLOW_RESULTS)/6_final.v $(FLOW_RESULTS)/6_final.spef \
+	  $(BUILD)/clkgen/fantail_clkgen.v $(BUILD)/clkgen/fantail_clkgen_routed.spice
 
 # drawn OTA core, and the schematic that its layout is compared with
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc

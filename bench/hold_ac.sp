@@ -1,7 +1,7 @@
 fantail-hold hold_ac: differential and common-mode loop gain, Tian's probe at the OTA outputs
 
 *** include
-.include $ROOT/build/clkgen/fantail_clkgen.spice
+.include $ROOT/build/clkgen/fantail_clkgen_routed.spice
 .include $ROOT/spice/fantail_ota.spice
 .include $ROOT/bench/next_stage.inc
 .include $ROOT/bench/cm_hold.inc

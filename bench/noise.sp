@@ -1,7 +1,7 @@
 fantail-hold noise: sampled noise from .noise in track, plus hold noise on the next stage's capacitor
 
 *** include
-.include $ROOT/build/clkgen/fantail_clkgen.spice
+.include $ROOT/build/clkgen/fantail_clkgen_routed.spice
 .include $ROOT/spice/fantail_ota.spice
 .include $ROOT/bench/next_stage.inc
 .include $ROOT/bench/cm_hold.inc

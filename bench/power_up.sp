@@ -1,7 +1,7 @@
 fantail-hold power_up: the whole track-and-hold from a 1 us VDD ramp, rst_n released 5 us later
 
 *** include
-.include $ROOT/build/clkgen/fantail_clkgen.spice
+.include $ROOT/build/clkgen/fantail_clkgen_routed.spice
 .include $ROOT/spice/fantail_ota.spice
 .include $ROOT/spice/fantail_th.spice
 .include $ROOT/bench/next_stage.inc

@@ -1,7 +1,7 @@
 fantail-hold sample: 64-sample coherent record of a 1.09375 MHz tone at 10 MS/s
 
 *** include
-.include $ROOT/build/clkgen/fantail_clkgen.spice
+.include $ROOT/build/clkgen/fantail_clkgen_routed.spice
 .include $ROOT/spice/fantail_ota.spice
 .include $ROOT/spice/fantail_th.spice
 .include $ROOT/bench/next_stage.inc

@@ -1,7 +1,7 @@
 fantail-hold startup: bias generator and the whole track-and-hold in reset, from a VDD ramp
 
 *** include
-.include $ROOT/build/clkgen/fantail_clkgen.spice
+.include $ROOT/build/clkgen/fantail_clkgen_routed.spice
 .include $ROOT/spice/fantail_ota.spice
 .include $ROOT/bench/next_stage.inc
 

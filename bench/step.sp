@@ -1,7 +1,7 @@
 fantail-hold step: full-scale holds with 550 ns hold phases
 
 *** include
-.include $ROOT/build/clkgen/fantail_clkgen.spice
+.include $ROOT/build/clkgen/fantail_clkgen_routed.spice
 .include $ROOT/spice/fantail_ota.spice
 .include $ROOT/bench/next_stage.inc
 
@@ -74,9 +74,40 @@ Xnext_p outp ns_on ns_on_b ns_mid vdd_bench 0 next_stage
 Xnext_n outn ns_on ns_on_b ns_mid vdd_bench 0 next_stage
 
 .control
-save p2 ns_on outp outn xota.xn_p xota.xn_n xota.xp_p xota.xp_n
+save p1 p1e p2 vdd ns_on outp outn xota.xn_p xota.xn_n xota.xp_p xota.xp_n
 tran 20p 2800n 0 50p
-wrdata step.txt v(p2) v(ns_on) v(outp) v(outn) v(xota.xn_p) v(xota.xn_n) v(xota.xp_p) v(xota.xp_n)
+
+* phase order at the clock edges after warm-up, at half the supply
+meas tran supply_voltage avg v(vdd) from=900n to=1125n
+let half = supply_voltage/2
+meas tran p1e_fall when v(p1e)=$&half fall=1 from=925n to=1125n
+meas tran p1_fall when v(p1)=$&half fall=1 from=925n to=1125n
+meas tran p2_rise when v(p2)=$&half rise=1 from=925n to=1125n
+meas tran p2_fall when v(p2)=$&half fall=1 from=925n to=1125n
+meas tran p1_rise when v(p1)=$&half rise=1 from=925n to=1125n
+let p1e_lead_ns = (p1_fall - p1e_fall)*1e9
+let gap_fall_ns = (p2_rise - p1_fall)*1e9
+let gap_rise_ns = (p1_rise - p2_fall)*1e9
+echo "p1e_lead_ns = $&p1e_lead_ns"
+echo "gap_fall_ns = $&gap_fall_ns"
+echo "gap_rise_ns = $&gap_rise_ns"
+
+* the record is written only if the phases came in order
+let order_ok = 1
+if p1e_lead_ns < 0.3
+  let order_ok = 0
+end
+if gap_fall_ns <= 0
+  let order_ok = 0
+end
+if gap_rise_ns <= 0
+  let order_ok = 0
+end
+if order_ok
+  wrdata step.txt v(p2) v(ns_on) v(outp) v(outn) v(xota.xn_p) v(xota.xn_n) v(xota.xp_p) v(xota.xp_n)
+else
+  echo "error: p1e does not lead p1 by 0.3 ns or p1 and p2 overlap, so no record is written"
+end
 rusage time
 .endc
 .end
