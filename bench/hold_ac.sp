@@ -26,7 +26,7 @@ Vclk clk 0 {phase*vdd}
 Vrst rst_n 0 {vdd}
 
 *** device under test, OTA outputs broken by the probes
-Xclk clk rst_n p1 p1e p1r p2 init vdd vss fantail_clkgen
+Xclk clk rst_n p1 p1e p1r p2 init ready vdd vss fantail_clkgen
 Xbias vdd vss vbp_tail vbn vbp vref_n vref_p vbn_boost vbp_boost vcm vcmi vwell fantail_bias
 Xota vdd vss sumn sump ota_outp ota_outn cmfb vbp_tail vbn vbp vref_n vref_p vbn_boost vbp_boost vwell fantail_ota
 Xsampler vdd vss inp inn outp outn sump sumn vcmi p1 p1e p1r p2 fantail_sampler

@@ -26,7 +26,7 @@ Vrst rst_src 0 PWL(0 0 {release} 0 {release + 200p} {vdd})
 Rrst rst_src rst_n 100
 
 *** device under test
-Xth vdd vss clk rst_n inp inn outp outn fantail_th
+Xth vdd vss clk rst_n inp inn outp outn ready fantail_th
 
 *** next stage, sampling in hold
 Vns_on ns_on 0 PULSE(0 {vdd} {period/2 + 2n} 100p 100p {period/2 - 3n} {period})

@@ -29,7 +29,7 @@ Brst rst_src 0 V = v(vdd)*v(rst_unit)
 Rrst rst_src rst_n 100
 
 *** device under test
-Xth vdd vss clk rst_n inp inn outp outn fantail_th
+Xth vdd vss clk rst_n inp inn outp outn ready fantail_th
 
 *** next stage, sampling in hold, reset to a copy of vcm
 Vns_unit ns_unit 0 PULSE(0 1 {period/2 + 2n} 100p 100p {period/2 - 3n} {period})

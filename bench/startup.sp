@@ -22,7 +22,7 @@ Eclk clk 0 vdd 0 1
 Vrst rst_n 0 0
 
 *** device under test
-Xclk clk rst_n p1 p1e p1r p2 init vdd vss fantail_clkgen
+Xclk clk rst_n p1 p1e p1r p2 init ready vdd vss fantail_clkgen
 Xbias vdd vss vbp_tail vbn vbp vref_n vref_p vbn_boost vbp_boost vcm vcmi vwell fantail_bias
 Xota vdd_ota vss sumn sump outp outn cmfb vbp_tail vbn vbp vref_n vref_p vbn_boost vbp_boost vwell fantail_ota
 Xsampler vdd vss inp inn outp outn sump sumn vcmi p1 p1e p1r p2 fantail_sampler

@@ -44,8 +44,8 @@ Vclk_short clk_short_src 0 PWL(
 Rclk_short clk_short_src clk_short 100
 
 *** device under test
-Xclk clk rst_n p1 p1e p1r_unused p2 init vdd vss fantail_clkgen
-Xclk_short clk_short rst_n p1_unused p1e_unused p1r p2_unused init_unused vdd vss fantail_clkgen
+Xclk clk rst_n p1 p1e p1r_unused p2 init ready vdd vss fantail_clkgen
+Xclk_short clk_short rst_n p1_unused p1e_unused p1r p2_unused init_unused ready_unused vdd vss fantail_clkgen
 Xbias vdd vss vbp_tail vbn vbp vref_n vref_p vbn_boost vbp_boost vcm vcmi vwell fantail_bias
 Xota vdd vss sumn sump outp outn cmfb vbp_tail vbn vbp vref_n vref_p vbn_boost vbp_boost vwell fantail_ota
 Xsampler vdd vss inp inn outp outn sump sumn vcmi p1 p1e p1r p2 fantail_sampler

@@ -1,9 +1,8 @@
-// Phase generator for the track-and-hold, built from sky130_fd_sc_hd cells so that its
-// timing comes from the transistors. Two cross-coupled NOR gates, each with a pair of delay
-// cells in its loop, turn clk into the non-overlapping track (p1) and hold (p2) phases. The
-// early phase p1e is taken ahead of the p1 delay cells, so the top-plate switches open
-// before the input switches do. While rst_n is low the track request is forced high and
-// init is raised to preset the CMFB.
+// Phase generator and start-up sequencer for the track-and-hold. Two cross-coupled NOR gates
+// of kit cells, each with a pair of delay cells in its loop, turn clk into the non-overlapping
+// track (p1) and hold (p2) phases, with the early phase p1e taken ahead of the p1 delay cells.
+// While rst_n is low the T/H tracks and init presets the CMFB, and after the release a small
+// counter raises ready once the CMFB has had eight full holds to settle.
 
 `default_nettype none
 
@@ -14,7 +13,8 @@ module fantail_clkgen (
     output wire p1e,
     output wire p1r,
     output wire p2,
-    output wire init
+    output wire init,
+    output logic ready
 );
 
     wire clock_n;
@@ -55,6 +55,33 @@ module fantail_clkgen (
     // CMFB preset
     sky130_fd_sc_hd__inv_1 u_reset_inv (.A(rst_n), .Y(reset));
     sky130_fd_sc_hd__buf_2 u_buffer_init (.A(reset), .X(init));
+
+    // hold counter
+    // A hold counts when rst_n is already high at the falling edge of clk that starts it, and
+    // ready rises on the rising edge that ends the eighth counted hold, so the hold after it is
+    // the first valid one. A release at a rising edge (as in the benches, at 100 ns) thus gives
+    // ready exactly eight periods later. A release within the flops' recovery time of a falling
+    // edge may miss that hold, and ready then rises one period later; only the lowest bit moves
+    // on the first count, so such a release can shift the count but never corrupt it.
+    localparam int unsigned HOLDS = 8;
+
+    logic [3:0] holds;
+
+    always_ff @(negedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            holds <= '0;
+        end else if (holds != HOLDS) begin
+            holds <= holds + 4'd1;
+        end
+    end
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            ready <= 1'b0;
+        end else begin
+            ready <= holds == HOLDS;
+        end
+    end
 
 endmodule
 

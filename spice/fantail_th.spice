@@ -1,9 +1,9 @@
 * fantail_th: the whole track-and-hold
 
-.subckt fantail_th vdd vss clk rst_n inp inn outp outn
+.subckt fantail_th vdd vss clk rst_n inp inn outp outn ready
 
 * phases
-Xclk clk rst_n p1 p1e p1r p2 init vdd vss fantail_clkgen
+Xclk clk rst_n p1 p1e p1r p2 init ready vdd vss fantail_clkgen
 
 * bias and references
 Xbias vdd vss vbp_tail vbn vbp vref_n vref_p vbn_boost vbp_boost vcm vcmi vwell fantail_bias
