@@ -21,3 +21,5 @@ export TNS_END_PERCENT = 100
 
 # phase generator
 export POST_SYNTH_TCL = $(DESIGN_DIR)/keep.tcl
+export PRE_CTS_TCL = $(DESIGN_DIR)/release_clock_inverter.tcl
+export POST_CTS_TCL = $(DESIGN_DIR)/restore_clock_inverter.tcl

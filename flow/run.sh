@@ -31,7 +31,7 @@ orfs=(make -f "$FLOW_HOME/Makefile" --no-print-directory
 # or partial run starts afresh.
 built=$reports/6_drc_count.rpt
 fresh=yes
-for input in "$netlist" flow/config.mk flow/constraint.sdc flow/keep.tcl; do
+for input in "$netlist" flow/config.mk flow/*.sdc flow/*.tcl; do
   [ -e "$built" ] && [ "$built" -nt "$input" ] || fresh=no
 done
 if [ $fresh = no ]; then
