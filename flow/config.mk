@@ -23,3 +23,8 @@ export TNS_END_PERCENT = 100
 export POST_SYNTH_TCL = $(DESIGN_DIR)/keep.tcl
 export PRE_CTS_TCL = $(DESIGN_DIR)/release_clock_inverter.tcl
 export POST_CTS_TCL = $(DESIGN_DIR)/restore_clock_inverter.tcl
+
+# clock tree
+# Five flops need no strong tree, and each transistor here costs time in every
+# whole-circuit transient.
+export CTS_BUF_LIST = sky130_fd_sc_hd__clkbuf_2

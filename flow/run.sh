@@ -31,7 +31,7 @@ orfs=(make -f "$FLOW_HOME/Makefile" --no-print-directory
 # or partial run starts afresh.
 built=$reports/6_drc_count.rpt
 fresh=yes
-for input in "$netlist" flow/config.mk flow/*.sdc flow/*.tcl; do
+for input in "$netlist" flow/*.sh flow/config.mk flow/*.sdc flow/*.tcl; do
   [ -e "$built" ] && [ "$built" -nt "$input" ] || fresh=no
 done
 if [ $fresh = no ]; then
@@ -59,10 +59,13 @@ link_design fantail_clkgen
 read_spef $results/6_final.spef
 read_sdc $root/flow/constraint.sdc
 set_propagated_clock [all_clocks]
+report_parasitic_annotation -report_unannotated
 report_checks -path_delay min_max -format full_clock -digits 3
 report_worst_slack -max -digits 4
 report_worst_slack -min -digits 4
 TCL
+  # OpenSTA carries on after an error in a script
+  ! grep -q "^Error" "$work/sta_$name.log" || fail "OpenSTA error at $name, see $work/sta_$name.log"
 done
 
 # figures
