@@ -10,8 +10,8 @@ SUPPLIES = {"VPWR": "vdd", "VPB": "vdd", "VGND": "vss", "VNB": "vss"}
 CONSTANTS = {"1'h0": "vss", "1'b0": "vss", "1'h1": "vdd", "1'b1": "vdd"}
 PREFIX = "sky130_fd_sc_hd__"
 
-# Decaps sit between the rails only, and their 0.55 um NMOS fingers at L 0.59 stop the kit's
-# continuous models, so a routed netlist leaves them out with taps and fill.
+# Decaps sit between the rails only, and the 0.55 um NMOS fingers of decap_3 and decap_4 stop
+# the kit's continuous models, so a routed netlist leaves them out with taps and fill.
 PHYSICAL = re.compile(PREFIX + r"(tapvpwrvgnd|tap|fill|decap)_\d+$")
 
 
@@ -235,6 +235,13 @@ def main():
     routed_module, routed_ports, routed_instances = parse_netlist(routed)
     if routed_module != module or sorted(routed_ports) != sorted(ports):
         fail(f"{routed}: module {routed_module} ({', '.join(routed_ports)}) does not match {source}")
+
+    # cells instantiated by name in the RTL must come through the flow as they were
+    placed = {name: kind for kind, name, _ in routed_instances}
+    for kind, name, _ in instances:
+        if not name.startswith("_") and placed.get(name) != kind:
+            fail(f"{routed}: {name} is {placed.get(name, 'missing')}, not {kind}")
+
     nets = {node(net, routed) for _, _, connections in routed_instances for net in connections.values()}
     parasitics = read_spef(spef, nets | set(ports))
     write_spice(f"{routed} and {spef}", target, module, ports, routed_instances, cells, parasitics)
