@@ -6,7 +6,7 @@ XSCHEM_HOME := $(abspath $(BUILD)/home)
 NETLISTS := $(CELLS:%=$(BUILD)/xschem/%.spice)
 PYTHON ?= python3
 
-.PHONY: all netlists clkgen sample test crossings sweeps clean
+.PHONY: all netlists clkgen logic sample test crossings sweeps clean
 
 all: netlists clkgen
 
@@ -24,6 +24,21 @@ $(BUILD)/clkgen/fantail_clkgen.spice: rtl/fantail_clkgen.sv rtl/synth.ys rtl/gen
 	@mkdir -p $(@D)
 	TMPDIR=/tmp yosys -q -l $(@D)/yosys.log -s rtl/synth.ys
 	$(PYTHON) rtl/gen_spice.py $(@D)/fantail_clkgen.v $@
+
+# Icarus testbench on the kit-cell netlist, with the kit's functional cell models
+KIT_VERILOG := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
+LOGIC_DIR ?= $(if $(SIGNOFF_DIR),$(SIGNOFF_DIR),$(BUILD)/logic)
+
+# a figure missing from the log fails the target, as a failed compile or run does
+logic: clkgen
+	@mkdir -p $(LOGIC_DIR)
+	iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=#1 -o $(LOGIC_DIR)/fantail_clkgen_tb.vvp \
+	  tb/fantail_clkgen_tb.sv $(BUILD)/clkgen/fantail_clkgen.v \
+	  $(KIT_VERILOG)/primitives.v $(KIT_VERILOG)/sky130_fd_sc_hd.v
+	vvp -n $(LOGIC_DIR)/fantail_clkgen_tb.vvp > $(LOGIC_DIR)/fantail_clkgen_tb.log; \
+	  status=$$?; cat $(LOGIC_DIR)/fantail_clkgen_tb.log; test $$status -eq 0 && \
+	  grep -q '^failures = [0-9]' $(LOGIC_DIR)/fantail_clkgen_tb.log && \
+	  grep -q '^unknown_outputs = [0-9]' $(LOGIC_DIR)/fantail_clkgen_tb.log
 
 # drawn OTA core, and the schematic that its layout is compared with
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
