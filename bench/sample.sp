@@ -39,7 +39,7 @@ Xnext_p outp ns_on ns_on_b ns_mid vdd_bench 0 next_stage
 Xnext_n outn ns_on ns_on_b ns_mid vdd_bench 0 next_stage
 
 .control
-save ns_on outp outn vdd i(Vdd) xth.p1 xth.p1e xth.p2
+save ns_on outp outn vdd i(Vdd) xth.p1 xth.p1e xth.p2 ready
 * release, eight periods of warm-up, then 64 held samples, each read where the next stage samples it
 tran 50p 7301n 0 100p
 
@@ -63,6 +63,13 @@ echo "p1e_lead_ns = $&p1e_lead_ns"
 echo "gap_fall_ns = $&gap_fall_ns"
 echo "gap_rise_ns = $&gap_rise_ns"
 
+* ready must be low in reset and high before the first recorded hold
+meas tran ready_in_reset find v(ready) at=95n
+meas tran ready_rise when v(ready)=$&half rise=1 from=100n to=1125n
+meas tran ready_at_hold find v(ready) at=$&p2_rise
+let ready_rise_ns = ready_rise*1e9
+echo "ready_rise_ns = $&ready_rise_ns"
+
 * the record is written only if the phases came in order
 let order_ok = 1
 if p1e_lead_ns < 0.3
@@ -74,10 +81,16 @@ end
 if gap_rise_ns <= 0
   let order_ok = 0
 end
+if ready_in_reset > half
+  let order_ok = 0
+end
+if ready_at_hold < half
+  let order_ok = 0
+end
 if order_ok
   wrdata sample.txt v(ns_on) v(outp) v(outn)
 else
-  echo "error: p1e does not lead p1 by 0.3 ns or p1 and p2 overlap, so no record is written"
+  echo "error: p1e does not lead p1 by 0.3 ns, p1 and p2 overlap, or ready is not low in reset and high before the first recorded hold, so no record is written"
 end
 rusage time
 .endc
