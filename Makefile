@@ -32,7 +32,8 @@ LOGIC_DIR ?= $(if $(SIGNOFF_DIR),$(SIGNOFF_DIR),$(BUILD)/logic)
 # a figure missing from the log fails the target, as a failed compile or run does
 logic: clkgen
 	@mkdir -p $(LOGIC_DIR)
-	iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=#1 -o $(LOGIC_DIR)/fantail_clkgen_tb.vvp \
+	iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=#1 -s fantail_clkgen_tb \
+	  -o $(LOGIC_DIR)/fantail_clkgen_tb.vvp \
 	  tb/fantail_clkgen_tb.sv $(BUILD)/clkgen/fantail_clkgen.v \
 	  $(KIT_VERILOG)/primitives.v $(KIT_VERILOG)/sky130_fd_sc_hd.v
 	vvp -n $(LOGIC_DIR)/fantail_clkgen_tb.vvp > $(LOGIC_DIR)/fantail_clkgen_tb.log; \

@@ -71,8 +71,8 @@ module fantail_clkgen_tb;
 
     // reference model of ready
     // Two counts cover a release that races a falling edge: the count of holds since the
-    // release takes that hold and the late count does not. Away from falling edges they agree. One block sees
-    // both inputs, so edges in the same time step are taken in a fixed order.
+    // release takes that hold and the late count does not. Away from falling edges they
+    // agree. One block sees both inputs, so edges in one time step are taken in a fixed order.
     logic previous_clk = 1'bx;
     logic previous_rst_n = 1'bx;
     int holds_late = 0;
@@ -183,7 +183,8 @@ module fantail_clkgen_tb;
         if (reset_seen) begin
             if (unknown({p1, p1e, p1r, p2, init, ready})) begin
                 unknown_outputs++;
-                fail($sformatf("unknown output: p1 %b p1e %b p1r %b p2 %b init %b ready %b", p1, p1e, p1r, p2, init, ready));
+                fail($sformatf("unknown output: p1 %b p1e %b p1r %b p2 %b init %b ready %b",
+                               p1, p1e, p1r, p2, init, ready));
             end
             if ((p1 === 1'b1 || p1e === 1'b1 || p1r === 1'b1) && p2 === 1'b1) begin
                 fail($sformatf("overlap: p1 %b p1e %b p1r %b p2 %b", p1, p1e, p1r, p2));
@@ -206,11 +207,16 @@ module fantail_clkgen_tb;
             ready_rises++;
             if (rst_n !== 1'b1) fail("ready rose in reset");
             if ($realtime - last_rise > SETTLE) fail("ready rose away from a rising edge of clk");
-            if (holds_since_release != HOLDS && !(release_raced && holds_since_release == HOLDS + 1)) begin
+            if (holds_since_release != HOLDS
+                    && !(release_raced && holds_since_release == HOLDS + 1)) begin
                 fail($sformatf("ready rose after %0d holds", holds_since_release));
             end
-            if ($realtime - release_time < ready_delay_least) ready_delay_least = $realtime - release_time;
-            if ($realtime - release_time > ready_delay_most) ready_delay_most = $realtime - release_time;
+            if ($realtime - release_time < ready_delay_least) begin
+                ready_delay_least = $realtime - release_time;
+            end
+            if ($realtime - release_time > ready_delay_most) begin
+                ready_delay_most = $realtime - release_time;
+            end
         end
     end
 
@@ -275,8 +281,9 @@ module fantail_clkgen_tb;
         if (releases_at_rise == 0) fail("no release at a rising edge");
         if (resets_clock_stopped == 0) fail("no reset with the clock stopped");
 
-        $display("releases %0d (at falling edges %0d, at rising edges %0d), resets with the clock stopped %0d",
-                 RESETS + 1, releases_at_fall, releases_at_rise, resets_clock_stopped);
+        $display("releases %0d (at falling edges %0d, at rising edges %0d)", RESETS + 1,
+                 releases_at_fall, releases_at_rise);
+        $display("resets with the clock stopped %0d", resets_clock_stopped);
         $display("ready rose %0d times, %0.2f to %0.2f periods after the release",
                  ready_rises, ready_delay_least / PERIOD, ready_delay_most / PERIOD);
         $display("failures = %0d", failures);
