@@ -1,7 +1,7 @@
 fantail-hold power_up: the whole track-and-hold from a 1 us VDD ramp, rst_n released 5 us later
 
 *** include
-.include $ROOT/build/clkgen/fantail_clkgen.spice
+.include $ROOT/build/clkgen/fantail_clkgen_routed.spice
 .include $ROOT/spice/fantail_ota.spice
 .include $ROOT/spice/fantail_th.spice
 .include $ROOT/bench/next_stage.inc
@@ -29,7 +29,7 @@ Brst rst_src 0 V = v(vdd)*v(rst_unit)
 Rrst rst_src rst_n 100
 
 *** device under test
-Xth vdd vss clk rst_n inp inn outp outn fantail_th
+Xth vdd vss clk rst_n inp inn outp outn ready fantail_th
 
 *** next stage, sampling in hold, reset to a copy of vcm
 Vns_unit ns_unit 0 PULSE(0 1 {period/2 + 2n} 100p 100p {period/2 - 3n} {period})
