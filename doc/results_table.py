@@ -1,9 +1,9 @@
-"""Write the README's results table from the figures of a sign-off run (spec/values.csv).
+"""Write the results table of the README and the datasheet from a sign-off run (spec/values.csv).
 
     python3 doc/results_table.py RUN_NAME
 
 reads build/signoff/fantail/spec/values.csv and build/signoff/fantail_ota/spec/values.csv and
-replaces the table between the README's two results markers.
+replaces the table between the two results markers of README.md and doc/datasheet.md.
 """
 import csv
 import sys
@@ -20,6 +20,13 @@ SOURCES = {"schematic": "schematic", "layout": "extracted"}
 # signoff files as "schematic"; booster_ac alone builds the OTA from its leaf schematics.
 MIXED = "OTA extracted, other blocks schematic"
 SCHEMATIC_BENCHES = ("booster_ac.",)
+# command benches, whose figures come from no netlist that signoff names
+COMMAND_SOURCES = {
+    "model.": "model, from block simulations (OTA extracted, other blocks schematic)",
+    "logic.": "Icarus, kit-cell netlist",
+    "flow.": "OpenROAD, routed",
+}
+DOCUMENTS = ("README.md", "doc/datasheet.md")
 
 
 def rows_of(config):
@@ -75,6 +82,9 @@ def table():
                 sources = MIXED if not row["figure"].startswith("fantail_ota.") else "extracted"
             if sources == "configured":
                 sources = "drawn"
+            for prefix, text in COMMAND_SOURCES.items():
+                if row["figure"].startswith(prefix):
+                    sources = text
             if "samples" in row:
                 where, value, _ = worst(row, found)
                 lines.append(f"| {label} | {limit_text(row)} | | | {value:.4g} {unit} ({where}) | {sources} |")
@@ -90,15 +100,15 @@ def main(argv):
     if len(argv) != 2:
         print(__doc__, file=sys.stderr)
         return 2
-    readme = Path("README.md")
-    text = readme.read_text()
-    if BEGIN not in text or END not in text:
-        print("README.md has no results markers", file=sys.stderr)
-        return 1
-    head, rest = text.split(BEGIN, 1)
-    _, tail = rest.split(END, 1)
     body = [f"Figures of {argv[1]}, written by `doc/results_table.py` from its `spec/values.csv`.", ""] + table()
-    readme.write_text(head + BEGIN + "\n" + "\n".join(body) + "\n" + END + tail)
+    for document in map(Path, DOCUMENTS):
+        text = document.read_text()
+        if BEGIN not in text or END not in text:
+            print(f"{document} has no results markers", file=sys.stderr)
+            return 1
+        head, rest = text.split(BEGIN, 1)
+        _, tail = rest.split(END, 1)
+        document.write_text(head + BEGIN + "\n" + "\n".join(body) + "\n" + END + tail)
     return 0
 
 

@@ -369,3 +369,63 @@ For the second circuit fault we first took a dropped zero in the negative side's
 hold and stops `model_hold` at its operating point, so the model fails to run instead of reading a
 low figure. The fault in `tests/faults/sampler_standard_vt.patch` draws the whole negative input gate from
 standard-Vt devices, and the model reads 60.7 dB with it.
+
+## A release at a rising edge made a zero-width hold in Icarus
+The first run of the logic testbench failed its ordering checks on every release placed in the
+same time step as a rising edge of `clk`. The kit's functional gates have no delay, so the NAND saw
+`rst_n` before `clock_n` fell and passed a zero-width hold through the phase latch. In silicon this
+is a runt shorter than one inverter delay, as for any release while `clk` is low. The testbench now
+releases 50 ps after the rising edge, as the transistor benches do.
+
+## Icarus misreads `$isunknown` of a concatenation
+Icarus 13 returned 1 for `$isunknown` of a concatenation of known wires, so the reset test counted
+unknown outputs that were not there. The testbench uses the XOR reduction (`^bus === 1'bx`)
+instead, which works in Icarus 12 and 13.
+
+## abc reused a NOR gate and picked a power-domain cell
+Mapping the hold counter added a third `nor2_1`, which broke the synthesis script's count of the
+latch's NOR gates, and abc also picked `lpflow_isobufsrc_1`, a cell meant for multiple power
+domains. The script now checks the latch's gates by instance name, and the `lpflow` and `probe`
+cells are kept out of the mapping, as in the stock flow.
+
+## The logic testbench sees the order of the phases, not their timing
+With zero-delay gates the p1e lead is only an order of events. A trial copy with p1e taken after
+the delay cells passed the testbench, and so did one with the latch fed back ahead of p2's buffer.
+The leads in time are therefore judged in ngspice, on the routed netlist: `sample`, `step` and
+`offset` write no figure unless p1e leads p1 by at least 0.3 ns and p1 and p2 don't overlap.
+
+## The clock tree walked into the phase generator
+The stock tree builder followed `clk` through the generator's inverter and NOR loop and stopped
+with ODB-0370 on the first don't-touch cell. `set_sense -stop_propagation` in the SDC did not help,
+because the tree builder finds its clock nets without it. The SDC now disables the arc of the
+input inverter `u_clock_inv`, which is safe because the phases clock no register inside the block.
+
+## The clock inverter on the tree
+With the hold counter, `clk` gained five flip-flops and the tree builder moved every load of `clk`
+onto its buffers, the don't-touch `u_clock_inv` included, so it stopped with ODB-0370 again. A
+don't-touch on the `clk` net did not keep it off. The flow releases that one cell while the tree is
+built (`PRE_CTS_TCL`) and keeps it again afterwards (`POST_CTS_TCL`). The generator then sees
+`clk` through a clkbuf_2 leaf, and `gen_spice.py --routed` checks that every cell instantiated in
+the RTL comes through unchanged.
+
+## A flow that always reran
+With `SYNTH_NETLIST_FILES`, ORFS copies our netlist but never writes
+`1_1_yosys_canonicalize.rtlil`, so its make reran every stage on every call, and the `flow` bench
+would have routed a second time inside `signoff run`. `flow/run.sh` compares the dates of the
+netlist and the `flow/` files with the last report instead, and starts afresh only when one of them
+is newer. A second call takes under a second.
+
+## OpenSTA does not stop on errors
+OpenSTA carries on after an error in a script, for example a SPEF that it cannot read, and still
+prints a slack. `flow/run.sh` fails on any error line in its log and reports unannotated nets. The
+only one is the output of the tree's dummy load, which is left unconnected.
+
+## The hold counter costs simulation time
+The counter takes `fantail_clkgen` from 92 to 286 transistors, and the stock clock tree (three
+clkbuf_8 and a dummy load) added 64 more. Alone in a 2.8 us transient at tt the generator took 22 s
+before the counter, 82 s after it and 108 s routed; a tree of clkbuf_2 brought the routed netlist to
+88 s. A trial netlist whose counter clock was gated off by a kit clock gate once `ready` rose
+was slower, not faster (41.7 s of analysis against 33.2 s for the same 2.8 us transient, unrouted,
+with 35,192 time points against 34,959). The benches' largest time step already sets the number of
+points, and every transistor is evaluated at each of them, so only fewer transistors would help. `step`, which simulates two
+generators, went from 117 to 133 s to about 440 s at tt, and `sample` from 170 to about 360 s.
