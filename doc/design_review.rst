@@ -96,13 +96,13 @@ Second review
    * - 3
      - The routed phase generator is never simulated, so a lost delay cell could open p1 before p1e or overlap p1 and p2 while every row passes.
      - blocks sfdr once routed
-     - The flow must keep the generator's cells (don't-touch) and the whole-circuit benches must simulate the routed netlist. ``sample`` writes no record if p1e leads p1 by less than 0.3 ns or p1 and p2 overlap.
-     - The phase check in ``sample`` now; the routed netlist waits for the flow (pending).
+     - The flow keeps the generator's cells and the nets between them (don't-touch), and the whole-circuit benches simulate the routed netlist with its extracted wire capacitance. ``rtl/gen_spice.py --routed`` fails if a cell instantiated in the RTL is missing or changed.
+     - ``flow`` (rows ``setup_slack``, ``hold_slack``, ``route_violations``); ``sample``, ``step`` and ``offset`` write no figure at any corner unless p1e leads p1 by at least 0.3 ns and p1 and p2 don't overlap; the Icarus bench ``logic`` checks the order of the phases.
    * - 4
      - ``rst_n`` released before the bias has started leaves wrong presets on the CMFB capacitors, and a ``ready`` that rises eight periods after ``init`` would flag unbiased samples.
      - wrong samples after power-up
-     - ``rst_n`` must stay low until 5 us after VDD settles; ``ready`` is to rise after eight full periods, before the first valid hold, and fall with ``rst_n``.
-     - The rule is in the README; the sequencer and its bench are pending.
+     - ``rst_n`` must stay low until 5 us after VDD settles. ``ready`` rises on the rising edge of ``clk`` that ends the eighth full hold after the release, before the first valid hold, and falls with ``rst_n``.
+     - The rule is in the README and the datasheet. ``logic`` (rows ``logic_checks`` and ``logic_reset``) checks ``ready`` over 401 random releases and fails on any unknown output after reset, and the planted fault ``ready_one_period_early`` fails it. ``sample`` asserts that ``ready`` is high before its first recorded hold, and ``startup`` covers the 5 us.
 
 Review of the first cut
 -----------------------

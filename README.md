@@ -23,14 +23,16 @@ at 1.71 V.
             p1                 p1e
 
   fantail_bias     constant-gm core, 1:4 cascode mirrors, booster references, vcm, vcmi, vwell
-  fantail_clkgen   clk, rst_n -> p1, p1e, p1r, p2, init (kit standard cells)
+  fantail_clkgen   clk, rst_n -> p1, p1e, p1r, p2, init, ready (kit standard cells, routed)
 ```
 
 ## Results
 
 Every row of the specification, and the project's own rows, as signed off by `make test`. The
-OTA core `fantail_ota` is simulated from its extracted layout in every row, and the bias generator,
-sampler and CMFB from their schematics. "Worst corner" is the figure furthest on the failing side
+OTA core `fantail_ota` is simulated from its extracted layout in every row, the bias generator,
+sampler and CMFB from their schematics, and the phase generator from its routed netlist with the
+extracted wire capacitance. The datasheet, `doc/datasheet.md`, has the same table with the pins,
+operating conditions and plots. "Worst corner" is the figure furthest on the failing side
 over the five corners; mismatch rows run 3 or 30 fixed-seed samples at tt.
 
 <!-- results: begin -->
@@ -94,8 +96,8 @@ make sample
 make test
 ```
 
-The project needs ngspice, xschem, Yosys, Magic, Netgen, KLayout and the sky130A PDK under
-`$PDK_ROOT`, Python 3 with numpy, scipy, matplotlib and pytest, and `signoff`, the sign-off command
+The project needs ngspice, xschem, Yosys, Magic, Netgen, KLayout, Icarus Verilog, OpenROAD with
+OpenROAD-flow-scripts under `$FLOW_HOME`, and the sky130A PDK under `$PDK_ROOT`, Python 3 with numpy, scipy, matplotlib and pytest, and `signoff`, the sign-off command
 that judges every row. Only a last line of `SIGNOFF PASS` from `signoff run` is a sign-off;
 `SIGNOFF OPEN` means every failure is in `signoff/pending`. `make test` runs `signoff run` on both
 configurations: `signoff/fantail.toml` (kind models) holds every row of the whole circuit, and
@@ -104,7 +106,10 @@ extraction.
 
 | Target | What it does |
 |---|---|
-| `make all` | the leaf netlists from the schematics, and the phase generator mapped to kit cells |
+| `make all` | the leaf netlists from the schematics, and the phase generator mapped to kit cells and routed |
+| `make routed` | the stock OpenROAD flow on `fantail_clkgen` (`flow/run.sh`), and its routed netlist for the benches |
+| `make logic` | the Icarus testbench and reset test of `fantail_clkgen` |
+| `make model_sweep` | the system model's SFDR and SNDR against input frequency and level at tt, into `doc/model_sweep.md` |
 | `make layout`, `make extract` | the drawn core's GDS, and its extracted netlist for the benches |
 | `make crossings` | each block's shortest bench at the crossings of the specification's ranges, into `doc/crossings.md` |
 | `make sweeps` | the sampler's on-resistance, SFDR against input frequency, a whole-circuit power-up and the boosters' reference shift, into `doc/sweeps.md` |
@@ -127,13 +132,17 @@ of the low phase.
 | `rst_n` | input | low: track, CMFB preset |
 | `inp`, `inn` | input | 0.6 to 1.2 V each, 0.9 V common mode |
 | `outp`, `outn` | output | held sample, 1 pF per side |
+| `ready` | output | high from the end of the eighth full hold after `rst_n` rises |
 
 `rst_n` must stay low until 5 us after VDD has settled. The bias generator needs up to that time
 to start. While `rst_n` is low a small amplifier in the CMFB holds the outputs' common mode at
 `vcm` by driving `cmfb`, which charges each sense capacitor to its working voltage without loading
-the `vcm` divider, so releasing `rst_n` earlier stores wrong presets. The benches record from the
-ninth full period after `rst_n` rises. A `ready` output that rises after those eight periods, before the
-first valid hold, and falls with `rst_n`, will come with the sequencer.
+the `vcm` divider, so releasing `rst_n` earlier stores wrong presets. A small counter in `fantail_clkgen` raises `ready` on the rising edge of `clk` that ends
+the eighth full hold after the release, so the hold that follows is the first valid one, and
+`rst_n` clears it at once. A hold counts only if `rst_n` was already high at the falling edge that
+starts it. A release within the flip-flops' recovery time of a falling edge may miss that hold, and
+`ready` then rises one period later. The benches release `rst_n` at a rising edge and record from
+the ninth full period.
 
 ## Drawn core
 
@@ -209,12 +218,14 @@ a few seconds, and `doc/plot_layout.py` draws the picture above from the GDS.
 | `xschem` | the leaf cells' schematics, with the reason for each size beside its device |
 | `spice` | `fantail_ota` and `fantail_th`, hand-written |
 | `rtl` | `fantail_clkgen` in SystemVerilog, its Yosys script and the SPICE writer |
+| `tb` | the Icarus testbench and reset test of `fantail_clkgen` |
+| `flow` | the OpenROAD flow of `fantail_clkgen`: its script, design configuration and constraints |
 | `layout` | the Magic scripts that draw and extract `fantail_ota`, and the finger merge of the extraction |
 | `bench` | ngspice testbenches, one for each group of rows |
-| `fantail` | measurement code (SFDR, SNDR, settling, loop gain) and the benches' post scripts |
+| `fantail` | measurement code (SFDR, SNDR, settling, loop gain), the benches' post scripts and the system model |
 | `signoff` | the locked limits, the sign-off configuration and the pending list |
 | `sweeps` | the crossings and sweeps outside CI: their configurations and scripts |
-| `doc` | design review, design notes, crossings, sweeps, and the scripts of the plots and tables |
+| `doc` | datasheet, design review, design notes, crossings, sweeps, the model sweep, and the scripts of the plots and tables |
 
-The Makefile builds the leaf netlists with xschem and maps the phase generator to
-sky130_fd_sc_hd cells (`make all`). Generated files stay in `build/`.
+The Makefile builds the leaf netlists with xschem, maps the phase generator to sky130_fd_sc_hd
+cells and routes it (`make all`). Generated files stay in `build/`.
