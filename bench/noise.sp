@@ -1,7 +1,9 @@
 fantail-hold noise: sampled noise from .noise in track, plus hold noise on the next stage's capacitor
 
 *** include
-.include $ROOT/build/clkgen/fantail_clkgen_routed.spice
+* The phases are static here, so the mapped netlist serves. With the routed one every .noise
+* operating point fell to ngspice's transient fallback, which left the hold noise 20 % low.
+.include $ROOT/build/clkgen/fantail_clkgen.spice
 .include $ROOT/spice/fantail_ota.spice
 .include $ROOT/bench/next_stage.inc
 .include $ROOT/bench/cm_hold.inc

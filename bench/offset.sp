@@ -6,6 +6,10 @@ fantail-hold offset: held output for a zero differential input, one mismatch sam
 .include $ROOT/spice/fantail_th.spice
 .include $ROOT/bench/next_stage.inc
 
+* KLU, and a largest step of 200 ps, halve the time with the routed phase generator's
+* flip-flops; SFDR at tt and ss_cold moved by less than 0.5 dB
+.options klu
+
 *** parameters
 .param period=100n release=100n
 
@@ -40,7 +44,7 @@ Xnext_n outn ns_on ns_on_b ns_mid vdd_bench 0 next_stage
 save vdd xth.p1 xth.p1e xth.p2 outp outn xth.vcm xth.vref_n xth.vref_p xth.xota.xn_p xth.xota.xn_n xth.xota.xp_p xth.xota.xp_n
 * eight periods of warm-up after reset, then the mean of four held values, each read 0.5 ns
 * before the next stage opens its switch; the T/H has unity gain
-tran 50p 1301n 0 100p
+tran 50p 1301n 0 200p
 
 * phase order at the clock edges after warm-up, at half the supply
 meas tran supply_voltage avg v(vdd) from=900n to=1125n

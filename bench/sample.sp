@@ -6,6 +6,10 @@ fantail-hold sample: 64-sample coherent record of a 1.09375 MHz tone at 10 MS/s
 .include $ROOT/spice/fantail_th.spice
 .include $ROOT/bench/next_stage.inc
 
+* KLU, and a largest step of 200 ps, halve the time with the routed phase generator's
+* flip-flops; SFDR at tt and ss_cold moved by less than 0.5 dB
+.options klu
+
 *** parameters
 * 7 cycles in 64 samples; 0.3 V a side is 1.2 Vpp differential
 .param fin=1.09375e6 amplitude=0.3 period=100n release=100n
@@ -41,7 +45,7 @@ Xnext_n outn ns_on ns_on_b ns_mid vdd_bench 0 next_stage
 .control
 save ns_on outp outn vdd i(Vdd) xth.p1 xth.p1e xth.p2 ready
 * release, eight periods of warm-up, then 64 held samples, each read where the next stage samples it
-tran 50p 7301n 0 100p
+tran 50p 7301n 0 200p
 
 * power over the record
 meas tran supply_current avg i(Vdd) from=900n to=7301n

@@ -5,6 +5,9 @@ fantail-hold step: full-scale holds with 550 ns hold phases
 .include $ROOT/spice/fantail_ota.spice
 .include $ROOT/bench/next_stage.inc
 
+* KLU takes a quarter off the time with the routed phase generator's flip-flops
+.options klu
+
 *** supplies
 Vdd vdd 0 {vdd}
 Vss vss 0 0

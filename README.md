@@ -82,6 +82,16 @@ That run took 9 minutes 23 seconds on 8 cores. The longest simulations are `samp
 s of ngspice analysis time for each corner and mismatch sample), `step` (117 to 133 s) and the 30
 `offset` samples (27 to 46 s each); `.ci/run` prints every run's time.
 
+Four slips of the kind a designer could make are planted as patches in `tests/faults/`, and
+`signoff run` applies each to a copy of the project and checks that it is caught:
+
+| Patch | Slip | Caught by |
+|---|---|---|
+| `bias_startup.patch` | the bias start-up pull-down's gate tied to `vss` | row `startup` |
+| `sampler_standard_vt.patch` | the negative input gate drawn from standard-Vt devices | row `model_sfdr_long` (the model) |
+| `layout_last_column.patch` | the last column of every drawn device left off its strap | LVS of `fantail_ota` |
+| `ready_one_period_early.patch` | the hold counter stopping at seven | row `logic_checks` |
+
 Rows that are not met stand in `signoff/pending`, with their best figure and the reason, and CI
 prints that list. The design targets of the architecture that no row judges, and how far each is
 missed, are listed there too. `doc/design_notes.md` explains each miss.
@@ -143,6 +153,33 @@ the eighth full hold after the release, so the hold that follows is the first va
 starts it. A release within the flip-flops' recovery time of a falling edge may miss that hold, and
 `ready` then rises one period later. The benches release `rst_n` at a rising edge and record from
 the ninth full period.
+
+## Phase generator and sequencer
+
+`fantail_clkgen` is SystemVerilog built from sky130_fd_sc_hd cells. The two cross-coupled NOR
+gates, their delay cells and the phase buffers are instantiated by hand, and Yosys maps only the
+hold counter behind `ready` (`rtl/synth.ys`). `flow/run.sh` takes that netlist through the stock
+OpenROAD flow for sky130hd with the generator's cells and nets kept as they are, times it at the
+slow and fast Liberty corners with a 5 % derate, and prints the worst slacks and the violations
+left in the routed layout. `rtl/gen_spice.py --routed` then writes the transistor netlist that the
+transient benches simulate, with each net's extracted wire capacitance. `noise` takes the mapped
+netlist instead, because its phases are static (`doc/design_notes.md`, Hold noise 20 % low with
+the routed generator).
+
+`tb/fantail_clkgen_tb.sv` checks the kit-cell netlist in Icarus with the kit's functional cell
+models against a reference model of the phases: p1e ahead of p1, p1 and p2 never high together,
+`init` following reset, and `ready` on the right edge and cleared by `rst_n`, over 401 reset
+releases drawn from a fixed seed. Its reset test counts unknown outputs after reset. With zero-delay
+cells it sees the order of the phases only, so their timing is asserted in ngspice.
+
+## System model
+
+`fantail/model.py` is a behavioural model of one hold. It takes the input gates' on-resistance
+against input, the OTA's static transfer and slew current, the hold loop's crossover and phase
+margin and the noise from short block simulations at the corner (`bench/model_*.sp`), so the drawn
+core enters it extracted. It then runs the 64-sample record of `sample` and a coherent record of
+4096 samples with noise from a fixed seed. MODELRESULT `make model_sweep` records its SFDR and SNDR
+against input frequency and level in `doc/model_sweep.md`.
 
 ## Drawn core
 

@@ -429,3 +429,24 @@ was slower, not faster (41.7 s of analysis against 33.2 s for the same 2.8 us tr
 with 35,192 time points against 34,959). The benches' largest time step already sets the number of
 points, and every transistor is evaluated at each of them, so only fewer transistors would help. `step`, which simulates two
 generators, went from 117 to 133 s to about 440 s at tt, and `sample` from 170 to about 360 s.
+
+## Hold noise 20 % low with the routed generator
+With the routed phase generator in `noise`, the `op` before each analysis converged by gmin
+stepping, but every `.noise` analysis computed its own operating point by ngspice's transient
+fallback, and the hold noise at tt and 85 C read 104 uV with the 100 MOhm paths and 96 uV with
+them ten times larger, where it had read 132 uV for both. A longer fallback transient moved it
+to 74 uV, so the figure followed the fallback and not the circuit. The mapped netlist of the same
+cells, without the clock tree and the wiring, converges by gmin stepping in every analysis and
+reads 132.2 uV for both paths again. The phases are static in `noise`, so it takes the mapped
+netlist, and the transient benches keep the routed one.
+
+## Whole-circuit benches slowed by the routed generator
+The hold counter and the clock tree made `sample` 1.7 to 2.1 times and `step` 3.5 to 4.5 times
+slower, and the first clean-clone run of the whole CI took 28 minutes on 8 cores, 24 of them in
+the benches. The counter's flip-flops add device evaluations at every time point, not time
+points. With KLU as the linear solver `step` took 285 s at tt against 380 s with the default
+solver, its settling unchanged to 0.01 ns. `sample` and `offset` also take a largest step of 200
+ps in place of 100 ps, which took `sample` at tt to 176 s. SFDR read 76.96 dB at ss_cold at
+both steps and 85.89 against 86.34 dB at tt, where the same deck moves by 0.1 to 0.4 dB between
+solvers alone, and the offset did not move in its fourth digit. `.noise` is not supported with
+KLU in ngspice, so the option is set in those three decks only.
