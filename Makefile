@@ -18,12 +18,16 @@ $(BUILD)/xschem/%.spice: xschem/%.sch xschem/xschemrc
 	HOME=$(XSCHEM_HOME) xschem -n -s -q -x --rcfile xschem/xschemrc -o $(@D) -N $(@F) $<
 	@grep -q '^\.subckt $*' $@ || { echo "$@: no .subckt line"; rm -f $@; exit 1; }
 
-clkgen: $(BUILD)/clkgen/fantail_clkgen.spice
+clkgen: $(BUILD)/clkgen/fantail_clkgen.spice $(BUILD)/clkgen/fantail_clkgen_static.spice
 
 $(BUILD)/clkgen/fantail_clkgen.spice: rtl/fantail_clkgen.sv rtl/synth.ys rtl/gen_spice.py
 	@mkdir -p $(@D)
 	TMPDIR=/tmp yosys -q -l $(@D)/yosys.log -s rtl/synth.ys
 	$(PYTHON) rtl/gen_spice.py $(@D)/fantail_clkgen.v $@
+
+# the generator without its hold counter, for the benches that hold clk still
+$(BUILD)/clkgen/fantail_clkgen_static.spice: $(BUILD)/clkgen/fantail_clkgen.spice
+	$(PYTHON) rtl/gen_spice.py --static $(@D)/fantail_clkgen.v $@
 
 # the stock OpenROAD flow, and the routed netlist with its wire capacitance for the benches
 FLOW_RESULTS := $(BUILD)/flow/results/sky130hd/fantail_clkgen/base

@@ -1,7 +1,9 @@
 fantail-hold hold_ac: differential and common-mode loop gain, Tian's probe at the OTA outputs
 
 *** include
-.include $ROOT/build/clkgen/fantail_clkgen_routed.spice
+* The generator without its hold counter: with clk still, the counter's flip-flops have no
+* unique operating point, and .noise then falls to ngspice's transient fallback.
+.include $ROOT/build/clkgen/fantail_clkgen_static.spice
 .include $ROOT/spice/fantail_ota.spice
 .include $ROOT/bench/next_stage.inc
 .include $ROOT/bench/cm_hold.inc

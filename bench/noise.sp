@@ -1,9 +1,9 @@
 fantail-hold noise: sampled noise from .noise in track, plus hold noise on the next stage's capacitor
 
 *** include
-* The phases are static here, so the mapped netlist serves. With the routed one every .noise
-* operating point fell to ngspice's transient fallback, which left the hold noise 20 % low.
-.include $ROOT/build/clkgen/fantail_clkgen.spice
+* The generator without its hold counter: with clk still, the counter's flip-flops have no
+* unique operating point, and .noise then falls to ngspice's transient fallback.
+.include $ROOT/build/clkgen/fantail_clkgen_static.spice
 .include $ROOT/spice/fantail_ota.spice
 .include $ROOT/bench/next_stage.inc
 .include $ROOT/bench/cm_hold.inc

@@ -122,7 +122,7 @@ def write_spice(source, target, module, ports, instances, cells, parasitics=None
                 nodes.append(SUPPLIES[pin])
             elif connections.get(pin):
                 nodes.append(node(connections[pin], f"{name}.{pin}"))
-            elif pin in ("X", "Y", "Q", "Q_N"):
+            elif pin in ("X", "Y", "Q", "Q_N", "HI", "LO"):
                 nodes.append(f"unconnected_{name}_{pin}")
             else:
                 fail(f"{name}: input pin {pin} of {kind} is not connected")
@@ -208,16 +208,35 @@ def read_spef(path, nets):
     return lines
 
 
+def static_view(instances, ports):
+    """The cells instantiated in the RTL alone, with every port that they leave undriven tied low.
+
+    For benches that hold clk still: the synthesised flip-flops then have no unique operating
+    point, and .noise falls to ngspice's transient fallback.
+    """
+    kept = [instance for instance in instances if instance[1].startswith("u_")]
+    if not kept:
+        fail("no cells instantiated in the RTL (u_*)")
+    reached = {node(net, "static view") for _, _, connections in kept for net in connections.values()}
+    for port in ports:
+        if port not in reached:
+            kept.append(("sky130_fd_sc_hd__conb_1", f"tie_{port}", {"LO": port}))
+    return kept
+
+
 def main():
     arguments = sys.argv[1:]
     routed = None
+    static = arguments[:1] == ["--static"]
+    if static:
+        arguments = arguments[1:]
     if arguments[:1] == ["--routed"]:
         if len(arguments) != 5:
             fail("usage: gen_spice.py --routed ROUTED.v FINAL.spef NETLIST.v OUTPUT.spice")
         routed, spef = arguments[1:3]
         arguments = arguments[3:]
     if len(arguments) != 2:
-        fail("usage: gen_spice.py [--routed ROUTED.v FINAL.spef] NETLIST.v OUTPUT.spice")
+        fail("usage: gen_spice.py [--static | --routed ROUTED.v FINAL.spef] NETLIST.v OUTPUT.spice")
     source, target = arguments
     if not Path(source).is_file():
         fail(f"no netlist {source}")
@@ -225,6 +244,9 @@ def main():
     if not instances:
         fail(f"{source}: no cell instances")
     cells = read_kit_cells(kit_library())
+    if static:
+        write_spice(source, target, module, ports, static_view(instances, ports), cells)
+        return
     if routed is None:
         write_spice(source, target, module, ports, instances, cells)
         return

@@ -162,9 +162,9 @@ hold counter behind `ready` (`rtl/synth.ys`). `flow/run.sh` takes that netlist t
 OpenROAD flow for sky130hd with the generator's cells and nets kept as they are, times it at the
 slow and fast Liberty corners with a 5 % derate, and prints the worst slacks and the violations
 left in the routed layout. `rtl/gen_spice.py --routed` then writes the transistor netlist that the
-transient benches simulate, with each net's extracted wire capacitance. `noise` takes the mapped
-netlist instead, because its phases are static (`doc/design_notes.md`, Hold noise 20 % low with
-the routed generator).
+transient benches simulate, with each net's extracted wire capacitance. `noise` and `hold_ac`
+hold `clk` still and take the generator without its counter, whose flip-flops have no unique
+operating point there (`doc/design_notes.md`, Hold noise low with the hold counter).
 
 `tb/fantail_clkgen_tb.sv` checks the kit-cell netlist in Icarus with the kit's functional cell
 models against a reference model of the phases: p1e ahead of p1, p1 and p2 never high together,

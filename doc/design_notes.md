@@ -430,15 +430,19 @@ with 35,192 time points against 34,959). The benches' largest time step already 
 points, and every transistor is evaluated at each of them, so only fewer transistors would help. `step`, which simulates two
 generators, went from 117 to 133 s to about 440 s at tt, and `sample` from 170 to about 360 s.
 
-## Hold noise 20 % low with the routed generator
-With the routed phase generator in `noise`, the `op` before each analysis converged by gmin
-stepping, but every `.noise` analysis computed its own operating point by ngspice's transient
-fallback, and the hold noise at tt and 85 C read 104 uV with the 100 MOhm paths and 96 uV with
-them ten times larger, where it had read 132 uV for both. A longer fallback transient moved it
-to 74 uV, so the figure followed the fallback and not the circuit. The mapped netlist of the same
-cells, without the clock tree and the wiring, converges by gmin stepping in every analysis and
-reads 132.2 uV for both paths again. The phases are static in `noise`, so it takes the mapped
-netlist, and the transient benches keep the routed one.
+## Hold noise low with the hold counter
+With the hold counter in the phase generator, the `op` before each analysis of `noise` converged
+by gmin stepping, but every `.noise` analysis computed its own operating point by ngspice's
+transient fallback. At tt and 85 C the hold noise read 104 uV with the 100 MOhm paths and 96 uV
+with them ten times larger, where it had read 132 uV for both, and a longer fallback transient
+moved it to 74 uV, so the figure followed the fallback and not the circuit. The mapped netlist
+without the clock tree mended tt, but a clean-clone CI run of d071b6e still read 91 to 108 uV at
+ff_hot, sf_cold and fs_hot, with the two paths apart by up to 8 uV. The cause is the counter's
+flip-flops: with `clk` held still, each holds a bit in a latch that has no unique operating point.
+`noise` and `hold_ac` now take the generator without its counter (`gen_spice.py --static`, with
+`ready` tied low by a kit tie cell), since their phases are static and the counter drives only
+`ready`. The hold noise then reads 128.5, 142.5 and 132.5 uV at sf_cold, ff_hot and fs_hot, each
+within 0.05 uV of its figure with the larger paths.
 
 ## Whole-circuit benches slowed by the routed generator
 The hold counter and the clock tree made `sample` 1.7 to 2.1 times and `step` 3.5 to 4.5 times
