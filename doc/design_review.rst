@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was designed, and a second review of the plan followed. The landed first cut was then reviewed at every corner, and the plan's revised budgets once more. Each finding below has a failing case that was worked by hand, a fix that is folded into the design, and the test or run that covers it. The first case of the second review was also shown in simulation before its fix. Rows marked *pending* name the part that is not built yet; they stand in ``signoff/pending`` too.
+The plan was reviewed before any circuit was designed, and a second review of the plan followed. The landed first cut was then reviewed at every corner, and the plan's revised budgets once more. Each finding below has a failing case that was worked by hand, a fix that is folded into the design, and the test or run that covers it. The first case of the second review was also shown in simulation before its fix.
 
 First review
 ------------

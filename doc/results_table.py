@@ -26,6 +26,8 @@ COMMAND_SOURCES = {
     "logic.": "Icarus, kit-cell netlist",
     "flow.": "OpenROAD, routed",
 }
+# benches that signoff files under tt, though they simulate no corner
+NO_CORNER = {"logic.": "no corner applies", "flow.": "its own slow and fast Liberty corners"}
 DOCUMENTS = ("README.md", "doc/datasheet.md")
 
 
@@ -88,6 +90,11 @@ def table():
             if "samples" in row:
                 where, value, _ = worst(row, found)
                 lines.append(f"| {label} | {limit_text(row)} | | | {value:.4g} {unit} ({where}) | {sources} |")
+                continue
+            corners = [text for prefix, text in NO_CORNER.items() if row["figure"].startswith(prefix)]
+            if corners:
+                value = worst(row, found)[1]
+                lines.append(f"| {label} | {limit_text(row)} | {value:.4g} {unit} | {corners[0]} | | {sources} |")
                 continue
             typical = [value for where, value, _ in found if where.split()[0] == "tt"]
             typical_text = f"{worst(row, [('tt', value, '') for value in typical])[1]:.4g} {unit}" if typical else ""

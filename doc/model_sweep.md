@@ -6,7 +6,7 @@ record of 4096 samples at 10 MS/s. Full scale (0 dBFS) is 1.2 Vpp differential.
 SFDR and the harmonics are read without noise, and SNDR with 133.4 uV rms of noise
 (kT/C of the sampling capacitors and the hold noise from .noise, an estimate), drawn from a
 fixed seed. The parameters come from the block simulations of
-`signoff sim signoff/fantail.toml model --corner tt --out build/model_sweep`, with the OTA core from its extracted layout.
+`signoff sim signoff/fantail.toml model --corner tt --out build/model_sweep` at commit 0b1b727, with the OTA core from its extracted layout.
 Values are from the model, not the transistors. The CSV beside this file has the same rows.
 
 | fin (MHz) | Level (dBFS) | SFDR (dB) | HD3 (dBc) | HD5 (dBc) | SNDR (dB) |

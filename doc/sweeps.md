@@ -1,7 +1,7 @@
 # Sweeps
 
 The longer runs outside CI, from `make sweeps` (`sweeps/sweeps.py`), with the OTA core from
-its extracted layout and the other blocks from their schematics, at commit d6500c4.
+its extracted layout and the other blocks from their schematics, at commit 0b1b727.
 Misses stand as they came.
 
 ## Sampler on-resistance at ss_cold
@@ -29,14 +29,14 @@ each run `signoff sim sweeps/sweeps.toml sample --corner C --samples 0 --at fin=
 
 | Corner | k | fin (MHz) | SFDR (dB) | SNDR (dB) | HD3 (dBc) |
 |---|---|---|---|---|---|
-| tt | 7 | 1.0938 | 86.04 | 85.23 | -86.04 |
-| tt | 15 | 2.3438 | 79.89 | 79.08 | -79.89 |
-| tt | 23 | 3.5938 | 76.17 | 75.32 | -76.17 |
-| tt | 31 | 4.8438 | 73.63 | 72.8 | -73.63 |
-| ss_cold | 7 | 1.0938 | 77.02 | 76.66 | -77.02 |
-| ss_cold | 15 | 2.3438 | 70.53 | 70.24 | -70.52 |
-| ss_cold | 23 | 3.5938 | 66.9 | 66.59 | -66.9 |
-| ss_cold | 31 | 4.8438 | 64.32 | 64.02 | -64.32 |
+| tt | 7 | 1.0938 | 86.06 | 85.19 | -86.06 |
+| tt | 15 | 2.3438 | 79.76 | 78.89 | -79.76 |
+| tt | 23 | 3.5938 | 76.12 | 75.22 | -76.12 |
+| tt | 31 | 4.8438 | 73.59 | 72.75 | -73.59 |
+| ss_cold | 7 | 1.0938 | 77.06 | 76.69 | -77.06 |
+| ss_cold | 15 | 2.3438 | 70.48 | 70.18 | -70.48 |
+| ss_cold | 23 | 3.5938 | 66.72 | 66.44 | -66.72 |
+| ss_cold | 31 | 4.8438 | 64.16 | 63.83 | -64.16 |
 
 ## Whole-circuit power-up at tt
 
@@ -45,17 +45,17 @@ common mode is read against `vcm` in the ninth and sixteenth holds after release
 
 | Figure | Value |
 |---|---|
-| held common mode less vcm, ninth hold (mV) | 0.03832 |
-| the same, sixteenth hold (mV) | 0.03482 |
-| ninth less sixteenth (mV) | 0.003504 |
-| held difference, ninth hold (V) | 0.02957 |
+| held common mode less vcm, ninth hold (mV) | 0.07357 |
+| the same, sixteenth hold (mV) | 0.08169 |
+| ninth less sixteenth (mV) | 0.008127 |
+| held difference, ninth hold (V) | 0.02865 |
 
 ## Booster references' shift over mismatch
 
 Each booster's regulated node less its reference, held at zero input, over the fixed-seed
-mismatch samples of `offset` at tt. `signoff sim sweeps/sweeps.toml offset --corner tt --out build/sweeps/reference_shift --samples 30 -j 4`
+mismatch samples of `offset` at tt. `signoff sim sweeps/sweeps.toml offset --corner tt --out build/sweeps/reference_shift --samples 30 -j 8`
 
 | Booster | Samples | Mean (mV) | 3 sigma (mV) |
 |---|---|---|---|
-| booster_n | 60 | 0.298 | 3.47 |
-| booster_p | 60 | -0.744 | 2.8 |
+| booster_n | 60 | 0.777 | 3.6 |
+| booster_p | 60 | -0.684 | 2.93 |
