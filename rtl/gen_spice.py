@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
-"""Write a transistor-level SPICE netlist of a kit-cell netlist (sky130_fd_sc_hd), from Yosys
-or, with --routed, from the OpenROAD flow with its extracted wire capacitance."""
+"""Write a transistor-level SPICE netlist of a kit-cell netlist (sky130_fd_sc_hd), from Yosys,
+with --routed from the OpenROAD flow with its extracted wire capacitance, or with --static as
+the cells instantiated in the RTL alone."""
 import os
 import re
 import sys
@@ -231,6 +232,8 @@ def main():
     if static:
         arguments = arguments[1:]
     if arguments[:1] == ["--routed"]:
+        if static:
+            fail("--static and --routed exclude each other")
         if len(arguments) != 5:
             fail("usage: gen_spice.py --routed ROUTED.v FINAL.spef NETLIST.v OUTPUT.spice")
         routed, spef = arguments[1:3]
@@ -245,7 +248,8 @@ def main():
         fail(f"{source}: no cell instances")
     cells = read_kit_cells(kit_library())
     if static:
-        write_spice(source, target, module, ports, static_view(instances, ports), cells)
+        write_spice(f"{source} (static view: the cells instantiated in the RTL)", target, module, ports,
+                    static_view(instances, ports), cells)
         return
     if routed is None:
         write_spice(source, target, module, ports, instances, cells)

@@ -45,7 +45,7 @@ instant does not depend on the signal, and the hold phase (p2) never overlaps th
 The held value should be sampled by the next stage at the end of the low phase.
 
 The phases of the CI run of 0b1b727 (`sample`, routed phase generator with its extracted
-wire capacitance, 1 pF next stage):
+wire capacitance, OTA extracted, other blocks schematic, 1 pF next stage):
 
 | Corner | p1e leads p1 (ns) | p1 falls to p2 rises (ns) | p2 falls to p1 rises (ns) |
 |---|---|---|---|
@@ -67,7 +67,8 @@ corners. A release within the flip-flops' recovery time of a falling edge may mi
 `ready` then rises one period later. `ready` falls as soon as `rst_n` falls.
 
 The phase generator and its counter are sky130_fd_sc_hd cells, placed and routed by the stock
-OpenROAD flow in a 60 x 60 um block. With a 5 % derate the worst setup slack is 48.16 ns and the
+OpenROAD flow in a 60 x 60 um block. In the same CI run (`flow`, OpenSTA on the routed netlist
+and its SPEF), with a 5 % derate the worst setup slack is 48.16 ns and the
 worst hold slack 0.256 ns over the slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty
 corners, and the routed layout has no violation.
 
@@ -121,8 +122,8 @@ drawn OTA core alone. The bias generator, sampler and CMFB are not drawn yet.
 
 The system model (`fantail/model.py`) takes its parameters from block simulations at the corner
 (the input gates' on-resistance against input, the OTA's static transfer and slew current, the
-hold loop's crossover, phase margin and noise). At tt it reads 84.70 dB of SFDR on the 64-sample
-record against 86.06 dB from the transistors, 1.36 dB apart, with the third harmonic setting both.
+hold loop's crossover, phase margin and noise). In the same CI run, at tt, it reads 84.70 dB of SFDR on the 64-sample
+record against 86.06 dB from the transistors (`sample`, OTA extracted), 1.36 dB apart, with the third harmonic setting both.
 It puts that harmonic down to the input gate, whose on-resistance rises with the input voltage.
 
 ## Plots

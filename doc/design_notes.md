@@ -422,7 +422,7 @@ only one is the output of the tree's dummy load, which is left unconnected.
 
 ## The hold counter costs simulation time
 The counter takes `fantail_clkgen` from 92 to 286 transistors, and the stock clock tree (three
-clkbuf_8 and a dummy load) added 64 more. Alone in a 2.8 us transient at tt the generator took 22 s
+clkbuf_8 and a dummy load) added 64 more. Alone in a 2.8 us transient at tt, from its transistor netlist, the generator took 22 s
 before the counter, 82 s after it and 108 s routed; a tree of clkbuf_2 brought the routed netlist to
 88 s. A trial netlist whose counter clock was gated off by a kit clock gate once `ready` rose
 was slower, not faster (41.7 s of analysis against 33.2 s for the same 2.8 us transient, unrouted,
@@ -441,14 +441,14 @@ ff_hot, sf_cold and fs_hot, with the two paths apart by up to 8 uV. The cause is
 flip-flops: with `clk` held still, each holds a bit in a latch that has no unique operating point.
 `noise` and `hold_ac` now take the generator without its counter (`gen_spice.py --static`, with
 `ready` tied low by a kit tie cell), since their phases are static and the counter drives only
-`ready`. The hold noise then reads 128.5, 142.5 and 132.5 uV at sf_cold, ff_hot and fs_hot, each
+`ready`. The hold noise then reads (`noise` at each corner, extracted core) 128.5, 142.5 and 132.5 uV at sf_cold, ff_hot and fs_hot, each
 within 0.05 uV of its figure with the larger paths.
 
 ## Whole-circuit benches slowed by the routed generator
 The hold counter and the clock tree made `sample` 1.7 to 2.1 times and `step` 3.5 to 4.5 times
 slower, and the first clean-clone run of the whole CI took 28 minutes on 8 cores, 24 of them in
 the benches. The counter's flip-flops add device evaluations at every time point, not time
-points. With KLU as the linear solver `step` took 285 s at tt against 380 s with the default
+points. With KLU as the linear solver `step` (tt, extracted core) took 285 s against 380 s with the default
 solver, its settling unchanged to 0.01 ns. `sample` and `offset` also take a largest step of 200
 ps in place of 100 ps, which took `sample` at tt to 176 s. SFDR read 76.96 dB at ss_cold at
 both steps and 85.89 against 86.34 dB at tt, where the same deck moves by 0.1 to 0.4 dB between
