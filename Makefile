@@ -6,7 +6,16 @@ XSCHEM_HOME := $(abspath $(BUILD)/home)
 NETLISTS := $(CELLS:%=$(BUILD)/xschem/%.spice)
 PYTHON ?= python3
 
-.PHONY: all netlists clkgen routed logic sample test crossings sweeps model_sweep clean
+# a recipe that fails leaves no half-written target for the next build to take as up to date
+.DELETE_ON_ERROR:
+
+ifeq ($(strip $(PDK_ROOT)),)
+ifneq ($(MAKECMDGOALS),clean)
+$(error PDK_ROOT is not set: point it at the folder that holds sky130A)
+endif
+endif
+
+.PHONY: all netlists clkgen routed logic logic_bench sample test crossings sweeps model_sweep clean
 
 all: netlists clkgen routed
 
@@ -17,6 +26,7 @@ $(BUILD)/xschem/%.spice: xschem/%.sch xschem/xschemrc
 	@mkdir -p $(@D) $(XSCHEM_HOME)/.xschem
 	HOME=$(XSCHEM_HOME) xschem -n -s -q -x --rcfile xschem/xschemrc -o $(@D) -N $(@F) $<
 	@grep -q '^\.subckt $*' $@ || { echo "$@: no .subckt line"; rm -f $@; exit 1; }
+	@! grep -n 'IS MISSING' $@ || { echo "$@: symbols missing, is PDK_ROOT right?"; rm -f $@; exit 1; }
 
 clkgen: $(BUILD)/clkgen/fantail_clkgen.spice $(BUILD)/clkgen/fantail_clkgen_static.spice
 
@@ -41,8 +51,13 @@ routed: clkgen
 KIT_VERILOG := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
 LOGIC_DIR ?= $(if $(SIGNOFF_DIR),$(SIGNOFF_DIR),$(BUILD)/logic)
 
+# logic_bench prints the figures that the sign-off judges; logic also fails on any failure
+logic: logic_bench
+	@awk '/^(failures|unknown_outputs) = / { if ($$3 + 0 > 0) bad = 1 } END { exit bad }' \
+	  $(LOGIC_DIR)/fantail_clkgen_tb.log || { echo "logic: the testbench reports failures"; exit 1; }
+
 # a figure missing from the log fails the target, as a failed compile or run does
-logic: clkgen
+logic_bench: clkgen
 	@mkdir -p $(LOGIC_DIR)
 	iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=#1 -s fantail_clkgen_tb \
 	  -o $(LOGIC_DIR)/fantail_clkgen_tb.vvp \
@@ -84,7 +99,7 @@ $(BUILD)/fantail_ota_schematic.spice: $(OTA_CELLS:%=$(BUILD)/xschem/%.spice) spi
 	cat $(BUILD)/xschem/fantail_booster_n.spice $(BUILD)/xschem/fantail_booster_p.spice spice/fantail_ota.spice >> $@
 
 # the 64-sample record at tt
-sample: all
+sample: all layout extract ota_schematic
 	signoff sim signoff/fantail.toml sample --corner tt --samples 0
 
 # every configuration in signoff/; a failing one does not stop the others
@@ -96,10 +111,10 @@ test: all layout extract ota_schematic
 	done; exit $$status
 
 # outside CI: the crossings of the specification's ranges, and the longer sweeps
-crossings: all
+crossings: all layout extract ota_schematic
 	$(PYTHON) sweeps/crossings.py 4
 
-sweeps: all
+sweeps: all layout extract ota_schematic
 	$(PYTHON) sweeps/sweeps.py 4
 
 # outside CI: the system model at tt against input frequency and level

@@ -49,7 +49,12 @@ module fantail_clkgen (
     // phase buffers
     sky130_fd_sc_hd__buf_4 u_buffer_p1e (.A(early_p1), .X(p1e));
     sky130_fd_sc_hd__buf_4 u_buffer_p1 (.A(late_p1), .X(p1));
-    sky130_fd_sc_hd__buf_2 u_buffer_p1r (.A(late_p1), .X(p1r));
+
+    // output short from the p2 side
+    // p1r stays closed through both gaps and opens as p2 closes, so the OTA is never left open
+    // loop while the input gates kick the floating plates. The NOR takes p2 itself as well, so
+    // p1r cannot close before p2 has opened at the end of a hold.
+    sky130_fd_sc_hd__nor2_2 u_short_p1r (.A(late_p2), .B(p2), .Y(p1r));
     sky130_fd_sc_hd__buf_4 u_buffer_p2 (.A(late_p2), .X(p2));
 
     // CMFB preset

@@ -56,9 +56,16 @@ def main(jobs):
             lines.append(f"| {corner} | `{bench}` | {name} | {verdict} | {figure} |")
     judged = sum(verdict != "printed" for *_, rows in results for _, verdict, _, _ in rows)
     lines += ["", f"{misses} of {judged} row results are not met.", ""]
-    Path("doc/crossings.md").write_text("\n".join(lines))
     print("\n".join(lines))
+
+    # a row that was not measured says nothing of the corner, so the old table stays
+    unmeasured = sum(verdict == "not measured" for *_, rows in results for _, verdict, _, _ in rows)
+    if unmeasured:
+        print(f"error: {unmeasured} row results not measured; doc/crossings.md left as it was", file=sys.stderr)
+        return 1
+    Path("doc/crossings.md").write_text("\n".join(lines))
+    return 0
 
 
 if __name__ == "__main__":
-    main(int(sys.argv[1]) if len(sys.argv) > 1 else 4)
+    sys.exit(main(int(sys.argv[1]) if len(sys.argv) > 1 else 4))

@@ -11,6 +11,7 @@ CONFIG = "sweeps/sweeps.toml"
 OUT = Path("build/sweeps")
 RATE = 10e6
 BINS = (7, 15, 23, 31)
+UNREAD = "not read"
 
 
 def run(bench, corner, name, *extra):
@@ -19,7 +20,7 @@ def run(bench, corner, name, *extra):
 
 
 def first(figures, key):
-    return f"{figures[key][0]:.4g}" if key in figures else "not printed"
+    return f"{figures[key][0]:.4g}" if key in figures else UNREAD
 
 
 def sampler_ron():
@@ -27,7 +28,7 @@ def sampler_ron():
     points = [(key, values[0]) for key, values in figures.items() if key.startswith("ron_")]
     points.sort(key=lambda item: (not item[0][4:].isdigit(), int(item[0][4:]) if item[0][4:].isdigit() else 0, item[0]))
     lines = ["## Sampler on-resistance at ss_cold", "", f"`{command}`", "", "| Figure | Value |", "|---|---|"]
-    lines += [f"| {key} | {value:.4g} |" for key, value in points] or ["| none | the bench printed nothing |"]
+    lines += [f"| {key} | {value:.4g} |" for key, value in points] or [f"| none | {UNREAD} |"]
     return lines
 
 
@@ -89,7 +90,7 @@ def reference_shift(jobs):
     for kind in ("n", "p"):
         values = np.array(figures.get(f"reference_shift_{kind}_p_mv", []) + figures.get(f"reference_shift_{kind}_n_mv", []))
         if values.size < 2:
-            lines.append(f"| booster_{kind} | {values.size} | not read | not read |")
+            lines.append(f"| booster_{kind} | {values.size} | {UNREAD} | {UNREAD} |")
             continue
         lines.append(f"| booster_{kind} | {values.size} | {values.mean():.3g} | {3 * values.std(ddof=1):.3g} |")
     return lines
@@ -107,9 +108,16 @@ def main(jobs):
     ]
     for section in sections:
         text += section + [""]
-    Path("doc/sweeps.md").write_text("\n".join(text))
     print("\n".join(text))
+
+    # a figure that no run printed leaves the old document in place
+    unread = [line for line in text if UNREAD in line]
+    if unread:
+        print(f"error: {len(unread)} lines lack a figure; doc/sweeps.md left as it was", file=sys.stderr)
+        return 1
+    Path("doc/sweeps.md").write_text("\n".join(text))
+    return 0
 
 
 if __name__ == "__main__":
-    main(int(sys.argv[1]) if len(sys.argv) > 1 else 4)
+    sys.exit(main(int(sys.argv[1]) if len(sys.argv) > 1 else 4))
