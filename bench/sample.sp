@@ -92,7 +92,7 @@ if ready_at_hold < half
   let order_ok = 0
 end
 if order_ok
-  wrdata sample.txt v(ns_on) v(outp) v(outn)
+  wrdata sample.txt v(ns_on) v(outp) v(outn) v(ready)
 else
   echo "error: p1e does not lead p1 by 0.3 ns, p1 and p2 overlap, or ready is not low in reset and high before the first recorded hold, so no record is written"
 end

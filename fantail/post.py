@@ -44,18 +44,23 @@ def sampling_instants(time, sampling, lead=SAMPLE_LEAD):
     return rising_edges(time, -sampling, -0.5 * (sampling.max() + sampling.min())) - lead
 
 
-def held_record(time, sampling, outp, outn, record=RECORD, warm_up=WARM_UP):
-    """The held differential output where the next stage samples it, for the last `record` holds."""
+def recorded_instants(time, sampling, ready, record=RECORD, warm_up=WARM_UP):
+    """The last `record` sampling instants, each of which must find `ready` high."""
     instants = sampling_instants(time, sampling)
     if instants.size < record + warm_up:
         raise MeasurementError(f"{instants.size} held samples, need {record + warm_up}")
-    return sample_at(time, outp - outn, instants[-record:])
+    instants = instants[-record:]
+    low = sample_at(time, ready, instants) < 0.5 * (sampling.max() + sampling.min())
+    if low.any():
+        raise MeasurementError(f"ready is low at {low.sum()} of the {record} recorded samples, the first at {instants[low][0] * 1e9:.1f} ns")
+    return instants
 
 
 def sample(folder):
-    time, (sampling, outp, outn) = read_columns(folder / "sample.txt", 3)
-    held = held_record(time, sampling, outp, outn)
-    common = held_record(time, sampling, (outp + outn) / 2, np.zeros_like(outp))
+    time, (sampling, outp, outn, ready) = read_columns(folder / "sample.txt", 4)
+    instants = recorded_instants(time, sampling, ready)
+    held = sample_at(time, outp - outn, instants)
+    common = sample_at(time, (outp + outn) / 2, instants)
     print(f"cm_first_less_last_mv = {(common[0] - common[-1]) * 1e3:.4f}")
     print(f"cm_settle_mv = {abs(common[0] - common[-1]) * 1e3:.4f}")
     metrics = tone_metrics(held)

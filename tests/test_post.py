@@ -26,7 +26,9 @@ def staircase(periods=80, distortion=-70.0, kick=0.0):
     held = 0.3 * np.sin(2 * np.pi * 7 * index / 64)
     held += 0.3 * 10 ** (distortion / 20) * np.sin(2 * np.pi * 21 * index / 64)
     held += np.where(phase_time >= 99e-9, kick * np.sign(held), 0.0)
-    return time, sampling, 0.9 + held / 2, 0.9 - held / 2
+    # ready rises at the end of the eighth hold, as the sequencer raises it after a release at 100 ns
+    ready = np.where(time >= 900e-9, 1.8, 0.0)
+    return time, sampling, 0.9 + held / 2, 0.9 - held / 2, ready
 
 
 def test_sample_reads_held_record(tmp_path, capsys):
@@ -46,10 +48,10 @@ def test_sample_reads_ahead_of_next_stage_kick(tmp_path, capsys):
 
 @pytest.mark.parametrize("drift", [2e-3, -2e-3])
 def test_sample_reads_common_mode_settling(tmp_path, capsys, drift):
-    time, sampling, outp, outn = staircase()
+    time, sampling, outp, outn, ready = staircase()
     # a decaying common-mode error; the record's first hold is read at 1698.25 ns, its last at 7998.25 ns
     common = drift * np.exp(1.0 - time / 1e-6)
-    write_columns(tmp_path / "sample.txt", time, sampling, outp + common, outn + common)
+    write_columns(tmp_path / "sample.txt", time, sampling, outp + common, outn + common, ready)
     post.sample(tmp_path)
     figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
     first_less_last = float(figures["cm_first_less_last_mv"])
@@ -61,6 +63,31 @@ def test_sample_reads_common_mode_settling(tmp_path, capsys, drift):
 def test_sample_needs_warm_up(tmp_path):
     write_columns(tmp_path / "sample.txt", *staircase(periods=70))
     with pytest.raises(MeasurementError, match="held samples"):
+        post.sample(tmp_path)
+
+
+def test_sample_refuses_record_before_ready(tmp_path, capsys):
+    # 73 periods hold exactly 64 samples after ready rose at 900 ns; one period less reaches back before it
+    write_columns(tmp_path / "sample.txt", *staircase(periods=73))
+    post.sample(tmp_path)
+    assert "sfdr_db" in capsys.readouterr().out
+    write_columns(tmp_path / "sample.txt", *staircase(periods=72))
+    with pytest.raises(MeasurementError, match="ready is low at 1 of the 64 recorded samples, the first at 898.2 ns"):
+        post.sample(tmp_path)
+
+
+def test_sample_refuses_ready_dropping(tmp_path):
+    time, sampling, outp, outn, ready = staircase()
+    ready[(time > 5000e-9) & (time < 5200e-9)] = 0.0
+    write_columns(tmp_path / "sample.txt", time, sampling, outp, outn, ready)
+    with pytest.raises(MeasurementError, match="ready is low at 2 "):
+        post.sample(tmp_path)
+
+
+def test_sample_needs_ready_column(tmp_path):
+    time, sampling, outp, outn, _ = staircase()
+    write_columns(tmp_path / "sample.txt", time, sampling, outp, outn)
+    with pytest.raises(MeasurementError, match="columns"):
         post.sample(tmp_path)
 
 
