@@ -1,4 +1,4 @@
-fantail-hold step: full-scale holds with 550 ns hold phases
+fantail-hold step: a 1.2 V step in hold with the loop closed, a hold after the output short, and recovery from an open-loop rail
 
 *** include
 .include $ROOT/build/clkgen/fantail_clkgen_routed.spice
@@ -8,43 +8,59 @@ fantail-hold step: full-scale holds with 550 ns hold phases
 * KLU takes a quarter off the time with the routed phase generator's flip-flops
 .options klu
 
+*** parameters
+* cs: the sampler's Cs, so that the injected charge moves each output by 0.6 V (the post checks
+* that the held values step by 1.2 V differential)
+.param cs=3p swing=0.6 inject_at=1900n inject_width=0.5n
+
 *** supplies
 Vdd vdd 0 {vdd}
 Vss vss 0 0
 Vdd_bench vdd_bench 0 {vdd}
 
 *** input from 50 ohm
-* 0 V differential in warm-up, then +FS, -FS and +FS, each changed in the hold before its track
-Vsrc_p src_p 0 PWL(0 0.9 950n 0.9 951n 1.2 1300n 1.2 1301n 0.6 1900n 0.6 1901n 1.2)
-Vsrc_n src_n 0 PWL(0 0.9 950n 0.9 951n 0.6 1300n 0.6 1301n 1.2 1900n 1.2 1901n 0.6)
+* 0 V differential in warm-up, +FS for the first long hold, -FS for the other two
+Vsrc_p src_p 0 PWL(0 0.9 950n 0.9 951n 1.2 1550n 1.2 1551n 0.6)
+Vsrc_n src_n 0 PWL(0 0.9 950n 0.9 951n 0.6 1550n 0.6 1551n 1.2)
 Rsrc_p src_p inp 50
 Rsrc_n src_n inn 50
 
 *** clock and reset
-* ten normal periods, then three tracks each followed by a 550 ns hold, so that the
-* band is centred on a fully settled value and a slow tail shows
+* ten normal periods, then three tracks each followed by a long hold:
+* 1050 to 1600 ns  +FS from the output short (normal operation)
+* 1650 to 2450 ns  -FS, then at inject_at the step to +FS with the loop closed
+* 2500 to 3050 ns  -FS after a track with the outputs left open (overload)
 Vclk clk_src 0 PWL(
 + 0 {vdd} 50n {vdd} 50.1n 0 100n 0 100.1n {vdd} 150n {vdd} 150.1n 0 200n 0
 + 200.1n {vdd} 250n {vdd} 250.1n 0 300n 0 300.1n {vdd} 350n {vdd} 350.1n 0 400n 0
 + 400.1n {vdd} 450n {vdd} 450.1n 0 500n 0 500.1n {vdd} 550n {vdd} 550.1n 0 600n 0
 + 600.1n {vdd} 650n {vdd} 650.1n 0 700n 0 700.1n {vdd} 750n {vdd} 750.1n 0 800n 0
 + 800.1n {vdd} 850n {vdd} 850.1n 0 900n 0 900.1n {vdd} 950n {vdd} 950.1n 0 1000n 0
-+ 1000.1n {vdd} 1050n {vdd} 1050.1n 0 1600n 0 1600.1n {vdd} 1650n {vdd} 1650.1n 0 2200n 0
-+ 2200.1n {vdd} 2250n {vdd} 2250.1n 0)
++ 1000.1n {vdd} 1050n {vdd} 1050.1n 0 1600n 0 1600.1n {vdd} 1650n {vdd} 1650.1n 0 2450n 0
++ 2450.1n {vdd} 2500n {vdd} 2500.1n 0 3050n 0 3050.1n {vdd})
 Rclk clk_src clk 100
 Vrst rst_src 0 PWL(0 0 100n 0 100.2n {vdd})
 Rrst rst_src rst_n 100
 
-* p1r comes from a second generator whose clock skips the last track, so the outputs
-* are not shorted before the last hold and it moves them from -FS to +FS
+* p1r comes from a second generator whose clock skips the last track, so the outputs are not
+* shorted before the last hold and the OTA runs open loop through that track
 Vclk_short clk_short_src 0 PWL(
 + 0 {vdd} 50n {vdd} 50.1n 0 100n 0 100.1n {vdd} 150n {vdd} 150.1n 0 200n 0
 + 200.1n {vdd} 250n {vdd} 250.1n 0 300n 0 300.1n {vdd} 350n {vdd} 350.1n 0 400n 0
 + 400.1n {vdd} 450n {vdd} 450.1n 0 500n 0 500.1n {vdd} 550n {vdd} 550.1n 0 600n 0
 + 600.1n {vdd} 650n {vdd} 650.1n 0 700n 0 700.1n {vdd} 750n {vdd} 750.1n 0 800n 0
 + 800.1n {vdd} 850n {vdd} 850.1n 0 900n 0 900.1n {vdd} 950n {vdd} 950.1n 0 1000n 0
-+ 1000.1n {vdd} 1050n {vdd} 1050.1n 0 1600n 0 1600.1n {vdd} 1650n {vdd} 1650.1n 0)
++ 1000.1n {vdd} 1050n {vdd} 1050.1n 0 1600n 0 1600.1n {vdd} 1650n {vdd} 1650.1n 0 3050n 0
++ 3050.1n {vdd})
 Rclk_short clk_short_src clk_short 100
+
+*** step in hold
+* A charge of cs*swing taken from sump and given to sumn moves outp up and outn down by swing
+* each. A current pulse adds no capacitance to the summing nodes, so the feedback factor and
+* the loop are those of every hold.
+Vinject inject 0 PULSE(0 1 {inject_at} 100p 100p {inject_width - 100p} 1)
+Ginject_p sump 0 inject 0 {cs*swing/inject_width}
+Ginject_n 0 sumn inject 0 {cs*swing/inject_width}
 
 *** device under test
 Xclk clk rst_n p1 p1e p1r_unused p2 init ready vdd vss fantail_clkgen
@@ -61,24 +77,30 @@ Vns_on ns_on 0 PWL(
 + 399.8n 0 452n 0 452.1n {vdd} 499.7n {vdd} 499.8n 0 552n 0 552.1n {vdd} 599.7n {vdd}
 + 599.8n 0 652n 0 652.1n {vdd} 699.7n {vdd} 699.8n 0 752n 0 752.1n {vdd} 799.7n {vdd}
 + 799.8n 0 852n 0 852.1n {vdd} 899.7n {vdd} 899.8n 0 952n 0 952.1n {vdd} 999.7n {vdd}
-+ 999.8n 0 1052n 0 1052.1n {vdd} 1599.7n {vdd} 1599.8n 0 1652n 0 1652.1n {vdd} 2199.7n {vdd}
-+ 2199.8n 0 2252n 0 2252.1n {vdd} 2799.2n {vdd} 2799.3n 0)
++ 999.8n 0 1052n 0 1052.1n {vdd} 1599.7n {vdd} 1599.8n 0 1652n 0 1652.1n {vdd} 2449.7n {vdd}
++ 2449.8n 0 2502n 0 2502.1n {vdd} 3049.2n {vdd} 3049.3n 0)
 Vns_on_b ns_on_b 0 PWL(
 + 0 {vdd} 52n {vdd} 52.1n 0 99.7n 0 99.8n {vdd} 152n {vdd} 152.1n 0 199.7n 0
 + 199.8n {vdd} 252n {vdd} 252.1n 0 299.7n 0 299.8n {vdd} 352n {vdd} 352.1n 0 399.7n 0
 + 399.8n {vdd} 452n {vdd} 452.1n 0 499.7n 0 499.8n {vdd} 552n {vdd} 552.1n 0 599.7n 0
 + 599.8n {vdd} 652n {vdd} 652.1n 0 699.7n 0 699.8n {vdd} 752n {vdd} 752.1n 0 799.7n 0
 + 799.8n {vdd} 852n {vdd} 852.1n 0 899.7n 0 899.8n {vdd} 952n {vdd} 952.1n 0 999.7n 0
-+ 999.8n {vdd} 1052n {vdd} 1052.1n 0 1599.7n 0 1599.8n {vdd} 1652n {vdd} 1652.1n 0 2199.7n 0
-+ 2199.8n {vdd} 2252n {vdd} 2252.1n 0 2799.2n 0 2799.3n {vdd})
++ 999.8n {vdd} 1052n {vdd} 1052.1n 0 1599.7n 0 1599.8n {vdd} 1652n {vdd} 1652.1n 0 2449.7n 0
++ 2449.8n {vdd} 2502n {vdd} 2502.1n 0 3049.2n 0 3049.3n {vdd})
 * it resets to a copy of vcm, which draws nothing from the divider
 Ens_mid ns_mid 0 vcm 0 1
 Xnext_p outp ns_on ns_on_b ns_mid vdd_bench 0 next_stage
 Xnext_n outn ns_on ns_on_b ns_mid vdd_bench 0 next_stage
 
 .control
-save p1 p1e p2 vdd ns_on outp outn xota.xn_p xota.xn_n xota.xp_p xota.xp_n
-tran 20p 2800n 0 50p
+save p1 p1e p2 vdd ns_on inject outp outn xota.xn_p xota.xn_n xota.xp_p xota.xp_n
+
+* the OTA's operating point at the settled -FS hold, 1 ns before the step
+stop when time > 1899n
+tran 20p 3060n 0 50p
+show m : vds vdsat id > show_step.txt
+delete all
+resume
 
 * phase order at the clock edges after warm-up, at half the supply
 meas tran supply_voltage avg v(vdd) from=900n to=1125n
@@ -107,7 +129,7 @@ if gap_rise_ns <= 0
   let order_ok = 0
 end
 if order_ok
-  wrdata step.txt v(p2) v(ns_on) v(outp) v(outn) v(xota.xn_p) v(xota.xn_n) v(xota.xp_p) v(xota.xp_n)
+  wrdata step.txt v(p2) v(ns_on) v(inject) v(outp) v(outn) v(xota.xn_p) v(xota.xn_n) v(xota.xp_p) v(xota.xp_n)
 else
   echo "error: p1e does not lead p1 by 0.3 ns or p1 and p2 overlap, so no record is written"
 end

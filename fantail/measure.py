@@ -101,12 +101,6 @@ def settling_time(time, value, start, band, final=None):
     return float(crossing - start)
 
 
-def worst_settling(times):
-    """The slowest of several settling times."""
-    times = _as_record(times, least=1)
-    return float(times.max())
-
-
 def sample_at(time, value, instants):
     """The waveform at each instant, by linear interpolation."""
     time = _as_record(time, least=2)

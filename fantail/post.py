@@ -1,7 +1,7 @@
 """Figures of the whole-circuit benches, from the waveforms a deck wrote into $SIGNOFF_DIR.
 
     python3 -m fantail.post sample    SFDR and SNDR of the held record
-    python3 -m fantail.post step      settling and booster range of the step holds
+    python3 -m fantail.post step      settling of the step in hold, after the short and after a rail
     python3 -m fantail.post hold_ac   phase margins from Tian's probe runs
     python3 -m fantail.post noise     sampled and hold noise by block
     python3 -m fantail.post ota_ac    saturation margins of the OTA at full scale
@@ -22,7 +22,6 @@ from fantail.measure import (
     sample_at,
     settling_time,
     tone_metrics,
-    worst_settling,
 )
 
 RECORD = 64
@@ -30,6 +29,10 @@ WARM_UP = 8
 BAND = 0.6e-3
 LONG_HOLD = 400e-9
 SAMPLE_LEAD = 0.5e-9
+FULL_SCALE = 1.2
+STEP_TOLERANCE = 0.05
+STEP_SETTLED = 100e-9
+STEP_LEAD = 1e-9
 
 
 def run_folder():
@@ -87,10 +90,10 @@ def long_holds(time, phase, threshold, least=LONG_HOLD):
 
 
 def step(folder):
-    time, (phase, sampling, outp, outn, *sources) = read_columns(folder / "step.txt", 8)
+    time, (phase, sampling, inject, outp, outn, *sources) = read_columns(folder / "step.txt", 9)
     holds = long_holds(time, phase, 0.5 * (phase.max() + phase.min()))
     if len(holds) != 3:
-        raise MeasurementError(f"{len(holds)} long holds, expected 3 (reset to +FS, -FS, -FS to +FS)")
+        raise MeasurementError(f"{len(holds)} long holds, expected 3 (after the short, the step, after the rail)")
 
     # each hold ends where the next stage samples it, ahead of its own switch's kick
     instants = sampling_instants(time, sampling)
@@ -101,19 +104,33 @@ def step(folder):
             raise MeasurementError(f"the next stage never samples the hold from {start * 1e9:.1f} ns")
         ends.append(inside[-1])
 
-    differential = outp - outn
-    settle = []
-    for (start, _), end in ((holds[0], ends[0]), (holds[2], ends[2])):
-        window = time <= end
-        settle.append(settling_time(time[window], differential[window], start, BAND))
-    for name, value in zip(("settle_reset_ns", "settle_full_ns"), settle):
-        print(f"{name} = {value * 1e9:.4f}")
-    print(f"settle_ns = {worst_settling(settle) * 1e9:.4f}")
+    injections = rising_edges(time, inject, 0.5 * (inject.max() + inject.min()))
+    step_start = holds[1][0]
+    if injections.size != 1 or not step_start + STEP_SETTLED < injections[0] < ends[1]:
+        raise MeasurementError("expected one step, well inside the second long hold")
+    before = injections[0] - STEP_LEAD
 
-    negative_end, positive_end = ends[1], ends[2]
-    print(f"held_negative_v = {sample_at(time, differential, [negative_end])[0]:.6f}")
-    print(f"held_positive_v = {sample_at(time, differential, [positive_end])[0]:.6f}")
-    shifts = [abs(np.diff(sample_at(time, node, [negative_end, positive_end]))[0]) for node in sources]
+    differential = outp - outn
+    negative, positive = sample_at(time, differential, [before, ends[1]])
+    print(f"held_negative_v = {negative:.6f}")
+    print(f"held_positive_v = {positive:.6f}")
+    print(f"step_v = {positive - negative:.6f}")
+    if abs(negative + FULL_SCALE / 2) > STEP_TOLERANCE * FULL_SCALE or abs(positive - negative - FULL_SCALE) > STEP_TOLERANCE * FULL_SCALE:
+        raise MeasurementError(f"the step runs from {negative:.3f} V by {positive - negative:.3f} V, not from -FS by {FULL_SCALE} V")
+
+    margin = least_margin(read_show(folder / "show_step.txt"), OTA)
+    if margin is None:
+        raise MeasurementError("show_step.txt: no conducting device of the OTA")
+    print(f"step_margin_v = {margin[0]:.4f}")
+    if margin[0] <= 0:
+        raise MeasurementError(f"{margin[1]} is out of saturation before the step, so it is not a step in hold")
+
+    cases = (("settle_reset_ns", holds[0][0], ends[0]), ("settle_ns", injections[0], ends[1]), ("overload_ns", holds[2][0], ends[2]))
+    for name, start, end in cases:
+        window = time <= end
+        print(f"{name} = {settling_time(time[window], differential[window], start, BAND) * 1e9:.4f}")
+
+    shifts = [abs(np.diff(sample_at(time, node, [before, ends[1]]))[0]) for node in sources]
     print(f"boost_shift_mv = {max(shifts) * 1e3:.4f}")
 
 

@@ -1,15 +1,17 @@
 # fantail_ota: extracted netlist for simulation, capacitance only
 #
+# The drawn cell is flattened before extraction. Extracted cell by cell and flattened afterwards by
+# ext2spice, the diffusion shared across a subcell's edge was counted on both sides of it.
 # Every finger is written out here, and merge_fingers.py then joins parallel fingers into one
-# instance with M, which keeps the whole-circuit transients near the schematic's speed. Magic's
-# own merge is not used: it keeps the first finger's junction areas, which can be a whole node's,
-# and M then multiplies them.
+# device and sums their junction areas.
 crashbackups stop
 drc off
 gds read build/layout/fantail_ota.gds
 load fantail_ota
+cellname rename fantail_ota fantail_ota_drawn
+flatten fantail_ota
+load fantail_ota
 select top cell
-expand
 cd build/layout
 extract do local
 extract no resistance

@@ -16,9 +16,9 @@ def number(text):
 
 def merge(lines):
     """Fingers with the same nets (drain and source either way round), model, W and L become one
-    device of W times the count, in that many fingers, as the schematic draws it. Magic hands each
-    node's junction area and perimeter to its fingers in no useful proportion (one finger may hold
-    a whole node's), so every device gets the areas that the kit's schematic symbols give it.
+    device of W times the count, in that many fingers, as the schematic draws it. Its junction
+    areas and perimeters are the sums of its fingers' from the flat extraction, each finger's
+    drain and source taken the way round that the merged device has them.
 
     One device, not M copies of a finger: copies made with M share one mismatch draw, which would
     give the device the mismatch of a single finger."""
@@ -31,8 +31,13 @@ def merge(lines):
             drain, gate, source, bulk, model = words[1:6]
             key = (*sorted((drain, source)), gate, bulk, model, params["w"], params["l"])
             if key not in groups:
-                groups[key] = [drain, source, 0]
-            groups[key][2] += 1
+                groups[key] = {"drain": drain, "count": 0, "ad": 0.0, "pd": 0.0, "as": 0.0, "ps": 0.0}
+            group = groups[key]
+            group["count"] += 1
+            swapped = drain != group["drain"]
+            for side, other in (("ad", "as"), ("pd", "ps")):
+                group[other if swapped else side] += number(params[side])
+                group[side if swapped else other] += number(params[other])
         elif groups:
             tail.append(line)
         else:
@@ -41,14 +46,14 @@ def merge(lines):
         raise ValueError("no transistors in the extracted netlist")
 
     merged = []
-    for index, (key, (drain, source, count)) in enumerate(groups.items()):
-        gate, bulk, model, width, length = key[2:]
-        finger = number(width)
-        drains, sources = (count + 1) // 2, (count + 2) // 2
-        junctions = (f"ad={drains * finger * 0.29:.6g} as={sources * finger * 0.29:.6g} "
-                     f"pd={2 * drains * (finger + 0.29):.6g} ps={2 * sources * (finger + 0.29):.6g}")
+    for index, (key, group) in enumerate(groups.items()):
+        low, high, gate, bulk, model, width, length = key
+        drain = group["drain"]
+        source = high if drain == low else low
+        count = group["count"]
+        junctions = " ".join(f"{name}={group[name]:.6g}" for name in JUNCTIONS)
         merged.append(f"XM{index} {drain} {gate} {source} {bulk} {model} {junctions} "
-                      f"w={count * finger:.6g} l={length} nf={count}\n")
+                      f"w={count * number(width):.6g} l={length} nf={count}\n")
     return head + merged + tail
 
 

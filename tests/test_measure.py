@@ -8,7 +8,6 @@ from fantail.measure import (
     sample_at,
     settling_time,
     tone_metrics,
-    worst_settling,
 )
 
 CASES = __import__("pathlib").Path(__file__).parent / "cases"
@@ -126,11 +125,6 @@ def test_ringing_last_exit():
 def test_settled_waveform_takes_no_time():
     time = np.linspace(0, 10e-9, 11)
     assert settling_time(time, np.full(11, 0.9), 1e-9, 1e-3) == 0.0
-
-
-@pytest.mark.parametrize("first, second", [(3e-9, 7e-9), (7e-9, 3e-9)])
-def test_worst_settling_both_orders(first, second):
-    assert worst_settling([first, second]) == 7e-9
 
 
 @pytest.mark.parametrize("kwargs, message", [

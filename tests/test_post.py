@@ -1,3 +1,5 @@
+from pathlib import Path
+
 import numpy as np
 import pytest
 
@@ -5,6 +7,8 @@ from fantail import post
 from fantail.loop import phase_margin
 from fantail.measure import MeasurementError
 from test_loop import FREQUENCY, probe_runs, two_pole
+
+CASES = Path(__file__).parent / "cases"
 
 
 def write_columns(path, time, *columns):
@@ -91,57 +95,89 @@ def test_sample_needs_ready_column(tmp_path):
         post.sample(tmp_path)
 
 
-def step_waveforms(tau_reset=1e-9, tau_full=2e-9, kick=2e-3):
-    """Three long holds; the next stage samples 2 ns before each ends, and its switch kicks the output."""
-    time = np.arange(0, 2000e-9, 0.02e-9)
+def step_waveforms(tau_reset=1e-9, tau_step=2e-9, tau_rail=3e-9, kick=2e-3, step=1.2):
+    """Three long holds, the second with a step at 1000 ns; the next stage samples 2 ns before each ends."""
+    time = np.arange(0, 2100e-9, 0.05e-9)
     phase = np.zeros_like(time)
     sampling = np.full_like(time, 1.8)
+    inject = np.where((time >= 1000e-9) & (time < 1000.5e-9), 1.0, 0.0)
     differential = np.zeros_like(time)
-    holds = [(100e-9, 650e-9, 0.0, 0.6), (700e-9, 1250e-9, 0.0, -0.6), (1300e-9, 1850e-9, -0.6, 0.6)]
-    taus = [tau_reset, 1e-9, tau_full]
-    for (start, end, begin, target), tau in zip(holds, taus):
-        inside = (time >= start) & (time < end)
-        phase[inside] = 1.8
-        differential[inside] = target + (begin - target) * np.exp(-(time[inside] - start) / tau)
+    holds = [(100e-9, 650e-9), (700e-9, 1450e-9), (1500e-9, 2050e-9)]
+    for start, end in holds:
+        phase[(time >= start) & (time < end)] = 1.8
         after_sample = (time >= end - 2e-9) & (time < end)
         sampling[after_sample] = 0.0
-        differential[after_sample] += kick
+    segments = [(100e-9, 650e-9, 0.0, 0.6, tau_reset), (700e-9, 1000e-9, 0.0, -0.6, 0.5e-9),
+                (1000e-9, 1450e-9, -0.6, step - 0.6, tau_step), (1500e-9, 2050e-9, -1.3, -0.6, tau_rail)]
+    for start, end, begin, target, tau in segments:
+        inside = (time >= start) & (time < end)
+        differential[inside] = target + (begin - target) * np.exp(-(time[inside] - start) / tau)
+    differential[sampling == 0.0] += kick
     sources = [0.3 + 1e-3 * differential, 0.3 - 0.5e-3 * differential, 1.5 + 0.2e-3 * differential, np.full_like(time, 1.5)]
-    return time, phase, sampling, 0.9 + differential / 2, 0.9 - differential / 2, *sources
+    return time, phase, sampling, inject, 0.9 + differential / 2, 0.9 - differential / 2, *sources
 
 
-@pytest.mark.parametrize("tau_reset, tau_full, worst", [(1e-9, 2e-9, 2e-9), (2e-9, 1e-9, 2e-9)])
-def test_step_takes_worse_hold(tmp_path, capsys, tau_reset, tau_full, worst):
-    write_columns(tmp_path / "step.txt", *step_waveforms(tau_reset, tau_full))
-    post.step(tmp_path)
-    figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
-    step_size = 0.6 if worst == tau_reset else 1.2
-    assert float(figures["settle_ns"]) == pytest.approx(worst * 1e9 * np.log(step_size / 0.6e-3), rel=5e-3)
+def run_step(folder, capsys, *columns, show="show_ota.txt"):
+    write_columns(folder / "step.txt", *columns)
+    (folder / "show_step.txt").write_text((CASES / show).read_text())
+    post.step(folder)
+    return dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+
+
+@pytest.mark.parametrize("taus", [(1e-9, 2e-9, 3e-9), (3e-9, 1e-9, 2e-9), (2e-9, 3e-9, 1e-9)])
+def test_step_reads_each_hold(tmp_path, capsys, taus):
+    figures = run_step(tmp_path, capsys, *step_waveforms(*taus))
+    for name, tau, size in zip(("settle_reset_ns", "settle_ns", "overload_ns"), taus, (0.6, 1.2, 0.7)):
+        assert float(figures[name]) == pytest.approx(tau * 1e9 * np.log(size / 0.6e-3), rel=5e-3)
+    assert float(figures["step_v"]) == pytest.approx(1.2, abs=1e-5)
     assert float(figures["boost_shift_mv"]) == pytest.approx(1.2, rel=1e-3)
+    assert float(figures["step_margin_v"]) == pytest.approx(0.1)
 
 
 def test_step_ignores_kick_after_sampling(tmp_path, capsys):
-    write_columns(tmp_path / "step.txt", *step_waveforms(kick=5e-3))
-    post.step(tmp_path)
-    figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    figures = run_step(tmp_path, capsys, *step_waveforms(kick=5e-3))
     assert float(figures["settle_ns"]) == pytest.approx(2 * np.log(1.2 / 0.6e-3), rel=5e-3)
     assert float(figures["held_positive_v"]) == pytest.approx(0.6, abs=1e-5)
 
 
-def test_step_needs_three_long_holds(tmp_path):
-    time, phase, *rest = step_waveforms()
-    phase[time > 1290e-9] = 0.0
-    write_columns(tmp_path / "step.txt", time, phase, *rest)
-    with pytest.raises(MeasurementError, match="long holds"):
+@pytest.mark.parametrize("step", [0.6, 1.4])
+def test_step_must_be_full_scale(tmp_path, capsys, step):
+    with pytest.raises(MeasurementError, match="not from -FS"):
+        run_step(tmp_path, capsys, *step_waveforms(step=step))
+
+
+def test_step_refuses_device_out_of_saturation(tmp_path, capsys):
+    with pytest.raises(MeasurementError, match="xcore.xm8.*out of saturation"):
+        run_step(tmp_path, capsys, *step_waveforms(), show="show_step_triode.txt")
+
+
+def test_step_needs_operating_point(tmp_path):
+    write_columns(tmp_path / "step.txt", *step_waveforms())
+    with pytest.raises(MeasurementError, match="show_step.txt"):
         post.step(tmp_path)
 
 
-def test_step_needs_sampling_edge(tmp_path):
+def test_step_needs_three_long_holds(tmp_path, capsys):
+    time, phase, *rest = step_waveforms()
+    phase[time > 1490e-9] = 0.0
+    with pytest.raises(MeasurementError, match="long holds"):
+        run_step(tmp_path, capsys, time, phase, *rest)
+
+
+def test_step_needs_one_step(tmp_path, capsys):
+    time, phase, sampling, inject, *rest = step_waveforms()
+    inject[:] = 0.0
+    inject[(time >= 1200e-9) & (time < 1200.5e-9)] = 1.0
+    inject[(time >= 1300e-9) & (time < 1300.5e-9)] = 1.0
+    with pytest.raises(MeasurementError, match="one step"):
+        run_step(tmp_path, capsys, time, phase, sampling, inject, *rest)
+
+
+def test_step_needs_sampling_edge(tmp_path, capsys):
     time, phase, sampling, *rest = step_waveforms()
     sampling[:] = 1.8
-    write_columns(tmp_path / "step.txt", time, phase, sampling, *rest)
     with pytest.raises(MeasurementError, match="never samples"):
-        post.step(tmp_path)
+        run_step(tmp_path, capsys, time, phase, sampling, *rest)
 
 
 def test_main_reports_errors(monkeypatch, tmp_path, capsys):
