@@ -200,3 +200,75 @@ in that review; the tests below were run since.
      - blocks dc_gain at every corner
      - booster_p's inputs are 32/1.5 nfet_01v8 with a 384/2 lvt mirror. booster_n keeps 60/0.75 pfet_01v8 inputs with their well on its tail, for the tail's headroom at ss_cold, and takes its gain from an 8/3 mirror.
      - ``ota_ac`` prints each booster's own gain at every corner.
+
+Review of the drawn design
+--------------------------
+
+With every row met at every corner on the drawn core, the margins behind the rows were read as
+at a design review. Rows 25 to 34 and 36 are below. Row 35 (the leaves that are still schematic)
+belongs to the drawing of the rest of the track-and-hold.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 27 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 25
+     - On a fresh clone ``make sample`` stops with no ``build/fantail_ota_schematic.spice``, ``make crossings`` overwrites its document with 35 unmeasured rows and exits 0, ``make logic`` exits 0 with failures, and without ``PDK_ROOT`` xschem writes 13 missing devices that later builds take as up to date.
+     - blocks every new user
+     - ``sample``, ``crossings`` and ``sweeps`` depend on the layout, extraction and OTA schematic they simulate. ``.DELETE_ON_ERROR``, an error without ``PDK_ROOT``, the xschem recipe fails on a missing symbol, a sweep with an unmeasured figure exits 1 and leaves its document alone, and ``make logic`` exits 1 on a failure or an unknown output.
+     - ``.ci/run`` runs ``make sample`` on its clean checkout first and fails unless it printed ``sfdr_db``.
+   * - 26
+     - ``step`` skipped p1r for the last track, so its 16.8 ns at tt was recovery from an open-loop rail (-1.28 V, both cascodes in triode), not a 1.2 V step.
+     - the row read another quantity
+     - ``step`` now holds -FS, shorts nothing, and moves the held output by 1.2 V with a charge step on the summing nodes while the loop stays closed. It asserts from ``show`` that every signal-path device is saturated before the step. Overload recovery and the hold from reset are printed beside it.
+     - rows ``settling``, ``settling_typical``, ``overload_recovery`` at every corner; tests of the post on saturated and triode operating points.
+   * - 27
+     - The noise row's sampled part read 40 uV where 2kT/Cs at 85 C is 57 uV, because the sources are noiseless and the kit's switches give 0.73 to 0.82 of 4kT/R.
+     - the row computed less than it names
+     - The sampled part is kT/C of the sampling network from its capacitors, the amplifier's noise in track is added, and both parts are printed apart. The total is labelled an estimate.
+     - row ``noise`` at every process corner; tests of the noise post.
+   * - 28
+     - A 31/64 fs tone read 64.2 dB at ss_cold, from the input gate's tracking into 3 pF.
+     - fails in the upper half of the band at one corner
+     - The hold network sized for the noise estimate, and the input gate sized with it.
+     - row ``sfdr_nyquist`` at every corner.
+   * - 29
+     - p1r opened with p1, so the OTA slewed open loop through the non-overlap gap and a hold started at -0.28 V for a +0.6 V target, with the sinks out of saturation.
+     - every hold starts further from its target
+     - p1r is taken from the p2 side of the phase generator and opens when p2 closes.
+     - ``step`` (the hold from reset), ``sample``, ``logic``.
+   * - 30
+     - booster_p crossed at 82 to 90 MHz and booster_n at 105 to 135 MHz, below the hold loop's 121 to 167 MHz, with a pole of booster_p's mirror near 37 MHz.
+     - sets settling
+     - Each booster's unity-gain frequency above the hold loop's crossover and below the fold-node pole, with a smaller booster_p mirror.
+     - ``booster_ac``, ``hold_ac``, row ``settling``.
+   * - 31
+     - 4 mV between ``vbp`` and the sources at fs_hot moved the held common mode 140 mV and ``cm_settle`` to 5.9 mV. The CMFB controlled 18 % of the source current and booster tails ran 15 % off their references.
+     - a few millivolts of offset break a row
+     - Every mirror and its reference in the same finger width and length, and a larger share of the sources under the CMFB.
+     - rows ``cm_offset`` and ``cm_offset_settle``, a short hold bench with +5 and -5 mV between each reference and its mirror, at every corner.
+   * - 32
+     - The merged extraction took junction areas from the kit's formula, 10.6 % below the drawn area on the outputs, and the finger netlist counted the p side twice.
+     - small, but not what was drawn
+     - ``layout/extract.tcl`` flattens the core before extracting, and ``layout/merge_fingers.py`` sums each merged device's AD, AS, PD and PS from its fingers.
+     - ``make extract``; tests of the merge; ``signoff run signoff/fantail_ota.toml``.
+   * - 33
+     - The PMOS cascode well sat 0.26 to 0.57 V below the cascode sources on an undecoupled 37 kOhm divider.
+     - a risk the models do not show
+     - A MIM capacitor on ``vwell``, with the forward bias and the parasitic PNP's current estimated at each corner in the design notes.
+     - operating points at every corner.
+   * - 34
+     - ``sample.txt`` cut by its last 100 ns still passed at 86.13 dB, with a hold taken before ``ready`` rose.
+     - silent wrong result
+     - ``sample`` saves ``ready`` and its post refuses a record with any instant at which it is low.
+     - tests of the post on cut records.
+   * - 36
+     - Booster input pairs and mirrors ended without dummies, booster_n's mirror sat side by side, and the booster_p copies were translated (gp to net2 60.4 against 57.0 fF).
+     - small (booster_range at most 0.74 mV)
+     - Dummies at the array ends, booster_n's mirror common-centroid, and each booster's two copies mirrored about the core's axis.
+     - LVS in ``signoff run signoff/fantail_ota.toml``; ``step`` prints ``boost_shift_mv``.
