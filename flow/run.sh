@@ -3,6 +3,8 @@
 set -euo pipefail
 cd "$(dirname "$0")/.."
 root=$PWD
+# an outer make -j hands its jobserver to ORFS, whose floorplan rules then race
+unset MAKEFLAGS MFLAGS MAKELEVEL
 
 fail() { echo "flow: $*" >&2; exit 1; }
 
