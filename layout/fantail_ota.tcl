@@ -18,8 +18,8 @@ set size {
     bn.M1  {pfet_01v8       37.5 0.5    5}
     bn.M2  {pfet_01v8       60   0.75  12}
     bn.M3  {pfet_01v8       60   0.75  12}
-    bn.M4  {nfet_01v8        8   3      1}
-    bn.M5  {nfet_01v8        8   3      1}
+    bn.M4  {nfet_01v8        8   3      2}
+    bn.M5  {nfet_01v8        8   3      2}
     bn.C1  {cap_mim_m3_1     8   8      1}
     bp.M1  {nfet_01v8       45   1      6}
     bp.M2  {nfet_01v8       32   1.5    4}
@@ -74,35 +74,36 @@ set ports {vdd vss inp inn outp outn cmfb vbp_tail vbn vbp vref_n vref_p vbn_boo
 # the ring drops to (a capacitor's group has no ring). A device named more than once is split
 # into that many parallel units, and a dummy is a unit whose terminals are all on the ring's net.
 # A flipped group sends each strap to the other channel, so that two facing rows share the
-# tracks of their drains.
+# tracks of their drains. A mirrored group is drawn as the mirror image of its copy on the
+# other side of the axis, each unit and its drops reflected.
 set groups {
     src1      {vdd      up   {dummy M10 M12 M11 M13 M13 M11 M12 M10 dummy}}
     src2      {vdd      down {dummy M12 M10 M13 M11 M11 M13 M10 M12 dummy} flip}
     src3      {vdd      up   {dummy M10 M12 M11 M13 M13 M11 M12 M10 dummy}}
     src4      {vdd      down {dummy M12 M10 M13 M11 M11 M13 M10 M12 dummy} flip}
     src5      {vdd      up   {dummy M10 M12 M11 M13 M13 M11 M12 M10 dummy}}
-    bpp_in    {vss      down {bpp.M2 bpp.M3 bpp.M3 bpp.M2}}
+    bpp_in    {vss      down {dummy bpp.M2 bpp.M3 bpp.M3 bpp.M2 dummy}}
     pcas_top  {vwell    down {dummy M8 M9 M9 M8 dummy}}
-    bpn_in    {vss      down {bpn.M2 bpn.M3 bpn.M3 bpn.M2}}
+    bpn_in    {vss      down {dummy bpn.M2 bpn.M3 bpn.M3 bpn.M2 dummy} mirror}
     bpp_tail  {vss      up   {bpp.M1}}
     pcas_low  {vwell    up   {dummy M9 M8 M8 M9 dummy} flip}
-    bpn_tail  {vss      up   {bpn.M1}}
-    bpp_m1    {vdd      down {bpp.M4 bpp.M5 bpp.M5 bpp.M4}}
-    bpn_m1    {vdd      down {bpn.M4 bpn.M5 bpn.M5 bpn.M4}}
-    bpp_m2    {vdd      up   {bpp.M5 bpp.M4 bpp.M4 bpp.M5} flip}
-    bpn_m2    {vdd      up   {bpn.M5 bpn.M4 bpn.M4 bpn.M5} flip}
-    bpp_m3    {vdd      up   {bpp.M4 bpp.M5 bpp.M5 bpp.M4} flip}
-    bpn_m3    {vdd      up   {bpn.M4 bpn.M5 bpn.M5 bpn.M4} flip}
+    bpn_tail  {vss      up   {bpn.M1} mirror}
+    bpp_m1    {vdd      down {dummy bpp.M4 bpp.M5 bpp.M5 bpp.M4 dummy}}
+    bpn_m1    {vdd      down {dummy bpn.M4 bpn.M5 bpn.M5 bpn.M4 dummy} mirror}
+    bpp_m2    {vdd      up   {dummy bpp.M5 bpp.M4 bpp.M4 bpp.M5 dummy} flip}
+    bpn_m2    {vdd      up   {dummy bpn.M5 bpn.M4 bpn.M4 bpn.M5 dummy} flip mirror}
+    bpp_m3    {vdd      up   {dummy bpp.M4 bpp.M5 bpp.M5 bpp.M4 dummy} flip}
+    bpn_m3    {vdd      up   {dummy bpn.M4 bpn.M5 bpn.M5 bpn.M4 dummy} flip mirror}
     bnp_cap   {-        -    {bnp.C1}}
-    bnp_in    {bnp.tail down {bnp.M2 bnp.M3 bnp.M3 bnp.M2}}
+    bnp_in    {bnp.tail down {dummy bnp.M2 bnp.M3 bnp.M3 bnp.M2 dummy}}
     ncas_top  {vss      down {dummy M6 M7 M7 M6 dummy}}
-    bnn_in    {bnn.tail down {bnn.M2 bnn.M3 bnn.M3 bnn.M2}}
-    bnn_cap   {-        -    {bnn.C1}}
-    bnp_n     {vss      up   {bnp.M4 bnp.M5}}
+    bnn_in    {bnn.tail down {dummy bnn.M2 bnn.M3 bnn.M3 bnn.M2 dummy} mirror}
+    bnn_cap   {-        -    {bnn.C1} mirror}
+    bnp_n     {vss      up   {dummy bnp.M4 bnp.M5 bnp.M5 bnp.M4 dummy}}
     bnp_tail  {vdd      up   {bnp.M1}}
     ncas_low  {vss      up   {dummy M7 M6 M6 M7 dummy} flip}
-    bnn_tail  {vdd      up   {bnn.M1}}
-    bnn_n     {vss      up   {bnn.M5 bnn.M4}}
+    bnn_tail  {vdd      up   {bnn.M1} mirror}
+    bnn_n     {vss      up   {dummy bnn.M4 bnn.M5 bnn.M5 bnn.M4 dummy} mirror}
     sink1     {vss      up   {dummy M4 M5 M5 M4 dummy}}
     sink2     {vss      down {dummy M5 M4 M4 M5 dummy} flip}
     sink3     {vss      up   {dummy M4 M5 M5 M4 dummy}}
@@ -175,10 +176,10 @@ set channels {
     {xp_p {} xp_n}
     {vref_p {bpp.mirror bpn.mirror} vss {bpp.tail bpn.tail} gp_p gp_n outp outn vwell vbp_boost}
     {xp_p {} xp_n}
-    {vdd {bpp.mirror bpn.mirror} gp_p gp_n}
-    {vdd {bpp.mirror bpn.mirror} gp_p gp_n}
+    {vdd {bpp.mirror bpn.mirror} {gp_p gp_n}}
+    {vdd {bpp.mirror bpn.mirror} {gp_p gp_n}}
     {outp outn}
-    {xn_p {} xn_n {} vref_n {bnp.tail bnn.tail} {bnp.mirror bnn.mirror} gn_p gn_n vbn_boost vss vdd}
+    {xn_p {} xn_n {} vref_n {bnp.tail bnn.tail} {} gn_p {bnp.mirror bnn.mirror} gn_n {} vbn_boost vss vdd}
     {outp outn vss vbn}
     {xn_p {} xn_n}
     {vss vbn}
@@ -368,7 +369,8 @@ foreach {group spec} $groups {
 set split {}
 dict for {key n} $count { dict set split $key [split_units $key $n] }
 foreach {group spec} $groups {
-    lassign $spec ring_net ring_dir pattern flip
+    lassign $spec ring_net ring_dir pattern
+    set options [lrange $spec 3 end]
     set reference [lindex [lsearch -inline -not -all $pattern dummy] 0]
     set units {}
     foreach key $pattern {
@@ -381,7 +383,7 @@ foreach {group spec} $groups {
         } else {
             lassign [dict get $device $key] model width length fingers drain gate source bulk
             set dirs [dict get $drops [expr {[dict exists $drops $group.$key] ? "$group.$key" : $key}]]
-            if {$flip eq "flip"} { set dirs [string map {up down down up} $dirs] }
+            if {"flip" in $options} { set dirs [string map {up down down up} $dirs] }
             if {[string match cap* $model]} {
                 lappend units [list [cap_cell $model $width $length] [list $drain $gate] $dirs]
                 continue
@@ -401,7 +403,7 @@ foreach {group spec} $groups {
     }
     set well [expr {[string match pfet* $model] ? "n" : "p"}]
     set group_units($group) $units
-    set group_info($group) [list $ring_net $ring_dir $well]
+    set group_info($group) [list $ring_net $ring_dir $well [expr {"mirror" in $options ? -1 : 1}]]
 }
 
 # placement
@@ -444,7 +446,7 @@ for {set row 0} {$row < [llength $rows]} {incr row} {
 
     set x [expr {-$row_width / 2}]
     foreach group [lindex $rows $row] {
-        lassign $group_info($group) ring_net ring_dir well
+        lassign $group_info($group) ring_net ring_dir well sign
         set ux [expr {$x + $ring_clear}]
         foreach unit $group_units($group) {
             lassign $unit name nets dirs
@@ -453,9 +455,14 @@ for {set row 0} {$row < [llength $rows]} {incr row} {
             set cx [grid [expr {$ux + $footprint / 2}]]
             set cy [grid [expr {$center - [dict get $geometry center]}]]
             box values 0 0 0 0
-            getcell $name child 0 0 parent ${cx}um ${cy}um
+            if {$sign < 0} {
+                getcell $name h child 0 0 parent ${cx}um ${cy}um
+            } else {
+                getcell $name child 0 0 parent ${cx}um ${cy}um
+            }
             if {[dict exists $geometry plate]} {
                 lassign [dict get $geometry plate] x0 y0 x1 y1
+                if {$sign < 0} { lassign [list [expr {-$x1}] [expr {-$x0}]] x0 x1 }
                 lappend plates [list - [expr {$cx + $x0 - 1}] [expr {$cy + $y0 - 1}] \
                     [expr {$cx + $x1 + 1}] [expr {$cy + $y1 + 1}]]
             }
@@ -464,8 +471,9 @@ for {set row 0} {$row < [llength $rows]} {incr row} {
                 lassign $pin py layer offset low high
                 # a dummy's three straps share one drop
                 if {$shared} { set offset 0 }
-                lappend pins [list $net $dir [expr {$cx + $offset}] [expr {$cy + $py}] $layer \
-                    [expr {$cx + $low}] [expr {$cx + $high}] $row]
+                if {$sign < 0} { lassign [list [expr {-$high}] [expr {-$low}]] low high }
+                lappend pins [list $net $dir [expr {$cx + $sign * $offset}] [expr {$cy + $py}] $layer \
+                    [expr {$cx + $low}] [expr {$cx + $high}] $row $sign]
             }
             set ux [expr {$ux + $footprint + $unit_gap}]
         }
@@ -482,8 +490,9 @@ for {set row 0} {$row < [llength $rows]} {incr row} {
         box values 0 0 0 0
         getcell fantail_ring_$group child 0 0 parent ${ring_x}um ${ring_y}um
         set edge [expr {$ring_dir eq "up" ? $top : $bottom}]
-        lappend pins [list $ring_net $ring_dir [expr {$x + 0.35}] $edge 1 \
-            [expr {$x + 0.35}] [expr {$x + $group_width($group) - 0.35}] $row]
+        set near [expr {$sign > 0 ? $x + 0.35 : $x + $group_width($group) - 0.35}]
+        lappend pins [list $ring_net $ring_dir $near $edge 1 \
+            [expr {$x + 0.35}] [expr {$x + $group_width($group) - 0.35}] $row $sign]
         set x [expr {$x + $group_width($group) + $group_gap}]
     }
     set y $bottom
@@ -521,7 +530,7 @@ proc track_y {channel net} {
 # Drops stay on their own strap. One that would come too near another net's metal 3
 # goes to the nearest free place along the strap, in steps of 0.1 um.
 foreach pin $pins {
-    lassign $pin net dir x y layer low high row
+    lassign $pin net dir x y layer low high row sign
     set targets {}
     if {$dir in {up both}} { lappend targets $row }
     if {$dir in {down both}} { lappend targets [expr {$row + 1}] }
@@ -532,7 +541,7 @@ foreach pin $pins {
         set placed 0
         set steps [expr {2 * int(($high - $low) / 0.1 + 1)}]
         for {set k 0} {$k <= $steps && !$placed} {incr k} {
-            set dx [grid [expr {$x + ($k % 2 ? 0.1 : -0.1) * (($k + 1) / 2)}]]
+            set dx [grid [expr {$x + $sign * ($k % 2 ? 0.1 : -0.1) * (($k + 1) / 2)}]]
             if {$dx < $low - 0.001 || $dx > $high + 0.001} continue
             set placed [clear $dx $y0 $y1 $net]
         }

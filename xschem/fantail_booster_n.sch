@@ -7,8 +7,8 @@ E {}
 C {sky130_fd_pr/pfet_01v8.sym} -20 0 0 0 {name=M1 model=pfet_01v8 spiceprefix=X W=37.5 L=0.5 nf=5 mult=1}
 C {sky130_fd_pr/pfet_01v8.sym} -370 160 0 0 {name=M2 model=pfet_01v8 spiceprefix=X W=60 L=0.75 nf=12 mult=1}
 C {sky130_fd_pr/pfet_01v8.sym} 370 160 0 1 {name=M3 model=pfet_01v8 spiceprefix=X W=60 L=0.75 nf=12 mult=1}
-C {sky130_fd_pr/nfet_01v8.sym} -330 320 0 1 {name=M4 model=nfet_01v8 spiceprefix=X W=8 L=3 nf=1 mult=1}
-C {sky130_fd_pr/nfet_01v8.sym} 330 320 0 0 {name=M5 model=nfet_01v8 spiceprefix=X W=8 L=3 nf=1 mult=1}
+C {sky130_fd_pr/nfet_01v8.sym} -330 320 0 1 {name=M4 model=nfet_01v8 spiceprefix=X W=8 L=3 nf=2 mult=1}
+C {sky130_fd_pr/nfet_01v8.sym} 330 320 0 0 {name=M5 model=nfet_01v8 spiceprefix=X W=8 L=3 nf=2 mult=1}
 C {sky130_fd_pr/cap_mim_m3_1.sym} -378.0 690 0 0 {name=C1 model=cap_mim_m3_1 spiceprefix=X W=8 L=8 MF=1}
 N 0 80 -350 80 {}
 N -350 80 -350 130 {}
