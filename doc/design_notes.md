@@ -454,3 +454,15 @@ ps in place of 100 ps, which took `sample` at tt to 176 s. SFDR read 76.96 dB at
 both steps and 85.89 against 86.34 dB at tt, where the same deck moves by 0.1 to 0.4 dB between
 solvers alone, and the offset did not move in its fourth digit. `.noise` is not supported with
 KLU in ngspice, so the option is set in those three decks only.
+
+## What sets HD3 at tt, read on the transistors
+`sample` at tt on the schematic with the tone at 156.25 kHz reads HD3 at -94.87 dBc (SFDR 94.87
+dB, run of 91f8446), against -86.09 dBc at 1.09 MHz (the same deck at `reltol=1e-5` and a 50 ps
+step) and -79.76 dBc at 2.34 MHz (`doc/sweeps.md` at 0b1b727). Above 1 MHz HD3 rises by 20 dB a
+decade, which is the input gate's tracking error (the even part of its on-resistance, HD3 =
+C*r2*A^2*omega/4, as the model note above gives). It lags the signal by 90 degrees, so it adds in
+quadrature to a part that does not depend on frequency. Taking the 156 kHz figure as that static
+part (about -95 dBc, left by the top-plate switches' charge and the OTA's finite gain over the
+swing), the tracking part is -86.7 dBc at 1.09 MHz, and scaled with frequency it predicts -79.9 dBc
+at 2.34 MHz against -79.76 dBc read. At tt the input gate therefore sets SFDR, and the hold loop
+and the OTA lie about 9 dB below it.
