@@ -456,8 +456,8 @@ solvers alone, and the offset did not move in its fourth digit. `.noise` is not 
 KLU in ngspice, so the option is set in those three decks only.
 
 ## What sets HD3 at tt, read on the transistors
-`sample` at tt on the schematic with the tone at 156.25 kHz reads HD3 at -94.87 dBc (SFDR 94.87
-dB, run of 91f8446), against -86.09 dBc at 1.09 MHz (the same deck at `reltol=1e-5` and a 50 ps
+`sample` at tt (extracted core, the other blocks as schematics) with the tone at 156.25 kHz reads
+HD3 at -94.87 dBc (SFDR 94.87 dB, run of 91f8446), against -86.09 dBc at 1.09 MHz (the same deck at `reltol=1e-5` and a 50 ps
 step) and -79.76 dBc at 2.34 MHz (`doc/sweeps.md` at 0b1b727). Above 1 MHz HD3 rises by 20 dB a
 decade, which is the input gate's tracking error (the even part of its on-resistance, HD3 =
 C*r2*A^2*omega/4, as the model note above gives). It lags the signal by 90 degrees, so it adds in
