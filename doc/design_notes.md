@@ -466,3 +466,57 @@ part (about -95 dBc, left by the top-plate switches' charge and the OTA's finite
 swing), the tracking part is -86.7 dBc at 1.09 MHz, and scaled with frequency it predicts -79.9 dBc
 at 2.34 MHz against -79.76 dBc read. At tt the input gate therefore sets SFDR, and the hold loop
 and the OTA lie about 9 dB below it.
+
+## The settling row read overload recovery
+The first `step` bench skipped p1r before its last track, so its last hold began from an open-loop
+rail (-1.28 V differential at tt, both cascodes in triode), and the 16.8 ns that the row read was
+recovery from that rail. The bench now steps the hold itself. In the second long hold, after 250 ns
+at -FS, a 0.5 ns current pulse moves a charge of Cs times 0.6 V from one summing node to the other,
+which steps the outputs by 1.2 V differential with the loop closed and nothing else changed. Just
+before the pulse the bench stops, writes each OTA device's VDS, Vdsat and current, and resumes, and
+the post refuses the figure if a conducting device is out of saturation there. The open-loop case
+is kept as the row `overload_recovery` (at most 20 ns), and the hold after the output short is
+printed beside them as `settle_reset_ns`. The pulse's charge is set from Cs in the deck, so the
+post also checks that the step is 1.2 V within 5 %.
+
+## p1r opened with p1
+p1r was buffered from `late_p1`, so it opened together with the input gates. Through the
+non-overlap gap the OTA then ran open loop while the gates' charge kicked the floating plates, and
+at the start of p2 the output already read -0.28 V for a +0.6 V target with the sinks out of
+saturation. p1r now comes from a NOR of `late_p2` and `p2`, so it stays closed through both gaps and
+opens as p2 closes. Taking `p2` itself as well keeps p1r from closing before p2 has opened at the
+end of a hold.
+
+## Junction areas of the merged extraction
+The extraction used to take each merged device's drain and source areas from the kit's formula for
+its total width and finger count. The layout splits devices into units, each with its own end
+strips, so the outputs' drain area came out 10.6 % below the drawn one, and the finger netlist
+behind it, flattened from a hierarchical extraction, counted the p side's areas twice. The core is
+now flattened before extraction (`layout/extract.tcl`), and `layout/merge_fingers.py` sums each
+merged device's AD, AS, PD and PS from its extracted fingers.
+
+## A fresh clone could not run make sample
+`sample` depended on `all` only, so on a fresh clone it stopped for want of the OTA's schematic
+netlist. `sample`, `crossings`, `sweeps` and `model_sweep` now depend on everything they simulate,
+and `.ci/run` runs `make sample` on its clean checkout and fails unless it prints an SFDR. The
+xschem recipe also fails when a netlist holds a missing symbol, since a netlist with devices marked
+`IS MISSING` was otherwise taken as up to date by every later build.
+
+## An outer make -j broke the flow
+`make -j4 all` stopped in the OpenROAD flow with no rule for `2_1_floorplan.sdc`: the outer make's
+jobserver reached ORFS's own make, whose floorplan rules then ran out of order. `flow/run.sh` now
+clears `MAKEFLAGS` before it calls ORFS, which keeps its own `NUM_CORES`.
+
+## Booster arrays
+The booster input pairs and booster_p's mirrors ended without dummies, booster_n's one-finger
+mirror sat side by side, and the second copy of each booster was a translated copy of the first.
+On the extracted core `gp_p` saw 60.4 fF to its booster's mirror node against 57.0 fF for `gp_n`.
+Each booster array now has a two-finger dummy at both ends, booster_n's mirror is drawn in two
+fingers per device as dummy, M4, M5, M5, M4, dummy, and every group of the second copy is placed as
+the mirror image of the first, its units reflected and its drops searched outwards in the other
+direction. Most of the remaining difference came from the tracks: beside the mirror rows `gp_p` ran
+next to the mirror track and `gp_n` one track further, so the two outputs now share one track
+there (each on its own side of the axis), and in the NMOS channel `gn_p` and `gn_n` lie on either
+side of the mirror track. Extracted at 2729385, `gp_p` and `gp_n` see 60.2 fF each to their mirror
+nodes (209.15 against 209.12 fF in all), and `gn_p` and `gn_n` 79.74 against 80.68 fF in all
+(before, 75.71 against 76.01 fF without the dummies).
