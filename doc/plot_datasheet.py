@@ -14,7 +14,7 @@ import matplotlib.pyplot as plt
 import numpy as np
 
 from fantail.loop import phase_margin, tian
-from fantail.measure import read_columns, sample_at, settling_time
+from fantail.measure import read_columns, rising_edges, sample_at, settling_time
 from fantail.post import BAND, long_holds, read_complex, sampling_instants
 
 SIZE = (6, 3.2)
@@ -27,31 +27,36 @@ def save(figure, output, source):
     print(f"wrote {output}")
 
 
-def step_settling(spec, label, output="doc/step_settling.png"):
-    path = spec / "step/tt/step.txt"
-    time, (phase, sampling, outp, outn, *_) = read_columns(path, 8)
-    holds = long_holds(time, phase, 0.5 * (phase.max() + phase.min()))
-    instants = sampling_instants(time, sampling)
-    differential = outp - outn
+CORNERS = ("tt", "ss_cold", "ff_hot", "sf_cold", "fs_hot")
 
+
+def step_settling(spec, label, output="doc/step_settling.png"):
     figure, axes = plt.subplots(figsize=SIZE)
-    for (start, end), name in ((holds[0], "reset to +FS"), (holds[2], "-FS to +FS")):
-        stop = instants[(instants > start) & (instants < end)][-1]
+    for corner in CORNERS:
+        path = spec / f"step/{corner}/step.txt"
+        time, (phase, sampling, inject, outp, outn, *_) = read_columns(path, 9)
+        holds = long_holds(time, phase, 0.5 * (phase.max() + phase.min()))
+        instants = sampling_instants(time, sampling)
+        start = rising_edges(time, inject, 0.5 * (inject.max() + inject.min()))[0]
+        stop = instants[(instants > holds[1][0]) & (instants < holds[1][1])][-1]
+        differential = outp - outn
         final = sample_at(time, differential, [stop])[0]
         window = (time >= start) & (time <= stop)
         settle = settling_time(time[time <= stop], differential[time <= stop], start, BAND)
         error = np.maximum(np.abs(differential[window] - final), 1e-7)
-        axes.semilogy((time[window] - start) * 1e9, error * 1e3,
-                      label=f"{name}: {settle * 1e9:.1f} ns")
+        axes.semilogy((time[window] - start) * 1e9, error * 1e3, label=f"{corner}: {settle * 1e9:.1f} ns")
     axes.axhline(BAND * 1e3, color="k", linestyle="--", linewidth=0.8)
-    axes.set_xlim(0, 40)
+    for mark, text in ((10, "10 ns target"), (20, "20 ns limit")):
+        axes.axvline(mark, color="C3", linestyle=":", linewidth=0.8)
+        axes.text(mark + 0.3, 1e2, text, color="C3", fontsize=7, rotation=90, va="center")
+    axes.set_xlim(0, 30)
     axes.set_ylim(1e-3, 2e3)
-    axes.set_xlabel("time from the start of hold (ns)")
+    axes.set_xlabel("time from the step (ns)")
     axes.set_ylabel("|error| (mV, differential)")
-    axes.set_title(f"step settling error, tt, {label}; dashed: 0.05 % band", fontsize=9)
-    axes.legend(fontsize=8)
+    axes.set_title(f"1.2 V step in hold, {label}; dashed: 0.05 % band", fontsize=9)
+    axes.legend(fontsize=7, ncol=2)
     axes.grid(alpha=0.3, which="both")
-    save(figure, output, path)
+    save(figure, output, spec / "step")
 
 
 def hold_loop(spec, label, output="doc/hold_loop.png"):
@@ -73,6 +78,10 @@ def hold_loop(spec, label, output="doc/hold_loop.png"):
     phase_axes.set_ylabel("phase (deg)", color="C1")
     phase_axes.set_ylim(-270, 0)
     margin, crossing = phase_margin(frequency, loop)
+    gain_axes.axvline(crossing, color="C2", linestyle=":", linewidth=0.8)
+    phase_axes.axhline(-120, color="C1", linestyle="--", linewidth=0.8)
+    phase_axes.text(frequency[0], -117, "60 deg margin", color="C1", fontsize=7)
+    gain_axes.text(crossing * 1.1, magnitude.max() * 0.8, f"crossover\n{crossing / 1e6:.0f} MHz", color="C2", fontsize=7)
     gain_axes.set_title(f"hold loop, differential, tt, {label}: {crossing / 1e6:.0f} MHz, {margin:.1f} deg",
                         fontsize=9)
     gain_axes.grid(alpha=0.3, which="both")
@@ -117,16 +126,18 @@ def sfdr_frequency(sweeps="doc/sweeps.md", model="doc/model_sweep.csv", output="
     rows = sweep_table(sweeps, "## SFDR against input frequency")
     for corner in sorted({row["Corner"] for row in rows}, key=lambda c: c != "tt"):
         points = [(float(row["fin (MHz)"]), float(row["SFDR (dB)"])) for row in rows if row["Corner"] == corner]
-        axes.plot(*zip(*sorted(points)), "o-", label=f"transistors, {corner}, 64 samples")
+        axes.plot(*zip(*sorted(points)), "o-", label=f"{corner}, 64 samples")
     with open(model) as handle:
         model_rows = [row for row in csv.DictReader(line for line in handle if not line.startswith("#"))]
     full_scale = [row for row in model_rows if float(row["level_dbfs"]) == 0]
     points = sorted((float(row["frequency_mhz"]), float(row["sfdr_db"])) for row in full_scale)
-    axes.plot(*zip(*points), "s--", label="model, tt, 4096 samples")
+    axes.plot(*zip(*points), "s--", color="gray", label="model, tt, 4096 samples")
     axes.axhline(66, color="k", linestyle=":", linewidth=0.8)
+    axes.axhline(72, color="k", linestyle="--", linewidth=0.8)
     axes.set_xlabel("input frequency (MHz)")
     axes.set_ylabel("SFDR (dB)")
-    axes.set_title("SFDR at 10 MS/s, 1.2 Vpp differential; dotted: limit", fontsize=9)
+    axes.set_title("SFDR at 10 MS/s, 1.2 Vpp differential; dotted: 66 dB at every corner, dashed: 72 dB at tt (stretch)",
+                   fontsize=9)
     axes.legend(fontsize=8)
     axes.grid(alpha=0.3)
     save(figure, output, f"{sweeps} and {model}")

@@ -1,6 +1,6 @@
 """Writes doc/sample_spectrum.png from the held record of a `sample` run.
 
-    python3 doc/plot_spectrum.py build/signoff/fantail/spec/sample/tt/held.txt "sample, tt, schematic"
+    python3 doc/plot_spectrum.py build/signoff/fantail/spec/sample/tt/held.txt "sample, tt, extracted core"
 """
 import sys
 
@@ -13,6 +13,7 @@ import numpy as np
 from fantail.measure import tone_metrics
 
 SAMPLE_RATE = 10e6
+SFDR_LIMIT = 66
 
 
 def main(path, label, output="doc/sample_spectrum.png"):
@@ -25,7 +26,19 @@ def main(path, label, output="doc/sample_spectrum.png"):
 
     figure, axes = plt.subplots(figsize=(6, 3.2), dpi=100)
     axes.stem(frequency / 1e6, level, bottom=-140, basefmt=" ", markerfmt=" ")
-    axes.set_ylim(-140, 5)
+    axes.axhline(-SFDR_LIMIT, color="C3", linestyle="--", linewidth=0.8)
+    axes.text(frequency[-1] / 1e6, -SFDR_LIMIT + 2, f"-{SFDR_LIMIT} dBc (SFDR limit)", color="C3",
+              fontsize=7, ha="right")
+
+    # harmonics folded into the first Nyquist zone
+    tone = int(np.argmax(spectrum))
+    for order in range(2, 10):
+        bin_ = (order * tone) % held.size
+        bin_ = min(bin_, held.size - bin_)
+        axes.plot(frequency[bin_] / 1e6, level[bin_], "v", color="C1", markersize=4)
+        axes.annotate(f"H{order}", (frequency[bin_] / 1e6, level[bin_]), textcoords="offset points",
+                      xytext=(0, 5), ha="center", fontsize=7, color="C1")
+    axes.set_ylim(-140, 10)
     axes.set_xlabel("frequency (MHz)")
     axes.set_ylabel("dBc")
     axes.set_title(f"{held.size} held samples, {label}: SFDR {metrics['sfdr_db']:.1f} dB, "
