@@ -26,6 +26,8 @@ COMMAND_SOURCES = {
     "logic.": "Icarus, kit-cell netlist",
     "flow.": "OpenROAD, routed",
 }
+# rows whose figure is an estimate rather than a simulated waveform
+ESTIMATES = {"noise.": "estimate: kT/C of the sampling network plus .noise of the amplifier"}
 # benches that signoff files under tt, though they simulate no corner
 NO_CORNER = {"logic.": "no corner applies", "flow.": "its own slow and fast Liberty corners"}
 DOCUMENTS = ("README.md", "doc/datasheet.md")
@@ -87,6 +89,9 @@ def table():
             for prefix, text in COMMAND_SOURCES.items():
                 if row["figure"].startswith(prefix):
                     sources = text
+            for prefix, text in ESTIMATES.items():
+                if row["figure"].startswith(prefix):
+                    sources = f"{text} ({sources})"
             if "samples" in row:
                 where, value, _ = worst(row, found)
                 lines.append(f"| {label} | {limit_text(row)} | | | {value:.4g} {unit} ({where}) | {sources} |")
