@@ -33,7 +33,7 @@ def sampler_ron():
 
 
 def sfdr_over_frequency(jobs):
-    cases = [(corner, k) for corner in ("tt", "ss_cold") for k in BINS]
+    cases = [(corner, k) for corner in ("tt", "ss_cold", "ff_hot", "sf_cold", "fs_hot") for k in BINS]
 
     def one(case):
         corner, k = case
