@@ -97,7 +97,7 @@ save p1 p1e p2 vdd ns_on inject outp outn xota.xn_p xota.xn_n xota.xp_p xota.xp_
 
 * the OTA's operating point at the settled -FS hold, 1 ns before the step
 stop when time > 1899n
-tran 20p 3060n 0 50p
+tran 20p 3060n 0 100p
 show m : vds vdsat id > show_step.txt
 delete all
 resume

@@ -520,3 +520,10 @@ there (each on its own side of the axis), and in the NMOS channel `gn_p` and `gn
 side of the mirror track. Extracted at 2729385, `gp_p` and `gp_n` see 60.2 fF each to their mirror
 nodes (209.15 against 209.12 fF in all), and `gn_p` and `gn_n` 79.74 against 80.68 fF in all
 (before, 75.71 against 76.01 fF without the dummies).
+
+## A largest step of 100 ps in step
+With the true step and its three long holds `step` ran 3060 ns, and at a 50 ps largest step it took
+418 s of analysis time at tt (extracted core, 590ecdd). At 100 ps it took 198 s and read the same
+figures to 0.01 ns (settle_ns 17.316 against 17.316, settle_reset_ns 11.811 against 11.804,
+overload_ns 17.097 against 17.100), since the solver's own error control already shortens the step
+on every edge.
