@@ -1,4 +1,4 @@
-fantail-hold noise: sampled noise from .noise in track, plus hold noise on the next stage's capacitor
+fantail-hold noise: the sampling network's charge and the amplifier's noise in track, plus hold noise on the next stage's capacitor
 
 *** include
 * The generator without its hold counter: with clk still, the counter's flip-flops have no
@@ -54,9 +54,17 @@ Ecs_n cs_n sumn vcm vcmi 1
 Rcs_p xsampler.plate_p cs_p {rbig} noisy=0
 Rcs_n xsampler.plate_n cs_n {rbig} noisy=0
 
-*** voltage across each Cs, for the sampled part
+*** voltage across each Cs, for the amplifier's share of the sampled part
 Ecap_p cap_p 0 xsampler.plate_p sump 1
 Ecap_n cap_n 0 xsampler.plate_n sumn 1
+
+*** charge probes on the summing nodes, AC only and opposite in phase
+* They give the capacitance that each node freezes when p1e opens (track) and the output per unit
+* of that charge (hold). Open at DC and noiseless, so the other runs do not see them.
+Iq_p 0 q_p DC 0 AC 0
+Iq_n 0 q_n DC 0 AC 0
+Vq_p q_p sump 0
+Vq_n q_n sumn 0
 
 * a start near the answer: without it the operating point in track fails to converge at some
 * corners under the integrator's gain
@@ -88,14 +96,23 @@ let ron_ohm = abs(1m/i(Vswitch))
 echo "next_stage_ron_ohm = $&ron_ohm"
 alterparam ron = $&ron_ohm
 
+* capacitance of the summing nodes, with the input source quiet
+alter @Vsrc[acmag] = 0
+alter @Iq_p[acmag] = 1u
+alter @Iq_n[acmag] = 1u
+alter @Iq_n[acphase] = 180
+ac lin 3 100k 300k
+wrdata track_charge.txt v(sump) v(sumn) i(Vq_p) i(Vq_n)
+alter @Iq_p[acmag] = 0
+alter @Iq_n[acmag] = 0
+alter @Vsrc[acmag] = 1
+
 noise v(cap_p, cap_n) Vsrc dec 20 10k 100G 1
 print all > track_devices.txt
+let track = onoise_total*1e6
+echo "track_uv = $&track"
 setplot previous
 wrdata track_density.txt onoise_spectrum
-setplot next
-* kept as a variable, since a vector stays in the plot of its analysis
-let sampled_uv = onoise_total*1e6
-set sampled_uv = "$&sampled_uv"
 
 * hold: the amplifier's own noise on the next stage's capacitors, then with paths ten times larger
 foreach config 1x 10x
@@ -122,24 +139,31 @@ foreach config 1x 10x
     echo "error: the hold outputs sit more than 1 mV from vcm at $config, so no noise is read"
     quit 1
   end
+  * output per unit of charge on the summing nodes, at the normal paths
+  if $is_10x <> 0
+    alter @Vsrc[acmag] = 0
+    alter @Iq_p[acmag] = 1u
+    alter @Iq_n[acmag] = 1u
+    alter @Iq_n[acphase] = 180
+    ac lin 3 100k 300k
+    wrdata hold_charge.txt v(outp) v(outn) i(Vq_p) i(Vq_n)
+    alter @Iq_p[acmag] = 0
+    alter @Iq_n[acmag] = 0
+    alter @Vsrc[acmag] = 1
+  end
   noise v(ns_p, ns_n) Vsrc dec 20 10k 100G 1
   let hold = onoise_total*1e6
   if $is_10x = 0
     echo "hold_uv_10x = $&hold"
   else
     print all > hold_devices.txt
-    set hold_uv = "$&hold"
+    echo "hold_uv = $&hold"
     setplot previous
     wrdata hold_density.txt onoise_spectrum
   end
 end
 
-* an estimate: ngspice has no periodic noise analysis, so the two parts are added in power
-let total_uv = sqrt($sampled_uv^2 + $hold_uv^2)
-echo "note: total_uv is an estimate from .noise in track and in hold, added in power"
-echo "sampled_uv = $sampled_uv"
-echo "hold_uv = $hold_uv"
-echo "total_uv = $&total_uv"
+* the sampled part, the estimate and its notes come from python3 -m fantail.post noise
 rusage time
 .endc
 .end

@@ -27,6 +27,11 @@ GROUPS = (
     "input_pair", "tail", "sinks", "ncas", "pcas", "sources", "core_other", "booster_n",
     "booster_p", "flip_switches", "sampler_other", "cmfb", "bias", "logic", "bench",
 )
+OTA_GROUPS = GROUPS[:9]
+SAMPLING_NETWORK = ("flip_switches", "sampler_other", "bench")
+
+BOLTZMANN = 1.380649e-23
+FLATNESS = 0.01
 
 
 def read_totals(path):
@@ -174,3 +179,56 @@ def booster_mirrors(groups, subcircuits, top_cells):
                 found[path] = group
                 break
     return found
+
+
+def read_temperature(path):
+    """Temperature of a run in kelvin, from the .temp line of its deck."""
+    try:
+        lines = Path(path).read_text().splitlines()
+    except OSError as error:
+        raise MeasurementError(f"{path}: {error}") from None
+    for line in lines:
+        words = line.split()
+        if words and words[0].lower() == ".temp":
+            try:
+                return float(words[1]) + 273.15
+            except (IndexError, ValueError):
+                raise MeasurementError(f"{path}: unreadable {line!r}") from None
+    raise MeasurementError(f"{path}: no .temp line")
+
+
+def flat(frequency, values, name):
+    """The value at the lowest frequency, once every point agrees with it within FLATNESS."""
+    values = np.asarray(values, dtype=float)
+    if values.size < 2 or not np.all(np.isfinite(values)) or np.any(values <= 0):
+        raise MeasurementError(f"{name}: {values} is not a set of positive figures")
+    first = values[np.argmin(frequency)]
+    if np.max(np.abs(values / first - 1)) > FLATNESS:
+        raise MeasurementError(f"{name} moves with frequency: {values}")
+    return first
+
+
+def node_capacitance(frequency, voltage_p, voltage_n, current_p, current_n):
+    """Capacitance of each summing node to everything around it, from opposite AC currents into
+    the two nodes while p1e holds them."""
+    admittance = (current_p - current_n) / (voltage_p - voltage_n)
+    return flat(frequency, admittance.imag / (2 * np.pi * frequency), "summing-node capacitance")
+
+
+def charge_gain(frequency, outp, outn, current_p, current_n):
+    """Held differential output per unit of differential charge on the summing nodes, 1/Cs when
+    Cs is flipped around."""
+    charge = (current_p - current_n) / (2j * np.pi * frequency)
+    return flat(frequency, np.abs((outp - outn) / charge), "charge gain")
+
+
+def sampled_ktc(capacitance, gain, kelvin):
+    """Differential rms output of the charge that both summing nodes freeze when p1e opens.
+
+    Each node keeps a charge of variance kT times its own capacitance, and the two sides are
+    independent, so a node of Cs alone gives 2kT/Cs at the output."""
+    return gain * np.sqrt(2 * BOLTZMANN * kelvin * capacitance)
+
+
+def in_power(*values):
+    return float(np.sqrt(np.sum(np.square(values))))

@@ -3,7 +3,7 @@
     python3 -m fantail.post sample    SFDR and SNDR of the held record
     python3 -m fantail.post step      settling and booster range of the step holds
     python3 -m fantail.post hold_ac   phase margins from Tian's probe runs
-    python3 -m fantail.post noise     sampled and hold noise by block
+    python3 -m fantail.post noise     sampled and hold noise, by block, and their estimate
     python3 -m fantail.post ota_ac    saturation margins of the OTA at full scale
 """
 import os
@@ -13,7 +13,17 @@ from pathlib import Path
 import numpy as np
 
 from fantail.loop import phase_margin, tian
-from fantail.noise import GROUPS, by_block
+from fantail.noise import (
+    GROUPS,
+    OTA_GROUPS,
+    SAMPLING_NETWORK,
+    by_block,
+    charge_gain,
+    in_power,
+    node_capacitance,
+    read_temperature,
+    sampled_ktc,
+)
 from fantail.operating import OTA, least_margin, read_show
 from fantail.measure import (
     MeasurementError,
@@ -151,10 +161,36 @@ def hold_ac(folder):
 
 def noise(folder):
     netlists = (folder / "run.sp", folder / "cells.spice")
-    for part, name in (("sampled", "track_devices.txt"), ("hold", "hold_devices.txt")):
-        total, groups = by_block(folder / name, *netlists)
+    kelvin = read_temperature(folder / "run.sp")
+
+    # charge frozen on the summing nodes, carried to the output by Cs
+    frequency, (sump, sumn, into_p, into_n) = read_complex(folder / "track_charge.txt", 4)
+    capacitance = node_capacitance(frequency, sump, sumn, into_p, into_n)
+    frequency, (outp, outn, into_p, into_n) = read_complex(folder / "hold_charge.txt", 4)
+    gain = charge_gain(frequency, outp, outn, into_p, into_n)
+    ktc = sampled_ktc(capacitance, gain, kelvin)
+
+    # the amplifier's noise across Cs in track, and the hold part, by block
+    _, track = by_block(folder / "track_devices.txt", *netlists)
+    hold, held = by_block(folder / "hold_devices.txt", *netlists)
+    for part, groups in (("track", track), ("hold", held)):
         for group in GROUPS:
             print(f"{part}_{group}_uv = {groups[group] * 1e6:.3f}")
+    ota = in_power(*(track[group] for group in OTA_GROUPS))
+    other = in_power(*(track[group] for group in GROUPS if group not in OTA_GROUPS + SAMPLING_NETWORK))
+    sampled = in_power(ktc, ota, other)
+
+    print(f"cs_pf = {1e12 / gain:.4f}")
+    print(f"summing_node_pf = {capacitance * 1e12:.4f}")
+    print(f"sampled_ktc_uv = {ktc * 1e6:.3f}")
+    print(f"sampled_ota_uv = {ota * 1e6:.3f}")
+    print(f"sampled_other_uv = {other * 1e6:.3f}")
+    print(f"sampled_uv = {sampled * 1e6:.3f}")
+    print(f"total_uv = {in_power(sampled, hold) * 1e6:.3f}")
+    print("note: sampled_uv is an estimate: kT/C of the summing nodes carried to the output by Cs, "
+          "and the amplifier's noise across Cs from .noise in track, added in power")
+    print("note: total_uv is an estimate: ngspice has no periodic noise analysis, so the sampled "
+          "part and the hold part from .noise in hold are added in power")
 
 
 def ota_ac(folder):

@@ -1,7 +1,8 @@
+import numpy as np
 import pytest
 
 from fantail.measure import MeasurementError
-from fantail.noise import by_block, read_totals
+from fantail.noise import by_block, charge_gain, node_capacitance, read_temperature, read_totals, sampled_ktc
 
 TOTALS = "tests/cases/noise_totals.txt"
 NETLIST = "tests/cases/noise_netlist.sp"
@@ -88,3 +89,60 @@ def test_missing_total_fails(tmp_path):
     missing.write_text("".join(line for line in open(TOTALS) if not line.startswith("onoise_total =")))
     with pytest.raises(MeasurementError, match="no onoise_total"):
         read_totals(missing)
+
+
+FREQUENCY = np.array([100e3, 200e3, 300e3])
+OMEGA = 2 * np.pi * FREQUENCY
+
+
+def test_temperature_from_the_deck(tmp_path):
+    deck = tmp_path / "run.sp"
+    deck.write_text("* run at tt, 1.8 V, 85 C\n.option seed=1\n.temp 85.0\n.param vdd=1.8\n")
+    assert read_temperature(deck) == pytest.approx(358.15)
+
+
+@pytest.mark.parametrize("text, message", [(".option seed=1\n", "no .temp"), (".temp hot\n", "unreadable")])
+def test_temperature_missing_or_garbled_fails(tmp_path, text, message):
+    deck = tmp_path / "run.sp"
+    deck.write_text(text)
+    with pytest.raises(MeasurementError, match=message):
+        read_temperature(deck)
+
+
+def test_node_capacitance_beside_a_switch():
+    # 150 ohm to vcmi and 2.6 pF on each node, driven by opposite currents
+    admittance = 1 / 150 + 1j * OMEGA * 2.6e-12
+    current = np.full(FREQUENCY.shape, 1e-6 + 0j)
+    assert node_capacitance(FREQUENCY, current / admittance, -current / admittance, current, -current) == pytest.approx(2.6e-12, rel=1e-6)
+
+
+def test_node_capacitance_that_moves_with_frequency_fails():
+    admittance = 1j * OMEGA * np.array([2.6e-12, 2.7e-12, 2.8e-12])
+    current = np.full(FREQUENCY.shape, 1e-6 + 0j)
+    with pytest.raises(MeasurementError, match="moves with frequency"):
+        node_capacitance(FREQUENCY, current / admittance, -current / admittance, current, -current)
+
+
+def test_charge_gain_is_one_over_cs():
+    # flipped around 2 pF, each side's output is minus its node's charge over Cs
+    current = np.full(FREQUENCY.shape, 1e-6 + 0j)
+    charge = current / (1j * OMEGA)
+    outp, outn = -charge / 2e-12, charge / 2e-12
+    assert charge_gain(FREQUENCY, outp, outn, current, -current) == pytest.approx(0.5e12, rel=1e-6)
+
+
+def test_charge_gain_needs_a_finite_output():
+    current = np.full(FREQUENCY.shape, 1e-6 + 0j)
+    outp = np.array([1.0, np.nan, 1.0]) + 0j
+    with pytest.raises(MeasurementError, match="positive"):
+        charge_gain(FREQUENCY, outp, -outp, current, -current)
+
+
+def test_sampled_ktc_of_cs_alone():
+    # 2kT/C at 85 C for 2 pF: 70.32 uV rms differential
+    assert sampled_ktc(2e-12, 0.5e12, 358.15) == pytest.approx(70.32e-6, rel=1e-3)
+
+
+def test_sampled_ktc_grows_with_the_node_parasitic():
+    # 0.5 pF more on the node, still carried by 2 pF: 2kT/(beta*Cs) with beta = 0.8
+    assert sampled_ktc(2.5e-12, 0.5e12, 358.15) == pytest.approx(70.32e-6 * 1.25**0.5, rel=1e-3)

@@ -165,3 +165,47 @@ def test_hold_ac_needs_every_run(tmp_path):
     write_probe_runs(tmp_path, "hold", "dm", 300e6)
     with pytest.raises(MeasurementError, match="hold10_dm_v.txt"):
         post.hold_ac(tmp_path)
+
+
+def write_noise_run(folder, cs=2e-12, node=2.5e-12):
+    """A noise run whose track and hold totals are the cut-down case, at 85 C."""
+    netlist = open("tests/cases/noise_netlist.sp").read()
+    (folder / "run.sp").write_text(".temp 85.0\n" + netlist)
+    (folder / "cells.spice").write_text("")
+    totals = open("tests/cases/noise_totals.txt").read()
+    (folder / "track_devices.txt").write_text(totals)
+    (folder / "hold_devices.txt").write_text(totals)
+    frequency = np.array([100e3, 200e3, 300e3])
+    omega = 2 * np.pi * frequency
+    current = np.full(frequency.shape, 1e-6 + 0j)
+    held = current / (1j * omega) / cs
+    write_complex(folder / "hold_charge.txt", frequency, -held, held, current, -current)
+    node_voltage = current / (1 / 150 + 1j * omega * node)
+    write_complex(folder / "track_charge.txt", frequency, node_voltage, -node_voltage, current, -current)
+
+
+def test_noise_adds_sampled_and_hold_parts(tmp_path, capsys):
+    write_noise_run(tmp_path)
+    post.noise(tmp_path)
+    output = capsys.readouterr().out.splitlines()
+    figures = dict(line.split(" = ") for line in output if " = " in line)
+    assert float(figures["cs_pf"]) == pytest.approx(2.0, rel=1e-4)
+    assert float(figures["summing_node_pf"]) == pytest.approx(2.5, rel=1e-4)
+    assert float(figures["sampled_ktc_uv"]) == pytest.approx(78.62, rel=1e-3)
+
+    # the case's amplifier devices: input pair 30, sinks 40 and booster_n 12 uV; the bias 10 uV
+    assert float(figures["sampled_ota_uv"]) == pytest.approx((30**2 + 40**2 + 12**2) ** 0.5, rel=1e-4)
+    assert float(figures["sampled_other_uv"]) == pytest.approx(10.0, rel=1e-4)
+    sampled = (78.62**2 + 30**2 + 40**2 + 12**2 + 10**2) ** 0.5
+    assert float(figures["sampled_uv"]) == pytest.approx(sampled, rel=1e-3)
+    assert float(figures["total_uv"]) == pytest.approx((sampled**2 + 56.071383**2) ** 0.5, rel=1e-3)
+    assert float(figures["hold_sinks_uv"]) == pytest.approx(40.0)
+    assert sum(line.startswith("note: ") and "estimate" in line for line in output) == 2
+
+
+@pytest.mark.parametrize("missing", ["track_charge.txt", "hold_charge.txt", "hold_devices.txt"])
+def test_noise_needs_every_part(tmp_path, missing):
+    write_noise_run(tmp_path)
+    (tmp_path / missing).unlink()
+    with pytest.raises(MeasurementError, match=missing):
+        post.noise(tmp_path)
