@@ -4,8 +4,8 @@ K {}
 V {}
 S {}
 E {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 40 110 0 0 {name=C1 model=cap_mim_m3_1 spiceprefix=X W=38.6 L=38.6 MF=1}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 524.0 110 0 1 {name=C2 model=cap_mim_m3_1 spiceprefix=X W=38.6 L=38.6 MF=1}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 40 110 0 0 {name=C1 model=cap_mim_m3_1 spiceprefix=X W=31.5 L=31.5 MF=1}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 524.0 110 0 1 {name=C2 model=cap_mim_m3_1 spiceprefix=X W=31.5 L=31.5 MF=1}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 794.0 110 0 0 {name=M1 model=nfet_01v8_lvt spiceprefix=X W=360 L=0.15 nf=36 mult=1}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1134.0 110 2 0 {name=M2 model=pfet_01v8_lvt spiceprefix=X W=270 L=0.35 nf=27 mult=1}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1654.0 110 0 1 {name=M3 model=nfet_01v8_lvt spiceprefix=X W=360 L=0.15 nf=36 mult=1}
