@@ -204,13 +204,15 @@ def noise(folder):
 
     print(f"cs_pf = {1e12 / gain:.4f}")
     print(f"summing_node_pf = {capacitance * 1e12:.4f}")
+    print(f"feedback_factor = {1 / (gain * capacitance):.4f}")
     print(f"sampled_ktc_uv = {ktc * 1e6:.3f}")
     print(f"sampled_ota_uv = {ota * 1e6:.3f}")
     print(f"sampled_other_uv = {other * 1e6:.3f}")
     print(f"sampled_uv = {sampled * 1e6:.3f}")
     print(f"total_uv = {in_power(sampled, hold) * 1e6:.3f}")
-    print("note: sampled_uv is an estimate: kT/C of the summing nodes carried to the output by Cs, "
-          "and the amplifier's noise across Cs from .noise in track, added in power")
+    print("note: sampled_uv is an estimate: kT/C of the summing nodes carried to the output by Cs "
+          "(2kT/(feedback_factor*Cs), above 2kT/Cs by the amplifier's input capacitance), and the "
+          "amplifier's noise across Cs from .noise in track, added in power")
     print("note: total_uv is an estimate: ngspice has no periodic noise analysis, so the sampled "
           "part and the hold part from .noise in hold are added in power")
 

@@ -254,6 +254,7 @@ def test_noise_adds_sampled_and_hold_parts(tmp_path, capsys):
     figures = dict(line.split(" = ") for line in output if " = " in line)
     assert float(figures["cs_pf"]) == pytest.approx(2.0, rel=1e-4)
     assert float(figures["summing_node_pf"]) == pytest.approx(2.5, rel=1e-4)
+    assert float(figures["feedback_factor"]) == pytest.approx(0.8, rel=1e-4)
     assert float(figures["sampled_ktc_uv"]) == pytest.approx(78.62, rel=1e-3)
 
     # the case's amplifier devices: input pair 30, sinks 40 and booster_n 12 uV; the bias 10 uV
