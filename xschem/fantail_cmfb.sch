@@ -4,11 +4,11 @@ K {}
 V {}
 S {}
 E {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 40 110 0 0 {name=C1 model=cap_mim_m3_1 spiceprefix=X W=16.2 L=16.2 MF=1}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 882.0 110 0 1 {name=C2 model=cap_mim_m3_1 spiceprefix=X W=16.2 L=16.2 MF=1}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 409.2 110 0 0 {name=C5 model=cap_mim_m3_1 spiceprefix=X W=12.1 L=12.1 MF=1}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1122.0 110 0 0 {name=C3 model=cap_mim_m3_1 spiceprefix=X W=16.2 L=16.2 MF=1}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1600.3999999999999 110 0 1 {name=C4 model=cap_mim_m3_1 spiceprefix=X W=16.2 L=16.2 MF=1}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 40 110 0 0 {name=C1 model=cap_mim_m3_1 spiceprefix=X W=13.2 L=13.2 MF=1}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 882.0 110 0 1 {name=C2 model=cap_mim_m3_1 spiceprefix=X W=13.2 L=13.2 MF=1}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 409.2 110 0 0 {name=C5 model=cap_mim_m3_1 spiceprefix=X W=9.9 L=9.9 MF=1}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1122.0 110 0 0 {name=C3 model=cap_mim_m3_1 spiceprefix=X W=13.2 L=13.2 MF=1}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1600.3999999999999 110 0 1 {name=C4 model=cap_mim_m3_1 spiceprefix=X W=13.2 L=13.2 MF=1}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 70 590 0 0 {name=M1 model=nfet_01v8_lvt spiceprefix=X W=3 L=0.15 nf=1 mult=1}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 410 590 2 0 {name=M2 model=pfet_01v8_lvt spiceprefix=X W=6 L=0.35 nf=1 mult=1}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 590 590 0 0 {name=M3 model=nfet_01v8_lvt spiceprefix=X W=3 L=0.15 nf=1 mult=1}
@@ -256,12 +256,15 @@ C {iopin.sym} -340 180 0 1 {name=p_p2 lab=p2}
 C {iopin.sym} -340 240 0 1 {name=p_init lab=init}
 T {fantail_cmfb} -80 -230 0 0 0.6 0.6 {}
 T {sense capacitors} 0 -70 0 0 0.35 0.35 {layer=8}
-T {Cc 0.54 pF, so 2 Cc covers the
-1.08 pF of source gate that cmfb
-drives; top plate on cmfb} 140 86 0 0 0.2 0.2 {layer=4}
-T {0.3 pF to vdd lowers the CM loop
-gain, most needed in track with
-the next stage off} 509 86 0 0 0.2 0.2 {layer=4}
+T {Cc 0.36 pF, scaled with Cs to
+keep load off the hold loop; 2 Cc
+is 2/3 of the 1.08 pF of source
+gate on cmfb, which only lowers the
+CM loop gain; top plate on cmfb} 140 86 0 0 0.2 0.2 {layer=4}
+T {0.2 pF to vdd, scaled with Cc;
+lowers the CM loop gain, most
+needed in track with the next
+stage off} 509 86 0 0 0.2 0.2 {layer=4}
 T {as XC1} 748 86 0 0 0.2 0.2 {layer=4}
 T {refresh capacitors} 1082.0 -70 0 0 0.35 0.35 {layer=8}
 T {Cr equal to Cc, so the error left
@@ -270,7 +273,7 @@ of itself each period; top plate
 on the cmfb side} 1222 86 0 0 0.2 0.2 {layer=4}
 T {as XC3} 1467 86 0 0 0.2 0.2 {layer=4}
 T {refresh on p1} 0 410 0 0 0.35 0.35 {layer=8}
-T {XM1: 0.54 pF, tau near 2.5 ns in the ss_cold dead band, well inside
+T {XM1: 0.36 pF, tau near 1.7 ns in the ss_cold dead band, well inside
 track} 70 680 0 0 0.2 0.2 {layer=4}
 T {XM2: as XM1} 70 704 0 0 0.2 0.2 {layer=4}
 T {XM3: as XM1} 590 680 0 0 0.2 0.2 {layer=4}
