@@ -454,3 +454,93 @@ ps in place of 100 ps, which took `sample` at tt to 176 s. SFDR read 76.96 dB at
 both steps and 85.89 against 86.34 dB at tt, where the same deck moves by 0.1 to 0.4 dB between
 solvers alone, and the offset did not move in its fourth digit. `.noise` is not supported with
 KLU in ngspice, so the option is set in those three decks only.
+
+## Hold network at 2 pF
+Cs went from 3 to 2 pF a side (31.5 um square MIM), the low end of the architecture's range, to
+lower the input gate's RC and the hold loop's load. The CMFB's capacitors went down with it,
+Cc and Cr from 0.54 to 0.36 pF and the capacitor from `cmfb` to `vdd` from 0.3 to 0.2 pF. Note
+that 2 Cc (0.72 pF) is now below the 1.08 pF of source gate that `cmfb` drives, where the
+architecture sizes Cc to cover it. The division from the outputs to `cmfb` falls from 0.44 to
+0.36, which lowers the common-mode loop's gain but leaves its static level alone, since that is
+set by the charge on Cc.
+
+### Noise estimate
+`noise` at 85 C on the schematic, with the final sizes (Cs 2 pF, Cc and Cr 0.36 pF, input gate
+900/420):
+
+| Corner | Cs (pF) | Summing node (pF) | Feedback factor | Sampled (uV) | Hold (uV) | Estimate (uV) |
+|---|---|---|---|---|---|---|
+| tt | 2.00 | 3.04 | 0.66 | 87.3 | 141.3 | 166.1 |
+| ss_cold | 2.25 | 3.22 | 0.70 | 80.3 | 127.4 | 150.5 |
+| ff_hot | 1.77 | 2.89 | 0.61 | 96.0 | 153.8 | 181.3 |
+| sf_cold | 2.00 | 2.96 | 0.68 | 86.4 | 137.2 | 162.2 |
+| fs_hot | 2.00 | 3.12 | 0.64 | 88.3 | 142.1 | 167.3 |
+
+Every process corner is under the 200 uV that the architecture aims at, and ff_hot, where the
+MIM capacitors are 11 % small, is the worst. Before the CMFB and input gate changes tt read 166.1
+and ss_cold 150.5 uV, so neither change moved the noise. The sampled part is above 2kT/Cs (70.3 uV
+at 2 pF and 85 C) because each summing node carries about 1 pF besides Cs, mostly the OTA's input
+pair, so the charge frozen when `p1e` opens is that of 3 pF and reaches the output through 2 pF.
+That is 2kT/(beta*Cs) with a feedback factor near 0.66, not the 0.85 that the budget assumed. The
+post now prints `feedback_factor` beside the two capacitances so that the figure can be checked
+by hand.
+
+### Common-mode loop with the smaller Cc
+`hold_ac` on the schematic puts the common-mode margin at 68.5 to 69.6 degrees over the corners
+(the track phase is the worse one) and the differential margin at 74.7 to 79.6 degrees, with the
+hold loop crossing over at 113 to 166 MHz. `sample` reads `cm_settle` under 0.2 mV at every corner
+it ran. The smaller Cs did not speed the hold loop up much, because the feedback factor falls with
+it and the wider input gate adds junction capacitance on the bottom plates.
+
+### Input gate near fs/2
+The 31/64 fs tone sets the row `sfdr_nyquist`, and at the cold corners its HD3 comes from the
+tracking lag through the input gate. We sized the gate with a short transient of the sampler
+alone in track (50 Ohm sources, the OTA's inputs as 1 pF, top plates on `vcmi`), reading the
+harmonics of the differential voltage across Cs over 31 cycles. It agreed with `sample` on the old
+gate at 3 pF at ss_cold (HD3 -64.3 against -64.2 dBc) and on the 900/270 gate at sf_cold (-66.1
+against -66.0 dBc), so it ranks gate sizes in about a minute where `sample` takes five. Its
+figures, in dBc:
+
+| NMOS/PMOS (um) | Cs (pF) | ss_cold HD3 | ss_cold HD5 | sf_cold HD3 | sf_cold HD5 |
+|---|---|---|---|---|---|
+| 360/270 | 3 | -64.3 | -82.0 | | |
+| 360/270 | 2 | -66.7 | -84.0 | | |
+| 360/400 | 2 | -66.2 | -76.7 | | |
+| 540/270 | 2 | -69.8 | -85.4 | | |
+| 540/180 | 2 | -74.3 | -72.2 | | |
+| 720/270 | 2 | -72.6 | -77.4 | | |
+| 720/180 | 2 | -83.7 | -69.1 | | |
+| 900/225 | 2 | -81.0 | -70.6 | | |
+| 900/270 | 2 | -75.4 | -74.1 | -66.1 | -70.6 |
+| 900/360 | 2 | -71.8 | -81.8 | -68.8 | -71.8 |
+| 900/420 | 2 | -70.6 | -89.9 | -70.2 | -72.4 |
+
+The smaller Cs alone leaves only 0.7 dB over the row at ss_cold. The NMOS against the PMOS sets
+how the gate's resistance bows over the input range, and the two cold corners pull that ratio
+opposite ways: ss_cold, where the NMOS runs out of overdrive near 1 V, wants more NMOS, and sf_cold,
+with its slow PMOS, wants more PMOS. A single device of 1080 um finds no model bin in the kit, so
+the NMOS stops at 900 um.
+
+Attempts at the row, each read with `sample --at fin=4.84375e6` on the schematic:
+
+1. Cs at 2 pF with the old 360/270 gate: not simulated in `sample`; the transient above puts HD3
+   at -66.7 dBc at ss_cold, too close to the row to keep.
+2. 900/270, with the `p1t` drivers (XM15 to XM18) scaled by the same 2.5: ss_cold 73.4 dB (HD3
+   -75.6, HD5 -73.9, HD7 -73.4 dBc), tt 74.4, fs_hot 76.8, ff_hot 91.5, but sf_cold 66.04 dB (HD3),
+   met by 0.04 dB, which is no margin. At 1.09 MHz it read 83.2 dB at ss_cold and 87.5 dB at tt.
+3. 900/420, with the `p1b` drivers (XM13, XM14) scaled with the PMOS: ss_cold 70.8 dB and sf_cold
+   70.1 dB, both set by HD3. Met with about 4 dB to spare at the two binding corners.
+
+Figures of the final gate, `sample` on the schematic (SFDR in dB):
+
+| Corner | 1.09 MHz | 4.84 MHz (31/64 fs) | Set by |
+|---|---|---|---|
+| tt | 99.7 | 89.0 | HD5 |
+| ss_cold | 82.3 | 70.8 | HD3 |
+| ff_hot | | 101.1 | HD3 |
+| sf_cold | | 70.1 | HD3 |
+| fs_hot | | 82.5 | HD5 |
+
+The architecture's 74 dB at 1.09 MHz holds at tt and ss_cold. The other three corners were not
+run at 1.09 MHz with these sizes, and none of this has been run on the extracted OTA.
+
