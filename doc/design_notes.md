@@ -533,14 +533,14 @@ Attempts at the row, each read with `sample --at fin=4.84375e6` on the schematic
 
 Figures of the final gate, `sample` on the schematic (SFDR in dB):
 
-| Corner | 1.09 MHz | 4.84 MHz (31/64 fs) | Set by |
+| Corner | 1.09 MHz | 4.84 MHz (31/64 fs) | Set by, at 4.84 MHz |
 |---|---|---|---|
 | tt | 99.7 | 89.0 | HD5 |
 | ss_cold | 82.3 | 70.8 | HD3 |
-| ff_hot | | 101.1 | HD3 |
-| sf_cold | | 70.1 | HD3 |
-| fs_hot | | 82.5 | HD5 |
+| ff_hot | 100.6 | 101.1 | HD3 |
+| sf_cold | 83.0 | 70.1 | HD3 |
+| fs_hot | 94.9 | 82.5 | HD5 |
 
-The architecture's 74 dB at 1.09 MHz holds at tt and ss_cold. The other three corners were not
-run at 1.09 MHz with these sizes, and none of this has been run on the extracted OTA.
+The architecture's 74 dB at 1.09 MHz holds at every corner, and `cm_settle` stays under 0.2 mV.
+None of this has been run on the extracted OTA or with mismatch samples.
 
