@@ -544,3 +544,13 @@ Figures of the final gate, `sample` on the schematic (SFDR in dB):
 The architecture's 74 dB at 1.09 MHz holds at every corner, and `cm_settle` stays under 0.2 mV.
 None of this has been run on the extracted OTA or with mismatch samples.
 
+
+### Settling not read at 2 pF
+`step` gave no settling figure with these sizes. At ss_cold the post stopped because the step ran
+by 1.602 V, not 1.2 V: the deck injects a charge of `cs` times 0.6 V with `cs` still at 3 pF, and
+at 2.25 pF (ss_cold's MIM) that moves each output by 0.8 V. At tt and fs_hot the deck's operating
+point failed by every stepping method, and ngspice's transient fallback ran past the 20 minute
+limit at fs_hot. The same deck with the old input gate converges at tt by gmin stepping, and
+with `.nodeset v(outp)=0.9 v(outn)=0.9` added it converges at tt and fs_hot with the new gate,
+to the same outputs (0.952 V at tt, 0.904 V at fs_hot; `op` alone, outside signoff). So the deck
+needs `cs=2p` and that start before `step` can judge the hold loop at 2 pF.
