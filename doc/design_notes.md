@@ -489,8 +489,10 @@ by hand.
 `hold_ac` on the schematic puts the common-mode margin at 68.5 to 69.6 degrees over the corners
 (the track phase is the worse one) and the differential margin at 74.7 to 79.6 degrees, with the
 hold loop crossing over at 113 to 166 MHz. `sample` reads `cm_settle` under 0.2 mV at every corner
-it ran. The smaller Cs did not speed the hold loop up much, because the feedback factor falls with
-it and the wider input gate adds junction capacitance on the bottom plates.
+it ran. The crossover is close to the 121 to 167 MHz that the drawn design read at 3 pF on its
+extracted core. A smaller Cs lowers the feedback factor as well as the load, and the wider input
+gate adds junction capacitance on the bottom plates, so we did not expect much more. We have no
+schematic figure at 3 pF to compare with.
 
 ### Input gate near fs/2
 The 31/64 fs tone sets the row `sfdr_nyquist`, and at the cold corners its HD3 comes from the
