@@ -13,29 +13,29 @@ C {sky130_fd_pr/pfet_01v8.sym} 974.8 110 0 0 {name=M5 model=pfet_01v8 spiceprefi
 C {sky130_fd_pr/nfet_01v8.sym} 974.8 270 0 0 {name=M6 model=nfet_01v8 spiceprefix=X W=10 L=2 nf=2 mult=1}
 C {sky130_fd_pr/nfet_01v8.sym} 1384.6 110 0 0 {name=M7 model=nfet_01v8 spiceprefix=X W=1 L=0.5 nf=1 mult=1}
 C {sky130_fd_pr/pfet_01v8.sym} 2108.2 110 0 1 {name=M10 model=pfet_01v8 spiceprefix=X W=8 L=2 nf=2 mult=1}
-C {sky130_fd_pr/pfet_01v8.sym} 2268.2 110 0 0 {name=M12 model=pfet_01v8 spiceprefix=X W=4.3 L=2 nf=1 mult=1}
+C {sky130_fd_pr/pfet_01v8.sym} 2268.2 110 0 0 {name=M12 model=pfet_01v8 spiceprefix=X W=16 L=2 nf=4 mult=1}
 C {sky130_fd_pr/pfet_01v8.sym} 2655.6 110 0 0 {name=M13 model=pfet_01v8 spiceprefix=X W=7.5 L=2 nf=2 mult=1}
 C {sky130_fd_pr/pfet_01v8.sym} 120 910 0 0 {name=M11 model=pfet_01v8 spiceprefix=X W=24 L=0.5 nf=12 mult=1}
 C {sky130_fd_pr/pfet_01v8.sym} 472.6 910 0 0 {name=M14 model=pfet_01v8 spiceprefix=X W=142 L=1 nf=71 mult=1}
 C {sky130_fd_pr/nfet_01v8.sym} 1028.0 910 0 0 {name=M20 model=nfet_01v8 spiceprefix=X W=0.6 L=1 nf=1 mult=1}
 C {sky130_fd_pr/nfet_01v8.sym} 1549.8 1070 0 0 {name=M21 model=nfet_01v8 spiceprefix=X W=56 L=1.5 nf=28 mult=1}
 C {sky130_fd_pr/nfet_01v8.sym} 1549.8 910 0 0 {name=M22 model=nfet_01v8 spiceprefix=X W=84 L=1.5 nf=28 mult=1}
-C {sky130_fd_pr/nfet_01v8.sym} 2335.2 1070 0 0 {name=M23 model=nfet_01v8 spiceprefix=X W=2 L=1 nf=1 mult=1}
-C {sky130_fd_pr/nfet_01v8.sym} 2335.2 910 0 0 {name=M24 model=nfet_01v8 spiceprefix=X W=3 L=1 nf=1 mult=1}
+C {sky130_fd_pr/nfet_01v8.sym} 2335.2 1070 0 0 {name=M23 model=nfet_01v8 spiceprefix=X W=7.5 L=1 nf=1 mult=1}
+C {sky130_fd_pr/nfet_01v8.sym} 2335.2 910 0 0 {name=M24 model=nfet_01v8 spiceprefix=X W=11.25 L=1 nf=1 mult=1}
 C {sky130_fd_pr/nfet_01v8.sym} 100 1710 0 0 {name=M25 model=nfet_01v8 spiceprefix=X W=2 L=1 nf=1 mult=1}
 C {sky130_fd_pr/nfet_01v8.sym} 100 1550 0 0 {name=M26 model=nfet_01v8 spiceprefix=X W=3.5 L=1 nf=1 mult=1}
 C {sky130_fd_pr/nfet_01v8.sym} 1343.6 1550 0 1 {name=M30 model=nfet_01v8 spiceprefix=X W=10 L=2 nf=2 mult=1}
 C {sky130_fd_pr/nfet_01v8.sym} 1503.6 1550 0 0 {name=M31 model=nfet_01v8 spiceprefix=X W=220 L=2 nf=20 mult=1}
 C {sky130_fd_pr/nfet_01v8.sym} 2146.3999999999996 1550 0 1 {name=M32 model=nfet_01v8 spiceprefix=X W=108 L=2 nf=10 mult=1}
-C {sky130_fd_pr/nfet_01v8.sym} 2306.3999999999996 1550 0 0 {name=M33 model=nfet_01v8 spiceprefix=X W=8.6 L=2 nf=2 mult=1}
+C {sky130_fd_pr/nfet_01v8.sym} 2306.3999999999996 1550 0 0 {name=M33 model=nfet_01v8 spiceprefix=X W=32 L=2 nf=6 mult=1}
 C {sky130_fd_pr/nfet_01v8.sym} 2615.3999999999996 1550 0 0 {name=M34 model=nfet_01v8 spiceprefix=X W=9.4 L=2 nf=2 mult=1}
 C {sky130_fd_pr/pfet_01v8.sym} 3103.6 1550 0 0 {name=M40 model=pfet_01v8 spiceprefix=X W=0.5 L=0.5 nf=1 mult=1}
 C {sky130_fd_pr/pfet_01v8.sym} 120 2190 0 0 {name=M41 model=pfet_01v8 spiceprefix=X W=50 L=0.5 nf=25 mult=1}
 C {sky130_fd_pr/pfet_01v8.sym} 120 2350 0 0 {name=M42 model=pfet_01v8 spiceprefix=X W=200 L=0.5 nf=25 mult=1}
 C {sky130_fd_pr/pfet_01v8.sym} 859.8 2190 0 0 {name=M43 model=pfet_01v8 spiceprefix=X W=118 L=1 nf=59 mult=1}
 C {sky130_fd_pr/pfet_01v8.sym} 859.8 2350 0 0 {name=M44 model=pfet_01v8 spiceprefix=X W=236 L=0.5 nf=59 mult=1}
-C {sky130_fd_pr/pfet_01v8.sym} 1639.6 2190 0 0 {name=M45 model=pfet_01v8 spiceprefix=X W=2 L=0.5 nf=1 mult=1}
-C {sky130_fd_pr/pfet_01v8.sym} 1639.6 2350 0 0 {name=M46 model=pfet_01v8 spiceprefix=X W=8 L=0.5 nf=1 mult=1}
+C {sky130_fd_pr/pfet_01v8.sym} 1639.6 2190 0 0 {name=M45 model=pfet_01v8 spiceprefix=X W=7.5 L=0.5 nf=1 mult=1}
+C {sky130_fd_pr/pfet_01v8.sym} 1639.6 2350 0 0 {name=M46 model=pfet_01v8 spiceprefix=X W=30 L=0.5 nf=4 mult=1}
 C {sky130_fd_pr/pfet_01v8.sym} 2309.6 2190 0 0 {name=M47 model=pfet_01v8 spiceprefix=X W=8 L=1 nf=4 mult=1}
 C {sky130_fd_pr/pfet_01v8.sym} 2309.6 2350 0 0 {name=M48 model=pfet_01v8 spiceprefix=X W=2.55 L=0.5 nf=1 mult=1}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 140 2830 0 0 {name=M36 model=pfet_01v8_lvt spiceprefix=X W=20 L=1 nf=2 mult=1}
@@ -338,8 +338,8 @@ into ng, because Vtn + |Vtp|
 exceeds 1.71 V at ss_cold} 1505 122 0 0 0.2 0.2 {layer=4}
 T {PMOS sources for the NMOS references} 1860.0 -70 0 0 0.35 0.35 {layer=8}
 T {twice the core current} 1865 122 0 0 0.2 0.2 {layer=4}
-T {the booster_p tail, at 0.75 V
-drain, gets 0.225 mA} 2388 122 0 0 0.2 0.2 {layer=4}
+T {37 uA, so the booster_p tail
+gets 0.225 mA} 2388 122 0 0 0.2 0.2 {layer=4}
 T {near the sinks' current density in
 XM25} 2776 122 0 0 0.2 0.2 {layer=4}
 T {that the sinks follow the tail and the sources at every corner and leave cmfb near vbp.} 0 730 0 0 0.35 0.35 {layer=8}
@@ -350,6 +350,7 @@ T {NMOS cascode bias} 948.0 730 0 0 0.35 0.35 {layer=8}
 T {about four times the sinks'
 current density, trimmed for
 vref_n} 1148 922 0 0 0.2 0.2 {layer=4}
+T {one booster_p tail finger, 1:6} 2405 1082 0 0 0.2 0.2 {layer=4}
 T {vbn reference} 1469.8 730 0 0 0.35 0.35 {layer=8}
 T {1.5 times XM21, so XM21 sits near
 vref_n like the sinks} 1670 922 0 0 0.2 0.2 {layer=4}
@@ -369,7 +370,7 @@ T {copies XM1} 1168 1562 0 0 0.2 0.2 {layer=4}
 T {0.225 mA, a quarter of the tail} 1624 1562 0 0 0.2 0.2 {layer=4}
 T {0.107 mA, a quarter of the fixed
 source} 1847 1562 0 0 0.2 0.2 {layer=4}
-T {4 uA/um in XM45} 2426 1562 0 0 0.2 0.2 {layer=4}
+T {30 uA, 4 uA/um in XM45} 2426 1562 0 0 0.2 0.2 {layer=4}
 T {vref_p replica current} 2735 1562 0 0 0.2 0.2 {layer=4}
 T {PMOS cascode bias} 3023.6 1370 0 0 0.35 0.35 {layer=8}
 T {a quarter of the mirror's W/L} 3224 1562 0 0 0.2 0.2 {layer=4}
@@ -381,6 +382,8 @@ T {vbp reference} 779.8 2010 0 0 0.35 0.35 {layer=8}
 T {1:4 against each fixed source, in
 the same 2 um fingers} 980 2202 0 0 0.2 0.2 {layer=4}
 T {vbn_boost reference} 1509.6 2010 0 0 0.35 0.35 {layer=8}
+T {one booster_n tail finger, 1:5} 1680 2202 0 0 0.2 0.2 {layer=4}
+T {as the tail reference, 1 uA/um} 1680 2362 0 0 0.2 0.2 {layer=4}
 T {vref_p replica} 2209.6 2010 0 0 0.35 0.35 {layer=8}
 T {also carries the well divider} 2430 2202 0 0 0.2 0.2 {layer=4}
 T {own well; trimmed so vref_p keeps
@@ -557,3 +560,10 @@ C {lab_pin.sym} 1143.0 3390 0 1 {name=l155 lab=vcm}
 C {lab_pin.sym} 1473.0 2780 0 1 {name=l156 lab=vcm}
 C {lab_pin.sym} 2398.6 2910 0 1 {name=l157 lab=vcmi}
 C {lab_pin.sym} 2538.6 2780 0 1 {name=l158 lab=vcmi}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 740.0 3150 0 0 {name=C12 model=cap_mim_m3_1 spiceprefix=X W=35 L=35 MF=1}
+N 740.0 3120 740.0 3100 {}
+N 740.0 3180 740.0 3200 {}
+C {lab_pin.sym} 740.0 3100 0 1 {name=l200 lab=vwell}
+C {lab_pin.sym} 740.0 3200 0 1 {name=l201 lab=vdd}
+T {2.5 pF holds the well against the
+cascode drains' junctions} 780 3126 0 0 0.2 0.2 {layer=4}
