@@ -42,23 +42,23 @@ C {sky130_fd_pr/pfet_01v8_lvt.sym} 140 2830 0 0 {name=M36 model=pfet_01v8_lvt sp
 C {sky130_fd_pr/nfet_01v8.sym} 140 2990 0 0 {name=M35 model=nfet_01v8 spiceprefix=X W=10 L=2 nf=2 mult=1}
 C {sky130_fd_pr/res_high_po.sym} 563.0 2830 0 0 {name=R40 model=res_high_po spiceprefix=X W=1 L=450 mult=1}
 C {sky130_fd_pr/res_high_po.sym} 563.0 2990 0 0 {name=R41 model=res_high_po spiceprefix=X W=1 L=150 mult=1}
-C {sky130_fd_pr/res_high_po.sym} 913.0 2830 0 0 {name=R50 model=res_high_po spiceprefix=X W=1 L=35 mult=1}
-C {sky130_fd_pr/res_high_po.sym} 913.0 2990 0 0 {name=R51 model=res_high_po spiceprefix=X W=1 L=35 mult=1}
-C {sky130_fd_pr/res_high_po.sym} 913.0 3150 0 0 {name=R52 model=res_high_po spiceprefix=X W=1 L=35 mult=1}
-C {sky130_fd_pr/res_high_po.sym} 913.0 3310 0 0 {name=R53 model=res_high_po spiceprefix=X W=1 L=35 mult=1}
-C {sky130_fd_pr/res_high_po.sym} 913.0 3470 0 0 {name=R54 model=res_high_po spiceprefix=X W=1 L=35 mult=1}
-C {sky130_fd_pr/res_high_po.sym} 913.0 3630 0 0 {name=R55 model=res_high_po spiceprefix=X W=1 L=35 mult=1}
-C {sky130_fd_pr/res_high_po.sym} 1103.0 3630 2 1 {name=R56 model=res_high_po spiceprefix=X W=1 L=35 mult=1}
-C {sky130_fd_pr/res_high_po.sym} 1103.0 3470 2 1 {name=R57 model=res_high_po spiceprefix=X W=1 L=35 mult=1}
-C {sky130_fd_pr/res_high_po.sym} 1103.0 3310 2 1 {name=R58 model=res_high_po spiceprefix=X W=1 L=35 mult=1}
-C {sky130_fd_pr/res_high_po.sym} 1103.0 3150 2 1 {name=R59 model=res_high_po spiceprefix=X W=1 L=35 mult=1}
-C {sky130_fd_pr/res_high_po.sym} 1103.0 2990 2 1 {name=R60 model=res_high_po spiceprefix=X W=1 L=35 mult=1}
-C {sky130_fd_pr/res_high_po.sym} 1103.0 2830 2 1 {name=R61 model=res_high_po spiceprefix=X W=1 L=35 mult=1}
-C {sky130_fd_pr/res_high_po.sym} 1293.0 2830 0 0 {name=R62 model=res_high_po spiceprefix=X W=1 L=35 mult=1}
-C {sky130_fd_pr/res_high_po.sym} 1293.0 2990 0 0 {name=R63 model=res_high_po spiceprefix=X W=1 L=35 mult=1}
-C {sky130_fd_pr/res_high_po.sym} 1293.0 3150 0 0 {name=R64 model=res_high_po spiceprefix=X W=1 L=35 mult=1}
-C {sky130_fd_pr/res_high_po.sym} 1293.0 3310 0 0 {name=R65 model=res_high_po spiceprefix=X W=1 L=35 mult=1}
-C {sky130_fd_pr/res_high_po.sym} 1293.0 3470 0 0 {name=R66 model=res_high_po spiceprefix=X W=1 L=35 mult=1}
+C {sky130_fd_pr/res_high_po.sym} 913.0 2830 0 0 {name=R50 model=res_high_po spiceprefix=X W=1 L=10 mult=1}
+C {sky130_fd_pr/res_high_po.sym} 913.0 2990 0 0 {name=R51 model=res_high_po spiceprefix=X W=1 L=10 mult=1}
+C {sky130_fd_pr/res_high_po.sym} 913.0 3150 0 0 {name=R52 model=res_high_po spiceprefix=X W=1 L=10 mult=1}
+C {sky130_fd_pr/res_high_po.sym} 913.0 3310 0 0 {name=R53 model=res_high_po spiceprefix=X W=1 L=10 mult=1}
+C {sky130_fd_pr/res_high_po.sym} 913.0 3470 0 0 {name=R54 model=res_high_po spiceprefix=X W=1 L=10 mult=1}
+C {sky130_fd_pr/res_high_po.sym} 913.0 3630 0 0 {name=R55 model=res_high_po spiceprefix=X W=1 L=10 mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1103.0 3630 2 1 {name=R56 model=res_high_po spiceprefix=X W=1 L=10 mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1103.0 3470 2 1 {name=R57 model=res_high_po spiceprefix=X W=1 L=10 mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1103.0 3310 2 1 {name=R58 model=res_high_po spiceprefix=X W=1 L=10 mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1103.0 3150 2 1 {name=R59 model=res_high_po spiceprefix=X W=1 L=10 mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1103.0 2990 2 1 {name=R60 model=res_high_po spiceprefix=X W=1 L=10 mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1103.0 2830 2 1 {name=R61 model=res_high_po spiceprefix=X W=1 L=10 mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1293.0 2830 0 0 {name=R62 model=res_high_po spiceprefix=X W=1 L=10 mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1293.0 2990 0 0 {name=R63 model=res_high_po spiceprefix=X W=1 L=10 mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1293.0 3150 0 0 {name=R64 model=res_high_po spiceprefix=X W=1 L=10 mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1293.0 3310 0 0 {name=R65 model=res_high_po spiceprefix=X W=1 L=10 mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1293.0 3470 0 0 {name=R66 model=res_high_po spiceprefix=X W=1 L=10 mult=1}
 C {sky130_fd_pr/res_high_po.sym} 1978.6 2830 0 0 {name=R20 model=res_high_po spiceprefix=X W=1 L=40 mult=1}
 C {sky130_fd_pr/res_high_po.sym} 1978.6 2990 0 0 {name=R21 model=res_high_po spiceprefix=X W=1 L=40 mult=1}
 C {sky130_fd_pr/res_high_po.sym} 1978.6 3150 0 0 {name=R22 model=res_high_po spiceprefix=X W=1 L=40 mult=1}
@@ -398,6 +398,9 @@ T {where a deeper well would leave the cascode almost no Vt and forward-bias its
 T {weak inversion at every corner} 260 2842 0 0 0.2 0.2 {layer=4}
 T {the core current} 260 3002 0 0 0.2 0.2 {layer=4}
 T {vcm divider, 9 units over 8, for 0.53 VDD} 823.0 2650 0 0 0.35 0.35 {layer=8}
+T {10 um units: 15 kOhm seen from vcm,
+30 uA. With 35 um units vcm still
+drifted 1 mV over the held record} 960 3630 0 0 0.2 0.2 {layer=4}
 T {2 pF against the CMFB's Cr} 1573 2806 0 0 0.2 0.2 {layer=4}
 T {vcmi divider, 13 units over 5} 1888.6 2650 0 0 0.35 0.35 {layer=8}
 T {10 pF, takes the Cs top-plate
