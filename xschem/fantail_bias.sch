@@ -14,7 +14,7 @@ C {sky130_fd_pr/nfet_01v8.sym} 974.8 270 0 0 {name=M6 model=nfet_01v8 spiceprefi
 C {sky130_fd_pr/nfet_01v8.sym} 1384.6 110 0 0 {name=M7 model=nfet_01v8 spiceprefix=X W=1 L=0.5 nf=1 mult=1}
 C {sky130_fd_pr/pfet_01v8.sym} 2108.2 110 0 1 {name=M10 model=pfet_01v8 spiceprefix=X W=8 L=2 nf=2 mult=1}
 C {sky130_fd_pr/pfet_01v8.sym} 2268.2 110 0 0 {name=M12 model=pfet_01v8 spiceprefix=X W=16 L=2 nf=4 mult=1}
-C {sky130_fd_pr/pfet_01v8.sym} 2655.6 110 0 0 {name=M13 model=pfet_01v8 spiceprefix=X W=7.5 L=2 nf=2 mult=1}
+C {sky130_fd_pr/pfet_01v8.sym} 2655.6 110 0 0 {name=M13 model=pfet_01v8 spiceprefix=X W=8 L=2 nf=2 mult=1}
 C {sky130_fd_pr/pfet_01v8.sym} 120 910 0 0 {name=M11 model=pfet_01v8 spiceprefix=X W=24 L=0.5 nf=12 mult=1}
 C {sky130_fd_pr/pfet_01v8.sym} 472.6 910 0 0 {name=M14 model=pfet_01v8 spiceprefix=X W=142 L=1 nf=71 mult=1}
 C {sky130_fd_pr/nfet_01v8.sym} 1028.0 910 0 0 {name=M20 model=nfet_01v8 spiceprefix=X W=0.6 L=1 nf=1 mult=1}
@@ -25,10 +25,10 @@ C {sky130_fd_pr/nfet_01v8.sym} 2335.2 910 0 0 {name=M24 model=nfet_01v8 spicepre
 C {sky130_fd_pr/nfet_01v8.sym} 100 1710 0 0 {name=M25 model=nfet_01v8 spiceprefix=X W=2 L=1 nf=1 mult=1}
 C {sky130_fd_pr/nfet_01v8.sym} 100 1550 0 0 {name=M26 model=nfet_01v8 spiceprefix=X W=3.5 L=1 nf=1 mult=1}
 C {sky130_fd_pr/nfet_01v8.sym} 1343.6 1550 0 1 {name=M30 model=nfet_01v8 spiceprefix=X W=10 L=2 nf=2 mult=1}
-C {sky130_fd_pr/nfet_01v8.sym} 1503.6 1550 0 0 {name=M31 model=nfet_01v8 spiceprefix=X W=220 L=2 nf=20 mult=1}
-C {sky130_fd_pr/nfet_01v8.sym} 2146.3999999999996 1550 0 1 {name=M32 model=nfet_01v8 spiceprefix=X W=108 L=2 nf=10 mult=1}
+C {sky130_fd_pr/nfet_01v8.sym} 1503.6 1550 0 0 {name=M31 model=nfet_01v8 spiceprefix=X W=220 L=2 nf=44 mult=1}
+C {sky130_fd_pr/nfet_01v8.sym} 2146.3999999999996 1550 0 1 {name=M32 model=nfet_01v8 spiceprefix=X W=110 L=2 nf=22 mult=1}
 C {sky130_fd_pr/nfet_01v8.sym} 2306.3999999999996 1550 0 0 {name=M33 model=nfet_01v8 spiceprefix=X W=32 L=2 nf=6 mult=1}
-C {sky130_fd_pr/nfet_01v8.sym} 2615.3999999999996 1550 0 0 {name=M34 model=nfet_01v8 spiceprefix=X W=9.4 L=2 nf=2 mult=1}
+C {sky130_fd_pr/nfet_01v8.sym} 2615.3999999999996 1550 0 0 {name=M34 model=nfet_01v8 spiceprefix=X W=10 L=2 nf=2 mult=1}
 C {sky130_fd_pr/pfet_01v8.sym} 3103.6 1550 0 0 {name=M40 model=pfet_01v8 spiceprefix=X W=0.5 L=0.5 nf=1 mult=1}
 C {sky130_fd_pr/pfet_01v8.sym} 120 2190 0 0 {name=M41 model=pfet_01v8 spiceprefix=X W=50 L=0.5 nf=25 mult=1}
 C {sky130_fd_pr/pfet_01v8.sym} 120 2350 0 0 {name=M42 model=pfet_01v8 spiceprefix=X W=200 L=0.5 nf=25 mult=1}
