@@ -11,10 +11,10 @@ set size {
     M7     {nfet_01v8_lvt  240   0.75  24}
     M8     {pfet_01v8_lvt 1024   0.5   64}
     M9     {pfet_01v8_lvt 1024   0.5   64}
-    M10    {pfet_01v8      288   1    144}
-    M11    {pfet_01v8      288   1    144}
-    M12    {pfet_01v8      288   1    144}
-    M13    {pfet_01v8      288   1    144}
+    M10    {pfet_01v8      192   1     96}
+    M11    {pfet_01v8      384   1    192}
+    M12    {pfet_01v8      192   1     96}
+    M13    {pfet_01v8      384   1    192}
     bn.M1  {pfet_01v8       37.5 0.5    5}
     bn.M2  {pfet_01v8       60   0.75  12}
     bn.M3  {pfet_01v8       60   0.75  12}

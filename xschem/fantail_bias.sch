@@ -26,14 +26,14 @@ C {sky130_fd_pr/nfet_01v8.sym} 100 1710 0 0 {name=M25 model=nfet_01v8 spiceprefi
 C {sky130_fd_pr/nfet_01v8.sym} 100 1550 0 0 {name=M26 model=nfet_01v8 spiceprefix=X W=3.5 L=1 nf=1 mult=1}
 C {sky130_fd_pr/nfet_01v8.sym} 1343.6 1550 0 1 {name=M30 model=nfet_01v8 spiceprefix=X W=10 L=2 nf=2 mult=1}
 C {sky130_fd_pr/nfet_01v8.sym} 1503.6 1550 0 0 {name=M31 model=nfet_01v8 spiceprefix=X W=220 L=2 nf=44 mult=1}
-C {sky130_fd_pr/nfet_01v8.sym} 2146.3999999999996 1550 0 1 {name=M32 model=nfet_01v8 spiceprefix=X W=70 L=2 nf=14 mult=1}
+C {sky130_fd_pr/nfet_01v8.sym} 2146.3999999999996 1550 0 1 {name=M32 model=nfet_01v8 spiceprefix=X W=45 L=2 nf=9 mult=1}
 C {sky130_fd_pr/nfet_01v8.sym} 2306.3999999999996 1550 0 0 {name=M33 model=nfet_01v8 spiceprefix=X W=32 L=2 nf=6 mult=1}
 C {sky130_fd_pr/nfet_01v8.sym} 2615.3999999999996 1550 0 0 {name=M34 model=nfet_01v8 spiceprefix=X W=10 L=2 nf=2 mult=1}
 C {sky130_fd_pr/pfet_01v8.sym} 3103.6 1550 0 0 {name=M40 model=pfet_01v8 spiceprefix=X W=0.5 L=0.5 nf=1 mult=1}
 C {sky130_fd_pr/pfet_01v8.sym} 120 2190 0 0 {name=M41 model=pfet_01v8 spiceprefix=X W=50 L=0.5 nf=25 mult=1}
 C {sky130_fd_pr/pfet_01v8.sym} 120 2350 0 0 {name=M42 model=pfet_01v8 spiceprefix=X W=200 L=0.5 nf=25 mult=1}
-C {sky130_fd_pr/pfet_01v8.sym} 859.8 2190 0 0 {name=M43 model=pfet_01v8 spiceprefix=X W=76 L=1 nf=38 mult=1}
-C {sky130_fd_pr/pfet_01v8.sym} 859.8 2350 0 0 {name=M44 model=pfet_01v8 spiceprefix=X W=152 L=0.5 nf=38 mult=1}
+C {sky130_fd_pr/pfet_01v8.sym} 859.8 2190 0 0 {name=M43 model=pfet_01v8 spiceprefix=X W=48 L=1 nf=24 mult=1}
+C {sky130_fd_pr/pfet_01v8.sym} 859.8 2350 0 0 {name=M44 model=pfet_01v8 spiceprefix=X W=96 L=0.5 nf=24 mult=1}
 C {sky130_fd_pr/pfet_01v8.sym} 1639.6 2190 0 0 {name=M45 model=pfet_01v8 spiceprefix=X W=7.5 L=0.5 nf=1 mult=1}
 C {sky130_fd_pr/pfet_01v8.sym} 1639.6 2350 0 0 {name=M46 model=pfet_01v8 spiceprefix=X W=30 L=0.5 nf=4 mult=1}
 C {sky130_fd_pr/pfet_01v8.sym} 2309.6 2190 0 0 {name=M47 model=pfet_01v8 spiceprefix=X W=8 L=1 nf=4 mult=1}
@@ -342,7 +342,7 @@ T {37 uA, so the booster_p tail
 gets 0.225 mA} 2388 122 0 0 0.2 0.2 {layer=4}
 T {near the sinks' current density in
 XM25} 2776 122 0 0 0.2 0.2 {layer=4}
-T {that the sinks follow the tail and the sources at every corner and leave cmfb near vbp.} 0 730 0 0 0.35 0.35 {layer=8}
+T {vbn current from the tail and source references} 0 730 0 0 0.35 0.35 {layer=8}
 T {an eighth of the tail} 240 922 0 0 0.2 0.2 {layer=4}
 T {a quarter of a source, trimmed for
 cmfb at vbp} 593 922 0 0 0.2 0.2 {layer=4}
@@ -368,7 +368,7 @@ T {as XC10} 953 1526 0 0 0.2 0.2 {layer=4}
 T {NMOS sinks for the PMOS references} 1162.6 1370 0 0 0.35 0.35 {layer=8}
 T {copies XM1} 1168 1562 0 0 0.2 0.2 {layer=4}
 T {0.225 mA, a quarter of the tail} 1624 1562 0 0 0.2 0.2 {layer=4}
-T {65 uA, a quarter of the fixed
+T {42 uA, a quarter of the fixed
 source} 1847 1562 0 0 0.2 0.2 {layer=4}
 T {30 uA, 4 uA/um in XM45} 2426 1562 0 0 0.2 0.2 {layer=4}
 T {vref_p replica current} 2735 1562 0 0 0.2 0.2 {layer=4}

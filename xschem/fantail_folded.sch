@@ -13,10 +13,10 @@ C {sky130_fd_pr/nfet_01v8_lvt.sym} -820 320 0 0 {name=M6 model=nfet_01v8_lvt spi
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 820 320 0 1 {name=M7 model=nfet_01v8_lvt spiceprefix=X W=240 L=0.75 nf=24 mult=1}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} -820 160 0 0 {name=M8 model=pfet_01v8_lvt spiceprefix=X W=1024 L=0.5 nf=64 mult=1}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 820 160 0 1 {name=M9 model=pfet_01v8_lvt spiceprefix=X W=1024 L=0.5 nf=64 mult=1}
-C {sky130_fd_pr/pfet_01v8.sym} -820 0 0 0 {name=M10 model=pfet_01v8 spiceprefix=X W=288 L=1 nf=144 mult=1}
-C {sky130_fd_pr/pfet_01v8.sym} -1260 0 0 0 {name=M11 model=pfet_01v8 spiceprefix=X W=288 L=1 nf=144 mult=1}
-C {sky130_fd_pr/pfet_01v8.sym} 820 0 0 1 {name=M12 model=pfet_01v8 spiceprefix=X W=288 L=1 nf=144 mult=1}
-C {sky130_fd_pr/pfet_01v8.sym} 1260 0 0 1 {name=M13 model=pfet_01v8 spiceprefix=X W=288 L=1 nf=144 mult=1}
+C {sky130_fd_pr/pfet_01v8.sym} -820 0 0 0 {name=M10 model=pfet_01v8 spiceprefix=X W=192 L=1 nf=96 mult=1}
+C {sky130_fd_pr/pfet_01v8.sym} -1260 0 0 0 {name=M11 model=pfet_01v8 spiceprefix=X W=384 L=1 nf=192 mult=1}
+C {sky130_fd_pr/pfet_01v8.sym} 820 0 0 1 {name=M12 model=pfet_01v8 spiceprefix=X W=192 L=1 nf=96 mult=1}
+C {sky130_fd_pr/pfet_01v8.sym} 1260 0 0 1 {name=M13 model=pfet_01v8 spiceprefix=X W=384 L=1 nf=192 mult=1}
 N 0 30 0 80 {}
 N 0 80 -340 80 {}
 N -340 80 -340 130 {}
@@ -102,9 +102,9 @@ T {matches XM8} 638 172 0 0 0.2 0.2 {layer=4}
 T {fixed part; L=1 for the upper
 output resistance, wide for Vdsat
 near 0.2 V at the hot corners} -700 12 0 0 0.2 0.2 {layer=4}
-T {CMFB part, half the source, so
-+-5 mV on the references moves the
-held common mode under 40 mV} -1140 12 0 0 0.2 0.2 {layer=4}
+T {CMFB part, two thirds of the
+source, so +-5 mV on the references
+moves the held common mode under 30 mV} -1140 12 0 0 0.2 0.2 {layer=4}
 T {matches XM10} 633 12 0 0 0.2 0.2 {layer=4}
 T {matches XM11} 1073 12 0 0 0.2 0.2 {layer=4}
 C {lab_pin.sym} 0 80 0 1 {name=l1 lab=tail}
