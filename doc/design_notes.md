@@ -454,3 +454,101 @@ ps in place of 100 ps, which took `sample` at tt to 176 s. SFDR read 76.96 dB at
 both steps and 85.89 against 86.34 dB at tt, where the same deck moves by 0.1 to 0.4 dB between
 solvers alone, and the offset did not move in its fourth digit. `.noise` is not supported with
 KLU in ngspice, so the option is set in those three decks only.
+
+## Common mode with an offset between the references and their mirrors
+Review row 31 found that 4 mV between `vbp` and the PMOS sources at fs_hot put the held common
+mode 140 mV above `vcm`, with the CMFB driving 18 % of the source current. `cm_hold` now puts the
+same offset, +5 or -5 mV, between each of `vbp_tail`, `vbn` and `vbp` and the devices they feed,
+in the direction in which the three add, and reads the held common mode against `vcm` and its
+spread over the last eight holds. The CMFB now drives two thirds of each source (M11 and M13,
+384/1, against 192/1 for the fixed M10 and M12). All figures below are on the schematic.
+
+`cm_hold` at the final state, held common mode less `vcm` and the spread over the last eight
+holds, in mV (rows `cm_offset`, at most 40, and `cm_offset_settle`, at most 1):
+
+| Corner | +5 mV | -5 mV | Worst spread |
+|---|---|---|---|
+| tt | -21.7 | 14.0 | 0.14 |
+| ss_cold | -18.8 | 17.6 | 0.17 |
+| ff_hot | -28.2 | 6.2 | 0.22 |
+| sf_cold | -18.5 | 16.9 | 0.13 |
+| fs_hot | -20.2 | 15.7 | 0.23 |
+
+Each 5 mV now moves the held common mode by about 18 mV, against 25 mV with half of each source
+under the CMFB. At ff_hot the held common mode also sits about 13 mV below where `cmfb - vbp` puts
+it (that step reads -14.2 and +19.4 mV there). This part comes from the switched capacitors
+themselves: it is 4 to 7 mV at tt and fs_hot and under 0.5 mV at the cold corners, and the bias
+changes below did not move it.
+
+The steps, in the order they were taken:
+
+| Step | What changed | Worst `cm_offset` | Worst spread |
+|---|---|---|---|
+| 1 | as found: CMFB on half of each source, `vcm` divider in 10 um units | -33.6 mV, ff_hot | 0.25 mV |
+| 2 | `vcm` divider back at 35 um units, tt and ff_hot at +5 mV only | -36.0 mV, ff_hot | 1.00 mV |
+| 3 | bias copies in their references' fingers, 10 um divider units | -33.4 mV, ff_hot | 0.25 mV |
+| 4 | `vbp` reference at a quarter of the 288 um fixed source | -33.3 mV, ff_hot | 0.25 mV |
+| 5 | CMFB on two thirds of each source, `vbp` reference at a quarter of 192 um | -28.2 mV, ff_hot | 0.23 mV |
+
+### vcm divider in 10 um units
+The `vcm` divider's units had been cut from 35 to 10 um with no reason recorded. With 35 um
+units `vcm` sits behind 50 kOhm and the divider draws 9 uA; with 10 um units it is 15 kOhm and 30
+uA (resistor operating point at tt). At 35 um the held common mode still fell steadily through the
+record, 0.84 mV at tt and 1.00 mV at ff_hot over the last eight holds (step 2), because `vcm`
+moves with the charge that the CMFB's refresh capacitors take from it each period, and it is
+slower to come back through the larger resistance. The 10 um units are kept, at a cost of about
+37 uW at tt.
+
+### Bias copies in their references' fingers
+The kit's corner models shift each instance's threshold by an amount that depends on its finger
+width, so each copy must use its reference's fingers. Four copies in the bias generator did not:
+XM31 (11 um fingers against XM1's 5 um), XM32 (10.8 um), XM34 (4.7 um) and XM13 (3.75 um
+against XM3's 4 um). They became 220/2 in 44 fingers, 110/2 in 22, 10/2 in 2 and 8/2 in 2, which moves
+XM32, XM34 and XM13 by +1.9, +6 and +6.7 % in current. XM12 and XM33 feed the booster tail
+references and were left as they are, so XM33 is still 32/2 in six fingers of 5.33 um.
+
+### vbp reference
+When the CMFB's share went from a fifth to a half, the fixed sources fell from 472 to 288 um,
+but the `vbp` reference stayed at 118/1 and 0.1 mA, a quarter of the old source. Cutting it to a
+quarter of 288 um (76/1, fed by a 70/2 XM32, step 4) took `sample` at tt from 6.089 to 5.997 mW.
+With the sources at 192 um fixed it is now 48/1 with a 96/0.5 cascode, fed 42 uA by a 45/2 XM32,
+so its current density is within 2 % of before and XM14, which copies it into the `vbn`
+reference, keeps its current.
+
+### Share of the sources under the CMFB
+Half of each source met both rows at every corner, but with 6.7 mV to spare at ff_hot and with the
+extracted core and mismatch still to come. Two thirds (step 5) leaves 11.8 mV there. The gate on
+`cmfb` grows to about 4 pF, well over the 2 Cc that the plan allows for power-up, as half of the
+sources already was (about 3 pF against Cc of 0.54 pF); the preset on `init` is what covers
+power-up now. `hold_ac` reads a common-mode phase margin of 67.7 to 69.1 degrees at
+ss_cold, ff_hot, sf_cold and fs_hot, least in track, and `signoff run signoff/fantail_ota.toml`
+passes with `dc_gain` 85.1 dB at fs_hot and 87.3 to 90.2 dB elsewhere (extracted core). `sample`
+at tt reads 5.991 mW and `cm_settle` 0.036 mV.
+
+At tt the schematic does not give `hold_ac` a figure: the track phase's operating point leaves
+the outputs 610 mV from `vcm` at every integrator gain that the bench tries, at 27 and at 26.9
+C. It failed the same way before any change here (the divider alone) and after step 3, and
+converged at step 4, so it follows small changes anywhere in the circuit. With the extracted core,
+as the sign-off runs it, tt converges and reads 69.2 degrees of common-mode and 77.4 degrees of
+differential phase margin.
+
+### PMOS cascode well
+The well of the lvt PMOS cascodes (`vwell`) has a 35 by 35 um MIM capacitor (2.5 pF) to VDD. Its
+forward bias against the cascode sources and the collector current of the parasitic vertical PNP
+(source as emitter, well as base, substrate as collector) are below, from an operating point in
+hold with the outputs held at `vcm` (the circuit of `hold_ac`, schematic). The PNP current is the
+kit's `sky130_fd_pr__pnp_05v5_W3p40L3p40` at the same emitter-base voltage, scaled by area to one
+cascode's 153 um2 of source. Perimeter is left out, so take it as an order of magnitude.
+
+| Corner | `xp_p` | `vwell` | Forward bias | PNP collector current a cascode |
+|---|---|---|---|---|
+| tt | 1.571 V | 1.158 V | 413 mV | 0.47 nA |
+| ss_cold | 1.533 V | 1.005 V | 527 mV | 0.03 nA |
+| ff_hot | 1.610 V | 1.296 V | 315 mV | 4.8 nA |
+| sf_cold | 1.517 V | 0.949 V | 568 mV | 0.12 nA |
+| fs_hot | 1.460 V | 1.200 V | 261 mV | 0.77 nA |
+
+The deepest forward bias is at the cold corners, where the PNP's saturation current is lowest,
+and the largest current is at ff_hot, about 5 nA a cascode against about 0.5 mA through it, so
+the well can stay where it is. A hand check from the model's saturation current and its
+temperature terms gives 4.4 nA at ff_hot and 0.12 nA at sf_cold.
