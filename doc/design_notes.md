@@ -480,6 +480,17 @@ it (that step reads -14.2 and +19.4 mV there). This part comes from the switched
 themselves: it is 4 to 7 mV at tt and fs_hot and under 0.5 mV at the cold corners, and the bias
 changes below did not move it.
 
+With the extracted core (the other blocks still schematic, as the sign-off runs `cm_hold`), the
+same bench reads, in mV:
+
+| Corner | +5 mV | -5 mV | Worst spread |
+|---|---|---|---|
+| tt | -20.6 | 15.2 | 0.15 |
+| ss_cold | -18.3 | 18.3 | 0.20 |
+| ff_hot | -26.0 | 8.7 | 0.20 |
+| sf_cold | -17.9 | 17.8 | 0.14 |
+| fs_hot | -19.0 | 17.2 | 0.22 |
+
 The steps, in the order they were taken:
 
 | Step | What changed | Worst `cm_offset` | Worst spread |
@@ -523,7 +534,10 @@ sources already was (about 3 pF against Cc of 0.54 pF); the preset on `init` is 
 power-up now. `hold_ac` reads a common-mode phase margin of 67.7 to 69.1 degrees at
 ss_cold, ff_hot, sf_cold and fs_hot, least in track, and `signoff run signoff/fantail_ota.toml`
 passes with `dc_gain` 85.1 dB at fs_hot and 87.3 to 90.2 dB elsewhere (extracted core). `sample`
-at tt reads 5.991 mW and `cm_settle` 0.036 mV.
+at tt reads 5.991 mW and `cm_settle` 0.036 mV. The whole-circuit power-up at tt
+(`power_up` in `sweeps/sweeps.toml`, extracted core) holds the common mode 2.7 mV from `vcm` in
+the ninth hold after release and moves 0.07 mV from there to the sixteenth, so the larger gate on
+`cmfb` does not slow the start.
 
 At tt the schematic does not give `hold_ac` a figure: the track phase's operating point leaves
 the outputs 610 mV from `vcm` at every integrator gain that the bench tries, at 27 and at 26.9
