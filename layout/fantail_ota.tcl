@@ -18,14 +18,14 @@ set size {
     bn.M1  {pfet_01v8       37.5 0.5    5}
     bn.M2  {pfet_01v8       60   0.75  12}
     bn.M3  {pfet_01v8       60   0.75  12}
-    bn.M4  {nfet_01v8        8   3      1}
-    bn.M5  {nfet_01v8        8   3      1}
-    bn.C1  {cap_mim_m3_1     8   8      1}
-    bp.M1  {nfet_01v8       45   1      6}
-    bp.M2  {nfet_01v8       32   1.5    4}
-    bp.M3  {nfet_01v8       32   1.5    4}
-    bp.M4  {pfet_01v8_lvt  384   2     48}
-    bp.M5  {pfet_01v8_lvt  384   2     48}
+    bn.M4  {nfet_01v8        4   1.5    1}
+    bn.M5  {nfet_01v8        4   1.5    1}
+    bn.C1  {cap_mim_m3_1     2   2      1}
+    bp.M1  {nfet_01v8       52.5 1      7}
+    bp.M2  {nfet_01v8       96   0.75  12}
+    bp.M3  {nfet_01v8       96   0.75  12}
+    bp.M4  {pfet_01v8_lvt  144   1     18}
+    bp.M5  {pfet_01v8_lvt  144   1     18}
 }
 set dummy_fingers 2
 

@@ -350,7 +350,7 @@ T {NMOS cascode bias} 948.0 730 0 0 0.35 0.35 {layer=8}
 T {about four times the sinks'
 current density, trimmed for
 vref_n} 1148 922 0 0 0.2 0.2 {layer=4}
-T {one booster_p tail finger, 1:6} 2405 1082 0 0 0.2 0.2 {layer=4}
+T {one booster_p tail finger, 1:7} 2405 1082 0 0 0.2 0.2 {layer=4}
 T {vbn reference} 1469.8 730 0 0 0.35 0.35 {layer=8}
 T {1.5 times XM21, so XM21 sits near
 vref_n like the sinks} 1670 922 0 0 0.2 0.2 {layer=4}

@@ -7,9 +7,9 @@ E {}
 C {sky130_fd_pr/pfet_01v8.sym} -20 0 0 0 {name=M1 model=pfet_01v8 spiceprefix=X W=37.5 L=0.5 nf=5 mult=1}
 C {sky130_fd_pr/pfet_01v8.sym} -370 160 0 0 {name=M2 model=pfet_01v8 spiceprefix=X W=60 L=0.75 nf=12 mult=1}
 C {sky130_fd_pr/pfet_01v8.sym} 370 160 0 1 {name=M3 model=pfet_01v8 spiceprefix=X W=60 L=0.75 nf=12 mult=1}
-C {sky130_fd_pr/nfet_01v8.sym} -330 320 0 1 {name=M4 model=nfet_01v8 spiceprefix=X W=8 L=3 nf=1 mult=1}
-C {sky130_fd_pr/nfet_01v8.sym} 330 320 0 0 {name=M5 model=nfet_01v8 spiceprefix=X W=8 L=3 nf=1 mult=1}
-C {sky130_fd_pr/cap_mim_m3_1.sym} -378.0 690 0 0 {name=C1 model=cap_mim_m3_1 spiceprefix=X W=8 L=8 MF=1}
+C {sky130_fd_pr/nfet_01v8.sym} -330 320 0 1 {name=M4 model=nfet_01v8 spiceprefix=X W=4 L=1.5 nf=1 mult=1}
+C {sky130_fd_pr/nfet_01v8.sym} 330 320 0 0 {name=M5 model=nfet_01v8 spiceprefix=X W=4 L=1.5 nf=1 mult=1}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -378.0 690 0 0 {name=C1 model=cap_mim_m3_1 spiceprefix=X W=2 L=2 MF=1}
 N 0 80 -350 80 {}
 N -350 80 -350 130 {}
 N 0 80 350 80 {}
@@ -46,18 +46,15 @@ body effect off Vsg, which the
 tail needs at ss_cold; not wider,
 its gate loads the fold node} -250 172 0 0 0.2 0.2 {layer=4}
 T {matches XM2} 188 172 0 0 0.2 0.2 {layer=4}
-T {long and narrow, so its gm and
-noise stay under the inputs'} -618 332 0 0 0.2 0.2 {layer=4}
+T {narrow, so its gm and noise stay
+under the inputs'; L=1.5 puts its
+pole near 600 MHz} -618 332 0 0 0.2 0.2 {layer=4}
 T {matches XM4} 450 332 0 0 0.2 0.2 {layer=4}
 T {not placed by the drawing rules} -618.0 570 0 0 0.35 0.35 {layer=8}
-T {moves the booster's doublet below
-the hold loop's crossover.
-Unloaded, both boosters crossed
-over within a factor of three of
-it (250 MHz at ss_cold), and the
-hold loop kept 50.6 degrees there.
-booster_p needs no load of its
-own.} -278 666 0 0 0.2 0.2 {layer=4}
+T {the smallest MIM square, about
+10 fF: booster_n now crosses over
+near the hold loop, and a 4 um
+square cost it 12 MHz at ss_cold} -278 666 0 0 0.2 0.2 {layer=4}
 C {lab_pin.sym} 0 80 0 1 {name=l1 lab=tail}
 C {lab_pin.sym} -260 160 0 1 {name=l2 lab=tail}
 C {lab_pin.sym} 260 160 0 0 {name=l3 lab=tail}
