@@ -454,3 +454,76 @@ ps in place of 100 ps, which took `sample` at tt to 176 s. SFDR read 76.96 dB at
 both steps and 85.89 against 86.34 dB at tt, where the same deck moves by 0.1 to 0.4 dB between
 solvers alone, and the offset did not move in its fourth digit. `.noise` is not supported with
 KLU in ngspice, so the option is set in those three decks only.
+
+## Boosters above the hold loop
+Each booster should cross over above the hold loop and below the fold-node pole, so that its
+doublet settles faster than the main loop (Bult and Geelen, "A fast-settling CMOS op amp for SC
+circuits with 90-dB DC gain", IEEE JSSC 1990). With Cs at 2 pF and the booster tail references in
+the boosters' own fingers, neither booster did, and booster_p's 384/2 lvt mirror put a pole near
+35 MHz, below booster_p's own crossover. The table gives the crossovers in MHz before and after
+(`booster_ac` and `hold_ac` at every corner, schematic).
+
+| corner | hold loop, before | booster_n, before | booster_p, before | hold loop, after | booster_n, after | booster_p, after |
+|---|---|---|---|---|---|---|
+| tt | 136.9 | 133.2 | 66.9 | 138.3 | 195.3 | 169.7 |
+| ss_cold | 177.5 | 122.1 | 62.4 | 190.8 | 179.7 | 142.4 |
+| sf_cold | 174.5 | 129.8 | 66.8 | 182.6 | 182.3 | 154.7 |
+| ff_hot | 131.7 | 146.9 | 72.6 | 133.1 | 210.9 | 197.6 |
+| fs_hot | 115.7 | 129.3 | 64.4 | 117.2 | 190.6 | 167.7 |
+
+booster_p drives the gate of the 1024/0.5 lvt PMOS cascode. Because the cascode's well sits at
+`vwell`, its source follows the gate by only about 0.7, and the gate loads booster_p with about
+0.94 pF at tt and 1.0 pF at ss_cold (the probe current over the gate voltage, in a copy of
+`booster_ac`). booster_n sees 0.32 pF. booster_p's crossover is therefore near
+0.7 gm/(2 pi 1.1 pF), and twice the old input gm had to come mostly from gm/Id, because the
+power row leaves little current: `sample` at tt read 6.32 mW before this change. The inputs are
+now 96/0.75, near weak inversion, with one more tail finger (0.26 mA).
+
+The mirror's pole goes as its overdrive over L squared, whatever its width. At fs_hot the
+mirror's output device keeps only 0.43 V, because the cascode's Vsg is 0.17 V there, and at
+sf_cold the mirror's Vsg takes VDS from the reference-side input. So the overdrive can't rise
+far, and L sets the pole. L also sets the mirror's gds, which is most of the booster's output
+conductance. We swept the sizes in a copy of `booster_ac` with the boosters as parameters: at fs_hot a
+128/0.75 mirror puts the pole at 228 MHz but leaves booster_p a gain of 33, while mirrors of 144
+to 256 um at 1 um keep about 45. The 144/1 mirror has a fifth of the old gate area, and its pole (the
+mirror's gm over both gates and its drains, from the operating point) sits at 137 MHz at fs_hot,
+169 MHz at tt and 220 MHz at sf_cold. That is above the hold loop's crossover at every corner,
+but below booster_p's own at ff_hot and fs_hot.
+
+booster_n's 8/3 mirror had its pole at 164 MHz. A 4/1.5 mirror has the same W/L, so the same gm
+and noise, and puts the pole near 640 MHz. Its 8 um MIM load was there to keep the boosters below
+the hold loop, and it now is the smallest square (2 um), since a 4 um one cost 12 MHz at ss_cold.
+Every width keeps the finger it had (7.5 um tail, 8 um input and mirror fingers), so each tail
+stays a copy of its one-finger reference, now 1:7 for booster_p.
+
+| attempt | booster_p tail, input, mirror | booster_n mirror, load |
+|---|---|---|
+| before | 45/1 (0.225 mA), 32/1.5, 384/2 | 8/3, 8 um square |
+| 1 | 52.5/1 (0.26 mA), 96/1, 144/1 | 4/1.5, 2 um square |
+| 2 | 52.5/1 (0.26 mA), 96/0.75, 144/1 | 4/1.5, 2 um square |
+
+The first attempt crossed over at 133.2 to 183.0 MHz for booster_p and left the hold loop's
+crossover and margin as in the second (`booster_ac`, `hold_ac`, schematic). Its 1 um inputs gave
+less gm for the same gain, because the mirror's gds dominates, so the second takes 0.75 um:
+9 to 15 MHz more at every corner, for at most 2.4 of booster gain (`ota_ac`, schematic). The hold loop's
+margin rose by 1.2 to 2.6 degrees to 77.1 to 83.3 degrees, and each booster's own margin is 57.7
+degrees or more.
+
+| corner | dc_gain | at +-FS | booster gain | at +-FS |
+|---|---|---|---|---|
+| tt | 90.32 dB | 88.82 dB | 59.0 | 58.6 |
+| ss_cold | 89.94 dB | 88.91 dB | 55.5 | 54.4 |
+| sf_cold | 89.89 dB | 88.69 dB | 47.5 | 45.2 |
+| ff_hot | 87.65 dB | 85.54 dB | 52.1 | 51.3 |
+| fs_hot | 85.49 dB | 80.14 dB | 44.9 | 42.6 |
+
+The gains above are from `signoff run signoff/fantail_ota.toml` on the extracted core of the
+second attempt (SIGNOFF PASS). Before it, the schematic read 85.75 dB and booster_p's gain 46.0 at
+fs_hot, and the extracted core 39.95 for the booster gain at +-FS there (CI run of 12dd44c).
+
+booster_p still crosses over below the hold loop at ss_cold (142 against 191 MHz) and sf_cold
+(155 against 183 MHz), and booster_n is 11 MHz short at ss_cold. The cold corners are the hard
+ones because the hold loop is fastest there while the constant-gm bias gives the boosters about
+a quarter less current. Closing the gap would take at least a third more booster_p current, or a
+cascode whose source follows its gate more closely, and neither fits within the power row and
+the five-transistor cell.
