@@ -527,3 +527,14 @@ ones because the hold loop is fastest there while the constant-gm bias gives the
 a quarter less current. Closing the gap would take at least a third more booster_p current, or a
 cascode whose source follows its gate more closely, and neither fits within the power row and
 the five-transistor cell.
+
+`sample` at tt reads 6.46 mW (schematic, the 4.84 MHz tone of the row sfdr_nyquist) against 6.32
+mW before, so the row's 6.5 mW holds with 0.04 mW to spare. `step` at ss_cold (schematic) reads
+17.95 ns for the 1.2 V step, 12.04 ns for the hold from reset, 14.09 ns for overload recovery and
+0.50 mV of booster shift, so the architecture's 12 ns is missed there. The deck was run with its
+`cs` at 2.25 pF, because its 3 pF moves the outputs by 1.6 V against Cs of 2 pF, and 2 pF by
+1.07 V. Most of the 17.95 ns is slewing. The differential output moves at about 155 mV/ns for
+the first 10 ns and is 57 mV from its end value at 11 ns, and from there it reaches the band in 7
+ns, the last millivolt with a time constant near 2.3 ns while the NMOS fold node recovers by 2
+mV. `step` at tt did not finish within the bench's 20 minutes on this machine, for either
+attempt.
