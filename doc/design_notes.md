@@ -528,8 +528,8 @@ a quarter less current. Closing the gap would take at least a third more booster
 cascode whose source follows its gate more closely, and neither fits within the power row and
 the five-transistor cell.
 
-`sample` at tt reads 6.46 mW (schematic, the 4.84 MHz tone of the row sfdr_nyquist) against 6.32
-mW before, so the row's 6.5 mW holds with 0.04 mW to spare. `step` at ss_cold (schematic) reads
+`sample` at tt reads 6.46 mW (schematic) against 6.32 mW before, so the row's 6.5 mW holds with
+0.04 mW to spare, and SFDR reads 88.97 dB (88.84 dB before). `step` at ss_cold (schematic) reads
 17.95 ns for the 1.2 V step, 12.04 ns for the hold from reset, 14.09 ns for overload recovery and
 0.50 mV of booster shift, so the architecture's 12 ns is missed there. The deck was run with its
 `cs` at 2.25 pF, because its 3 pF moves the outputs by 1.6 V against Cs of 2 pF, and 2 pF by
