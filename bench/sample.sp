@@ -31,6 +31,10 @@ Rclk clk_src clk 100
 Vrst rst_src 0 PWL(0 0 {release} 0 {release + 200p} {vdd})
 Rrst rst_src rst_n 100
 
+* a start near the answer: without it the operating point fails to converge at some corners and
+* ngspice falls back to a transient start that runs past the time-out
+.nodeset v(outp)={vdd/2} v(outn)={vdd/2}
+
 *** device under test
 Xth vdd vss clk rst_n inp inn outp outn ready fantail_th
 

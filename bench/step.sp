@@ -9,9 +9,10 @@ fantail-hold step: a 1.2 V step in hold with the loop closed, a hold after the o
 .options klu
 
 *** parameters
-* cs: the sampler's Cs, so that the injected charge moves each output by 0.6 V (the post checks
-* that the held values step by 1.2 V differential)
-.param cs=3p swing=0.6 inject_at=1900n inject_width=0.5n
+* cs: the sampler's Cs as this deck sees it (the 31.5 um square MIM reads 2.25 pF here, above its
+* 2 pF drawn area), so that the injected charge moves each output by 0.6 V; the post checks that
+* the held values step by 1.2 V differential within 5 %
+.param cs=2.25p swing=0.6 inject_at=1900n inject_width=0.5n
 
 *** supplies
 Vdd vdd 0 {vdd}
@@ -61,6 +62,10 @@ Rclk_short clk_short_src clk_short 100
 Vinject inject 0 PULSE(0 1 {inject_at} 100p 100p {inject_width - 100p} 1)
 Ginject_p sump 0 inject 0 {cs*swing/inject_width}
 Ginject_n 0 sumn inject 0 {cs*swing/inject_width}
+
+* a start near the answer: without it the operating point fails to converge at some corners and
+* ngspice falls back to a transient start that runs past the time-out
+.nodeset v(outp)={vdd/2} v(outn)={vdd/2}
 
 *** device under test
 Xclk clk rst_n p1 p1e p1r_unused p2 init ready vdd vss fantail_clkgen

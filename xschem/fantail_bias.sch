@@ -339,7 +339,7 @@ exceeds 1.71 V at ss_cold} 1505 122 0 0 0.2 0.2 {layer=4}
 T {PMOS sources for the NMOS references} 1860.0 -70 0 0 0.35 0.35 {layer=8}
 T {twice the core current} 1865 122 0 0 0.2 0.2 {layer=4}
 T {37 uA, so the booster_p tail
-gets 0.225 mA} 2388 122 0 0 0.2 0.2 {layer=4}
+gets 0.26 mA through its seven fingers} 2388 122 0 0 0.2 0.2 {layer=4}
 T {near the sinks' current density in
 XM25} 2776 122 0 0 0.2 0.2 {layer=4}
 T {vbn current from the tail and source references} 0 730 0 0 0.35 0.35 {layer=8}

@@ -285,7 +285,7 @@ T {XM6: as XM1} 1630 692 0 0 0.2 0.2 {layer=4}
 T {transfer on p2} 0 1050 0 0 0.35 0.35 {layer=8}
 T {XM9: output side, 0.6 to 1.2 V} 70 1320 0 0 0.2 0.2 {layer=4}
 T {XM10: as XM9} 70 1332 0 0 0.2 0.2 {layer=4}
-T {XM11: scaled with Cr, so the injection stays the same share of cmfb} 590 1320 0 0 0.2 0.2 {layer=4}
+T {XM11: sized for the 0.54 pF Cr of the 3 pF hold network} 590 1320 0 0 0.2 0.2 {layer=4}
 T {XM12: as XM11} 590 1332 0 0 0.2 0.2 {layer=4}
 T {XM15: as XM11} 1110 1320 0 0 0.2 0.2 {layer=4}
 T {XM16: as XM11} 1110 1332 0 0 0.2 0.2 {layer=4}
