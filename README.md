@@ -1,7 +1,7 @@
 # fantail-hold
 
 fantail-hold is a 10 MS/s fully differential track-and-hold for the baseband ADC of a narrowband
-receiver, on SKY130 with 1.8 V devices only. The input is sampled onto 3 pF MIM capacitors through
+receiver, on SKY130 with 1.8 V devices only. The input is sampled onto 2 pF MIM capacitors through
 bottom-plate switches, and the same capacitors are flipped around a gain-boosted folded-cascode
 OTA to hold the sample into 1 pF per side. Each of the OTA's four cascodes is regulated by its
 own five-transistor booster. Full scale is 1.2 Vpp differential, and the outputs sit around

@@ -1,7 +1,7 @@
 # fantail-hold datasheet
 
 fantail-hold is a 10 MS/s fully differential track-and-hold on SKY130 for the baseband ADC of a
-narrowband receiver. It samples a 1.2 Vpp differential input onto two 3 pF MIM capacitors through
+narrowband receiver. It samples a 1.2 Vpp differential input onto two 2 pF MIM capacitors through
 bottom-plate switches and holds it by flipping the same capacitors around a gain-boosted
 folded-cascode OTA, which drives 1 pF per side. It uses 1.8 V devices only, biases itself, and
 needs a clock, a reset and a supply. The OTA core is drawn, and every analog figure below comes
