@@ -9,10 +9,8 @@ fantail-hold step: a 1.2 V step in hold with the loop closed, a hold after the o
 .options klu
 
 *** parameters
-* cs: the sampler's Cs as this deck sees it (the 31.5 um square MIM reads 2.25 pF here, above its
-* 2 pF drawn area), so that the injected charge moves each output by 0.6 V; the post checks that
-* the held values step by 1.2 V differential within 5 %
-.param cs=2.25p swing=0.6 inject_at=1900n inject_width=0.5n
+* the post checks that the held values step by 1.2 V differential within 5 %
+.param swing=0.6 inject_at=1900n inject_width=0.5n
 
 *** supplies
 Vdd vdd 0 {vdd}
@@ -56,12 +54,16 @@ Vclk_short clk_short_src 0 PWL(
 Rclk_short clk_short_src clk_short 100
 
 *** step in hold
-* A charge of cs*swing taken from sump and given to sumn moves outp up and outn down by swing
-* each. A current pulse adds no capacitance to the summing nodes, so the feedback factor and
-* the loop are those of every hold.
+* A charge of Cs*swing taken from sump and given to sumn moves outp up and outn down by swing
+* each. The charge is that of a copy of Cs, from the kit's model at the corner, ramped by swing,
+* and current sources carry it to the summing nodes, so it follows the MIM corner while adding
+* no capacitance there: the feedback factor and the loop are those of every hold.
 Vinject inject 0 PULSE(0 1 {inject_at} 100p 100p {inject_width - 100p} 1)
-Ginject_p sump 0 inject 0 {cs*swing/inject_width}
-Ginject_n 0 sumn inject 0 {cs*swing/inject_width}
+Vramp ramp 0 PULSE(0 {swing} {inject_at} {inject_width} 100p 1 2)
+XCcopy ramp copy sky130_fd_pr__cap_mim_m3_1 W=31.5 L=31.5 MF=1 m=1
+Vcopy copy 0 0
+Finject_p sump 0 Vcopy 1
+Finject_n 0 sumn Vcopy 1
 
 * a start near the answer: without it the operating point fails to converge at some corners and
 * ngspice falls back to a transient start that runs past the time-out
