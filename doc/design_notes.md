@@ -822,3 +822,9 @@ the first 10 ns and is 57 mV from its end value at 11 ns, and from there it reac
 ns, the last millivolt with a time constant near 2.3 ns while the NMOS fold node recovers by 2
 mV. `step` at tt did not finish within the bench's 20 minutes on this machine, for either
 attempt.
+
+The deck now has that start, and the charge comes from a copy of Cs rather than a fixed `cs`:
+the MIM capacitors move by corner (2.00 pF at tt, 2.25 pF at ss_cold, 1.77 pF at ff_hot in the
+table above), so no single charge steps the outputs by 1.2 V within 5 % at every corner. A ramp
+of 0.6 V across the copy, taken from the kit's model at the corner, gives its current to two
+current sources on the summing nodes. At tt it carried 1.203 pC, the charge of 2.005 pF.
