@@ -628,6 +628,13 @@ limit at fs_hot. The same deck with the old input gate converges at tt by gmin s
 with `.nodeset v(outp)=0.9 v(outn)=0.9` added it converges at tt and fs_hot with the new gate,
 to the same outputs (0.952 V at tt, 0.904 V at fs_hot; `op` alone, outside signoff). So the deck
 needs `cs=2p` and that start before `step` can judge the hold loop at 2 pF.
+
+The deck now has that start, and the charge comes from a copy of Cs rather than a fixed `cs`:
+the MIM capacitors move by corner (2.00 pF at tt, 2.25 pF at ss_cold, 1.77 pF at ff_hot in the
+table above), so no single charge steps the outputs by 1.2 V within 5 % at every corner. A ramp
+of 0.6 V across the copy, taken from the kit's model at the corner, gives its current to two
+current sources on the summing nodes. At tt it carried 1.203 pC, the charge of 2.005 pF.
+
 ## Common mode with an offset between the references and their mirrors
 Review row 31 found that 4 mV between `vbp` and the PMOS sources at fs_hot put the held common
 mode 140 mV above `vcm`, with the CMFB driving 18 % of the source current. `cm_hold` now puts the
@@ -822,9 +829,3 @@ the first 10 ns and is 57 mV from its end value at 11 ns, and from there it reac
 ns, the last millivolt with a time constant near 2.3 ns while the NMOS fold node recovers by 2
 mV. `step` at tt did not finish within the bench's 20 minutes on this machine, for either
 attempt.
-
-The deck now has that start, and the charge comes from a copy of Cs rather than a fixed `cs`:
-the MIM capacitors move by corner (2.00 pF at tt, 2.25 pF at ss_cold, 1.77 pF at ff_hot in the
-table above), so no single charge steps the outputs by 1.2 V within 5 % at every corner. A ramp
-of 0.6 V across the copy, taken from the kit's model at the corner, gives its current to two
-current sources on the summing nodes. At tt it carried 1.203 pC, the charge of 2.005 pF.
