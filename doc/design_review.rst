@@ -235,7 +235,7 @@ belongs to the drawing of the rest of the track-and-hold.
    * - 28
      - A 31/64 fs tone read 64.2 dB at ss_cold, from the input gate's tracking into 3 pF.
      - fails in the upper half of the band at one corner
-     - The hold network sized for the noise estimate, and the input gate sized with it.
+     - Cs cut from 3 to 2 pF a side, Cc and Cr from 0.54 to 0.36 pF, and the input gate widened from 360/270 to 900/420 um with its drivers, which balances HD3 at ss_cold against sf_cold. The noise estimate stays under 200 uV at every process corner.
      - row ``sfdr_nyquist`` at every corner.
    * - 29
      - p1r opened with p1, so the OTA slewed open loop through the non-overlap gap and a hold started at -0.28 V for a +0.6 V target, with the sinks out of saturation.
@@ -245,12 +245,12 @@ belongs to the drawing of the rest of the track-and-hold.
    * - 30
      - booster_p crossed at 82 to 90 MHz and booster_n at 105 to 135 MHz, below the hold loop's 121 to 167 MHz, with a pole of booster_p's mirror near 37 MHz.
      - sets settling
-     - Each booster's unity-gain frequency above the hold loop's crossover and below the fold-node pole, with a smaller booster_p mirror.
+     - booster_p's mirror from 384/2 to 144/1 lvt, its inputs from 32/1.5 to 96/0.75 and its tail one finger wider; booster_n's mirror from 8/3 to 4/1.5 and its load capacitor to the smallest square. Both now cross above the hold loop at tt, ff_hot and fs_hot; at ss_cold and sf_cold booster_p stays below it, which ``signoff/pending`` records.
      - ``booster_ac``, ``hold_ac``, row ``settling``.
    * - 31
      - 4 mV between ``vbp`` and the sources at fs_hot moved the held common mode 140 mV and ``cm_settle`` to 5.9 mV. The CMFB controlled 18 % of the source current and booster tails ran 15 % off their references.
      - a few millivolts of offset break a row
-     - Every mirror and its reference in the same finger width and length, and a larger share of the sources under the CMFB.
+     - Every mirror and its reference in the same finger width and length, the CMFB on two thirds of each PMOS source (384/1 against 192/1 fixed) in place of the fifth of row 23, and the ``vcm`` divider in 10 um units so that ``vcm`` settles within the record.
      - rows ``cm_offset`` and ``cm_offset_settle``, a short hold bench with +5 and -5 mV between each reference and its mirror, at every corner.
    * - 32
      - The merged extraction took junction areas from the kit's formula, 10.6 % below the drawn area on the outputs, and the finger netlist counted the p side twice.
@@ -270,5 +270,5 @@ belongs to the drawing of the rest of the track-and-hold.
    * - 36
      - Booster input pairs and mirrors ended without dummies, booster_n's mirror sat side by side, and the booster_p copies were translated (gp to net2 60.4 against 57.0 fF).
      - small (booster_range at most 0.74 mV)
-     - Dummies at the array ends, booster_n's mirror common-centroid, and each booster's two copies mirrored about the core's axis.
+     - Dummies at the array ends, booster_n's mirror common-centroid in two fingers a device, each booster's second copy drawn as the mirror image of the first, and the two booster outputs on shared or symmetric tracks beside their mirror tracks.
      - LVS in ``signoff run signoff/fantail_ota.toml``; ``step`` prints ``boost_shift_mv``.
