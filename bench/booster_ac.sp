@@ -70,7 +70,7 @@ foreach config 1x 10x
     alterparam rbig=1e13
     set suffix = "_10x"
   end
-  foreach gain 1e3 3e2 1e2 3e3
+  foreach gain 1e3 3e2 1e2 3e3 30 10
     alterparam kint=$gain
     reset
     op

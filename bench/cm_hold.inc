@@ -1,6 +1,6 @@
 * bench-only DC integrator that holds the output common mode at `target` by driving cmfb
 
-* Gain 100 to 3000 at DC, and its 1 F capacitor shorts it below a millihertz, so no AC figure
+* Gain 10 to 3000 at DC, and its 1 F capacitor shorts it below a millihertz, so no AC figure
 * sees it. Whether an operating point converges under it changes erratically with the gain and
 * the corner, so the benches try a few gains and keep the first that holds the outputs.
 * The drive is limited to vbp +-0.5 V: unlimited, the operating point can settle with cmfb

@@ -82,7 +82,7 @@ foreach config hold hold10 track
   alterparam idm=0
   alterparam vcm_probe=0
   alterparam icm_probe=0
-  foreach gain 1e3 3e2 1e2 3e3
+  foreach gain 1e3 3e2 1e2 3e3 30 10
     alterparam kint=$gain
     reset
     op

@@ -63,7 +63,7 @@ Rcs_n xsampler.plate_n cs_n {rbig} noisy=0
 .control
 set num_threads=1
 
-foreach gain 1e3 3e2 1e2 3e3
+foreach gain 1e3 3e2 1e2 3e3 30 10
   alterparam kint=$gain
   reset
   op

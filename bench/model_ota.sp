@@ -40,7 +40,7 @@ Rdm_n outn dm_n {rbig} noisy=0
 set num_threads=1
 
 * free outputs: the input that holds each differential output, swept out from mid-scale both ways
-foreach gain 1e3 3e2 1e2 3e3
+foreach gain 1e3 3e2 1e2 3e3 30 10
   alterparam kint=$gain
   reset
   op

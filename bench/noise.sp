@@ -75,7 +75,7 @@ set num_threads=1
 
 * track: the noise on Cs is frozen when p1e opens and is held at the output
 alterparam phase=1
-foreach gain 1e3 3e2 1e2 3e3
+foreach gain 1e3 3e2 1e2 3e3 30 10
   alterparam kint=$gain
   reset
   op
@@ -122,7 +122,7 @@ foreach config 1x 10x
   if $is_10x = 0
     alterparam rbig=1e9
   end
-  foreach gain 1e3 3e2 1e2 3e3
+  foreach gain 1e3 3e2 1e2 3e3 30 10
     alterparam kint=$gain
     reset
     op

@@ -76,7 +76,7 @@ foreach point mid mid10 low high
     alterparam vswing=0.6
     set half = 0.3
   end
-  foreach gain 1e3 3e2 1e2 3e3
+  foreach gain 1e3 3e2 1e2 3e3 30 10
     alterparam kint=$gain
     reset
     op
