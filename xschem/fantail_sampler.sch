@@ -6,10 +6,10 @@ S {}
 E {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 40 110 0 0 {name=C1 model=cap_mim_m3_1 spiceprefix=X W=31.5 L=31.5 MF=1}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 524.0 110 0 1 {name=C2 model=cap_mim_m3_1 spiceprefix=X W=31.5 L=31.5 MF=1}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 794.0 110 0 0 {name=M1 model=nfet_01v8_lvt spiceprefix=X W=900 L=0.15 nf=90 mult=1}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1134.0 110 2 0 {name=M2 model=pfet_01v8_lvt spiceprefix=X W=420 L=0.35 nf=42 mult=1}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1654.0 110 0 1 {name=M3 model=nfet_01v8_lvt spiceprefix=X W=900 L=0.15 nf=90 mult=1}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1314.0 110 2 1 {name=M4 model=pfet_01v8_lvt spiceprefix=X W=420 L=0.35 nf=42 mult=1}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 794.0 110 0 0 {name=M1 model=nfet_01v8_lvt spiceprefix=X W=360 L=0.15 nf=36 mult=1}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1134.0 110 2 0 {name=M2 model=pfet_01v8_lvt spiceprefix=X W=270 L=0.35 nf=27 mult=1}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1654.0 110 0 1 {name=M3 model=nfet_01v8_lvt spiceprefix=X W=360 L=0.15 nf=36 mult=1}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1314.0 110 2 1 {name=M4 model=pfet_01v8_lvt spiceprefix=X W=270 L=0.35 nf=27 mult=1}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1964.0 110 0 0 {name=M5 model=nfet_01v8_lvt spiceprefix=X W=22.5 L=0.15 nf=3 mult=1}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 3072.2 110 0 1 {name=M6 model=nfet_01v8_lvt spiceprefix=X W=22.5 L=0.15 nf=3 mult=1}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 70 750 0 0 {name=M7 model=nfet_01v8_lvt spiceprefix=X W=80 L=0.15 nf=8 mult=1}
@@ -18,12 +18,12 @@ C {sky130_fd_pr/nfet_01v8_lvt.sym} 1534.0 750 0 1 {name=M9 model=nfet_01v8_lvt s
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1194.0 750 2 1 {name=M10 model=pfet_01v8_lvt spiceprefix=X W=240 L=0.35 nf=24 mult=1}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1844.0 750 0 0 {name=M11 model=nfet_01v8_lvt spiceprefix=X W=7.5 L=0.15 nf=1 mult=1}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2184.0 750 2 0 {name=M12 model=pfet_01v8_lvt spiceprefix=X W=15 L=0.35 nf=2 mult=1}
-C {sky130_fd_pr/nfet_01v8.sym} 60 1550 0 0 {name=M13 model=nfet_01v8 spiceprefix=X W=19 L=0.15 nf=5 mult=1}
-C {sky130_fd_pr/pfet_01v8.sym} 60 1390 0 0 {name=M14 model=pfet_01v8 spiceprefix=X W=38 L=0.15 nf=10 mult=1}
-C {sky130_fd_pr/nfet_01v8.sym} 469.79999999999995 1550 0 0 {name=M15 model=nfet_01v8 spiceprefix=X W=15 L=0.15 nf=5 mult=1}
-C {sky130_fd_pr/pfet_01v8.sym} 469.79999999999995 1390 0 0 {name=M16 model=pfet_01v8 spiceprefix=X W=30 L=0.15 nf=6 mult=1}
-C {sky130_fd_pr/nfet_01v8.sym} 895.1999999999999 1550 0 0 {name=M17 model=nfet_01v8 spiceprefix=X W=60 L=0.15 nf=15 mult=1}
-C {sky130_fd_pr/pfet_01v8.sym} 895.1999999999999 1390 0 0 {name=M18 model=pfet_01v8 spiceprefix=X W=120 L=0.15 nf=30 mult=1}
+C {sky130_fd_pr/nfet_01v8.sym} 60 1550 0 0 {name=M13 model=nfet_01v8 spiceprefix=X W=12 L=0.15 nf=3 mult=1}
+C {sky130_fd_pr/pfet_01v8.sym} 60 1390 0 0 {name=M14 model=pfet_01v8 spiceprefix=X W=24 L=0.15 nf=6 mult=1}
+C {sky130_fd_pr/nfet_01v8.sym} 469.79999999999995 1550 0 0 {name=M15 model=nfet_01v8 spiceprefix=X W=6 L=0.15 nf=2 mult=1}
+C {sky130_fd_pr/pfet_01v8.sym} 469.79999999999995 1390 0 0 {name=M16 model=pfet_01v8 spiceprefix=X W=12 L=0.15 nf=3 mult=1}
+C {sky130_fd_pr/nfet_01v8.sym} 895.1999999999999 1550 0 0 {name=M17 model=nfet_01v8 spiceprefix=X W=24 L=0.15 nf=6 mult=1}
+C {sky130_fd_pr/pfet_01v8.sym} 895.1999999999999 1390 0 0 {name=M18 model=pfet_01v8 spiceprefix=X W=48 L=0.15 nf=12 mult=1}
 C {sky130_fd_pr/nfet_01v8.sym} 1988.6 1550 0 0 {name=M19 model=nfet_01v8 spiceprefix=X W=0.6 L=0.15 nf=1 mult=1}
 C {sky130_fd_pr/pfet_01v8.sym} 1988.6 1390 0 0 {name=M20 model=pfet_01v8 spiceprefix=X W=1.2 L=0.15 nf=1 mult=1}
 C {sky130_fd_pr/nfet_01v8.sym} 2407.2 1550 0 0 {name=M21 model=nfet_01v8 spiceprefix=X W=2.4 L=0.15 nf=1 mult=1}
@@ -226,12 +226,11 @@ summing node to keep its parasitic
 off the OTA input} 140 86 0 0 0.2 0.2 {layer=4}
 T {as XC1} 390 86 0 0 0.2 0.2 {layer=4}
 T {input gates on p1} 724.0 -70 0 0 0.35 0.35 {layer=8}
-T {XM1: the NMOS against the PMOS sets how the gate's resistance bows
-over the input range. ss_cold wants more NMOS and sf_cold more PMOS;
-900/420 leaves the tracking lag's HD3 near -70 dBc at both, at 31/64 fs.
-One device of 1080 um finds no model bin in the kit} 794 200 0 0 0.2 0.2 {layer=4}
-T {XM2: 420 balances ss_cold (HD3 rises with width) against sf_cold
-(HD3 falls with width)} 794 236 0 0 0.2 0.2 {layer=4}
+T {XM1: six times the first cut; wide NMOS and a modest PMOS give the
+least HD3 across the corners. A 900/420 gate gains 4 dB at 31/64 fs at
+the cold corners, but the model then reads 9 dB under the transistors} 794 200 0 0 0.2 0.2 {layer=4}
+T {XM2: 1.5 times the first cut; wider only adds channel charge that
+the 50 ohm source must supply} 794 236 0 0 0.2 0.2 {layer=4}
 T {XM3: as XM1} 1314 200 0 0 0.2 0.2 {layer=4}
 T {XM4: as XM2} 1314 212 0 0 0.2 0.2 {layer=4}
 T {top-plate switches on p1e} 1884.0 -70 0 0 0.35 0.35 {layer=8}
@@ -256,14 +255,13 @@ T {XM11: 1.5 times the first cut with the hold network} 1844 840 0 0 0.2 0.2 {la
 T {XM12: as XM11} 1844 852 0 0 0.2 0.2 {layer=4}
 T {p1 drivers} 0 1210 0 0 0.35 0.35 {layer=8}
 T {as XM13} 180 1402 0 0 0.2 0.2 {layer=4}
-T {3.1 pF of PMOS gate, scaled with
-XM2 to keep edges near 0.2 ns} 180 1562 0 0 0.2 0.2 {layer=4}
+T {2 pF of PMOS gate, edges near 0.2
+ns} 180 1562 0 0 0.2 0.2 {layer=4}
 T {as XM15} 590 1402 0 0 0.2 0.2 {layer=4}
 T {first stage of the NMOS gate drive} 590 1562 0 0 0.2 0.2 {layer=4}
 T {as XM17} 1015 1402 0 0 0.2 0.2 {layer=4}
-T {3.7 pF of NMOS gate; scaled with
-XM1 so that p1t keeps its edges
-and p1 stays clear of p2} 1015 1562 0 0 0.2 0.2 {layer=4}
+T {1.5 pF of NMOS gate, same fan-out
+as the p1et chain} 1015 1562 0 0 0.2 0.2 {layer=4}
 T {gate line along the input
 switches, 30 fF} 1385 1366 0 0 0.2 0.2 {layer=4}
 T {as XC7} 1715 1366 0 0 0.2 0.2 {layer=4}

@@ -618,6 +618,18 @@ Figures of the final gate, `sample` on the schematic (SFDR in dB):
 The architecture's 74 dB at 1.09 MHz holds at every corner, and `cm_settle` stays under 0.2 mV.
 None of this has been run on the extracted OTA or with mismatch samples.
 
+### Back to the 360/270 gate
+The clean-clone CI run of 58413e8 (extracted core) put the 900/420 gate's `sfdr_nyquist` at
+70.25 dB at worst (sf_cold), but `sample` at tt read 99.82 dB where the model read 90.86 dB, 8.97
+dB apart against the 3 dB that the model may differ (`model_sfdr_error_db`). The model has the
+gate's on-resistance and not its own capacitance, whose even part cancels part of the tracking
+HD3 (Tracking mechanisms tried in the model), and the wider gate makes that term larger. With the
+360/270 gate and its first drivers at 2 pF, `sample` (extracted core, `--samples 0`) reads
+88.97 dB at tt against 88.18 dB from `model`, 66.48 dB at ss_cold and 69.95 dB at sf_cold at
+31/64 fs, 78.99 and 82.15 dB there at 1.09 MHz, and 6.16 mW at tt. That gate is kept: every row
+is met, `sfdr_nyquist` by 0.48 dB at ss_cold, and the wider gate waits for a model that carries
+the gate's capacitance.
+
 
 ### Settling not read at 2 pF
 `step` gave no settling figure with these sizes. At ss_cold the post stopped because the step ran
