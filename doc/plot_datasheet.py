@@ -3,7 +3,6 @@
     python3 doc/plot_datasheet.py build/signoff/fantail/spec "CI run of <commit>"
 """
 import csv
-import re
 import sys
 from pathlib import Path
 
@@ -88,59 +87,64 @@ def hold_loop(spec, label, output="doc/hold_loop.png"):
     save(figure, output, folder)
 
 
+NOISE_LIMIT_UV = 220
+
+
+def printed(path, name):
+    for line in Path(path).read_text().splitlines():
+        key, _, value = line.partition(" = ")
+        if key.strip() == name:
+            return float(value)
+    raise SystemExit(f"{path}: no {name}")
+
+
 def noise_density(spec, label, output="doc/noise_density.png"):
     folders = sorted(spec.glob("noise/tt_temp_85*"))
     if len(folders) != 1:
         raise SystemExit(f"{spec}: expected one noise run at tt and 85 C, found {len(folders)}")
     folder = folders[0]
+    sampled = printed(folder / "post.log", "sampled_uv")
+    total = printed(folder / "post.log", "total_uv")
+    hold = np.sqrt(max(total ** 2 - sampled ** 2, 0.0))
     figure, axes = plt.subplots(figsize=SIZE)
     for name, text in (("hold_density.txt", "hold, on the next stage's capacitor"),
-                       ("track_density.txt", "track, on Cs")):
+                       ("track_density.txt", "track, across Cs (the amplifier's part)")):
         table = np.loadtxt(folder / name, ndmin=2)
         axes.loglog(table[:, 0], table[:, 1] * 1e9, label=text)
+    axes.text(0.02, 0.05, f"estimate {total:.0f} uV rms (limit {NOISE_LIMIT_UV} uV):\n"
+              f"sampled {sampled:.0f} uV (kT/C and track), hold {hold:.0f} uV",
+              transform=axes.transAxes, fontsize=7, backgroundcolor=(1, 1, 1, 0.8))
     axes.set_xlabel("frequency (Hz)")
     axes.set_ylabel("noise density (nV/sqrt(Hz), differential)")
     axes.set_title(f"output noise density from .noise, tt, 85 C, {label}", fontsize=9)
-    axes.legend(fontsize=8)
+    axes.legend(fontsize=7, loc="upper right")
     axes.grid(alpha=0.3, which="both")
     save(figure, output, folder)
 
 
-def sweep_table(path, heading):
-    """Rows of the first markdown table after `heading` in a generated document."""
-    lines = Path(path).read_text().splitlines()
-    start = lines.index(heading)
-    rows = []
-    for line in lines[start + 1:]:
-        if line.startswith("#"):
-            break
-        if line.startswith("|") and not re.match(r"\|[-| ]+\|$", line):
-            rows.append([cell.strip() for cell in line.strip("|").split("|")])
-    if len(rows) < 2:
-        raise SystemExit(f"{path}: no table under {heading!r}")
-    return [dict(zip(rows[0], row)) for row in rows[1:]]
+def sfdr_frequency(spec, output="doc/sfdr_frequency.png"):
+    """The two tones that the sign-off records at every corner."""
+    points = {corner: {} for corner in CORNERS}
+    with open(spec / "values.csv") as handle:
+        for row in csv.DictReader(handle):
+            words = row["where"].split()
+            if row["row"] == "sfdr" and len(words) == 1:
+                points[words[0]][1.09375] = float(row["value"])
+            elif row["row"] == "sfdr_nyquist":
+                points[words[0]][4.84375] = float(row["value"])
 
-
-def sfdr_frequency(sweeps="doc/sweeps.md", model="doc/model_sweep.csv", output="doc/sfdr_frequency.png"):
     figure, axes = plt.subplots(figsize=SIZE)
-    rows = sweep_table(sweeps, "## SFDR against input frequency")
-    for corner in sorted({row["Corner"] for row in rows}, key=lambda c: c != "tt"):
-        points = [(float(row["fin (MHz)"]), float(row["SFDR (dB)"])) for row in rows if row["Corner"] == corner]
-        axes.plot(*zip(*sorted(points)), "o-", label=f"{corner}, 64 samples")
-    with open(model) as handle:
-        model_rows = [row for row in csv.DictReader(line for line in handle if not line.startswith("#"))]
-    full_scale = [row for row in model_rows if float(row["level_dbfs"]) == 0]
-    points = sorted((float(row["frequency_mhz"]), float(row["sfdr_db"])) for row in full_scale)
-    axes.plot(*zip(*points), "s--", color="gray", label="model, tt, 4096 samples")
+    for corner in CORNERS:
+        axes.plot(*zip(*sorted(points[corner].items())), "o-", label=f"{corner}, 64 samples")
     axes.axhline(66, color="k", linestyle=":", linewidth=0.8)
     axes.axhline(72, color="k", linestyle="--", linewidth=0.8)
     axes.set_xlabel("input frequency (MHz)")
     axes.set_ylabel("SFDR (dB)")
     axes.set_title("SFDR at 10 MS/s, 1.2 Vpp differential; dotted: 66 dB at every corner, dashed: 72 dB at tt (stretch)",
-                   fontsize=9)
-    axes.legend(fontsize=8)
+                   fontsize=8)
+    axes.legend(fontsize=7, ncol=2)
     axes.grid(alpha=0.3)
-    save(figure, output, f"{sweeps} and {model}")
+    save(figure, output, spec / "values.csv")
 
 
 def main(spec, label):
@@ -148,7 +152,7 @@ def main(spec, label):
     step_settling(spec, label)
     hold_loop(spec, label)
     noise_density(spec, label)
-    sfdr_frequency()
+    sfdr_frequency(spec)
 
 
 if __name__ == "__main__":
