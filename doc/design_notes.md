@@ -841,3 +841,13 @@ the first 10 ns and is 57 mV from its end value at 11 ns, and from there it reac
 ns, the last millivolt with a time constant near 2.3 ns while the NMOS fold node recovers by 2
 mV. `step` at tt did not finish within the bench's 20 minutes on this machine, for either
 attempt.
+
+## Track outputs held by a smaller integrator gain
+The clean-clone CI run of 58413e8 read no figure from `hold_ac` and `noise` at two corners: in
+track, every integrator gain then tried (1e3, 300, 100, 3e3) left ngspice's operating point with
+the outputs near 0.1 V and `cmfb` 0.2 to 0.3 V above `vbp`, reached only by its transient fallback.
+Run alone on that deck at tt with the track phase's 100 MOhm path, a gain of 30 converged by gmin
+stepping with the outputs at `vcm` (0.9530 V) and `cmfb` at 0.6766 V, and a gain of 1e4 failed like
+the others. The benches now also try 30 and 10 after the usual gains, so no corner that converged
+before reads a different figure, and `hold_ac` and `noise` at tt read 79.6 degrees and 174.2 uV
+(extracted core, run on the working tree of 59fac3e).
