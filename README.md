@@ -36,54 +36,59 @@ operating conditions and plots. "Worst corner" is the figure furthest on the fai
 over the five corners; mismatch rows run 3 or 30 fixed-seed samples at tt.
 
 <!-- results: begin -->
-Figures of `.ci/run` on a clean clone of commit 0b1b727 (2026-12-25, 8 cores), written by `doc/results_table.py` from its `spec/values.csv`.
+Figures of `.ci/run` on a clean clone of commit 4006859 (2026-12-26, 8 cores, empty HOME, 32 min 21 s), written by `doc/results_table.py` from its `spec/values.csv`.
 
 | Row | Limit | tt | Worst corner | Mismatch | Source |
 |---|---|---|---|---|---|
-| Open-loop DC gain at 0.9 V output common mode (`dc_gain`) | at least 84 dB | 90.74 dB | 85.66 dB (fs_hot) | | OTA extracted, other blocks schematic |
-| Hold-mode settling of a 1.2 V differential step to 0.05 %, 1 pF per side (`settling`) | at most 20 ns | 16.81 ns | 16.81 ns (tt) | | OTA extracted, other blocks schematic |
-| Phase margin in hold configuration (`phase_margin`) | at least 60 deg | 75.6 deg | 72.54 deg (ss_cold) | | OTA extracted, other blocks schematic |
-| SFDR at 10 MS/s, 1.2 Vpp differential, 1.09375 MHz (`sfdr`) | at least 66 dB | 86.06 dB | 77.06 dB (ss_cold) | | OTA extracted, other blocks schematic |
-| Sampled output noise, differential, estimated from .noise plus kT/C (`noise`) | at most 220 uV | 138.1 uV | 148.1 uV (ff_hot temp=85) | | OTA extracted, other blocks schematic |
-| Power at typical, 1.8 V (`power`) | at most 6.5 mW | 6.241 mW | 6.241 mW (tt) | | OTA extracted, other blocks schematic |
-| Model SFDR of a 4096-sample record (`model_sfdr_long`) | at least 66 dB | 84.69 dB | 84.69 dB (tt) | | model, from block simulations (OTA extracted, other blocks schematic) |
-| Model SFDR of the 64-sample record that the transistors run (`model_sfdr`, stretch) | reported | 84.7 dB | 84.7 dB (tt) | | model, from block simulations (OTA extracted, other blocks schematic) |
-| Model SNDR of a 4096-sample record, with noise (`model_sndr_long`, stretch) | reported | 69.87 dB | 69.87 dB (tt) | | model, from block simulations (OTA extracted, other blocks schematic) |
-| SFDR at typical (`sfdr_typical`, stretch) | at least 72 dB | 86.06 dB | 86.06 dB (tt) | | OTA extracted, other blocks schematic |
-| 0.05 % settling at typical (`settling_typical`, stretch) | at most 10 ns | 16.81 ns | 16.81 ns (tt) | | OTA extracted, other blocks schematic |
-| Whole circuit holds a 64-sample coherent record, SNDR without noise (`function_typical`) | at least 60 dB | 85.19 dB | 85.19 dB (tt) | | OTA extracted, other blocks schematic |
-| Whole circuit holds a 64-sample coherent record at every corner, SNDR without noise (`function`) | at least 60 dB | 85.19 dB | 76.69 dB (ss_cold) | | OTA extracted, other blocks schematic |
-| Largest shift of a regulated cascode source between settled holds at +FS and -FS (`booster_range`) | at most 2 mV | 0.4952 mV | 0.7369 mV (fs_hot) | | OTA extracted, other blocks schematic |
-| Phase margin of each booster's local loop (`booster_phase_margin`) | at least 45 deg | 54.97 deg | 54.97 deg (tt) | | schematic |
-| Phase margin of the common-mode loop in hold (`cm_phase_margin`) | at least 45 deg | 68.15 deg | 67.87 deg (ff_hot) | | OTA extracted, other blocks schematic |
-| Bias start-up, from VDD settled to the reference current within 1 % (`startup`) | at most 5 us | 0.7726 us | 1.4 us (ss_cold ramp=1u) | | OTA extracted, other blocks schematic |
-| SFDR over fixed-seed mismatch samples (`sfdr_mismatch`) | at least 66 dB | | | 86.02 dB (tt sample 2) | OTA extracted, other blocks schematic |
-| Input-referred offset, untrimmed, standard deviation (`offset`, stretch) | reported | | | 1.247 mV (tt, sigma of 30 samples) | OTA extracted, other blocks schematic |
+| Open-loop DC gain at 0.9 V output common mode (`dc_gain`) | at least 84 dB | 89.68 dB | 84.6 dB (fs_hot) | | OTA extracted, other blocks schematic |
+| Hold-mode settling of a 1.2 V differential step to 0.05 %, 1 pF per side (`settling`) | at most 20 ns | 12.55 ns | 14.72 ns (ss_cold) | | OTA extracted, other blocks schematic |
+| Phase margin in hold configuration (`phase_margin`) | at least 60 deg | 78.92 deg | 74.92 deg (ss_cold) | | OTA extracted, other blocks schematic |
+| SFDR at 10 MS/s, 1.2 Vpp differential, 1.09375 MHz (`sfdr`) | at least 66 dB | 89.23 dB | 79.02 dB (ss_cold) | | OTA extracted, other blocks schematic |
+| Sampled output noise, differential, estimated from .noise plus kT/C (`noise`) | at most 220 uV | 178.5 uV | 193.2 uV (ff_hot temp=85) | | estimate: kT/C of the sampling network plus .noise of the amplifier (OTA extracted, other blocks schematic) |
+| Power at typical, 1.8 V (`power`) | at most 6.5 mW | 6.156 mW | 6.156 mW (tt) | | OTA extracted, other blocks schematic |
+| Model SFDR of a 4096-sample record (`model_sfdr_long`) | at least 66 dB | 88.16 dB | 88.16 dB (tt) | | model, from block simulations (OTA extracted, other blocks schematic) |
+| Model SFDR of the 64-sample record that the transistors run (`model_sfdr`, stretch) | reported | 88.18 dB | 88.18 dB (tt) | | model, from block simulations (OTA extracted, other blocks schematic) |
+| Model SNDR of a 4096-sample record, with noise (`model_sndr_long`, stretch) | reported | 68.37 dB | 68.37 dB (tt) | | model, from block simulations (OTA extracted, other blocks schematic) |
+| SFDR at typical (`sfdr_typical`, stretch) | at least 72 dB | 89.23 dB | 89.23 dB (tt) | | OTA extracted, other blocks schematic |
+| 0.05 % settling at typical (`settling_typical`, stretch) | at most 10 ns | 12.55 ns | 12.55 ns (tt) | | OTA extracted, other blocks schematic |
+| Whole circuit holds a 64-sample coherent record, SNDR without noise (`function_typical`) | at least 60 dB | 88.25 dB | 88.25 dB (tt) | | OTA extracted, other blocks schematic |
+| Whole circuit holds a 64-sample coherent record at every corner, SNDR without noise (`function`) | at least 60 dB | 88.25 dB | 78.51 dB (ss_cold) | | OTA extracted, other blocks schematic |
+| Largest shift of a regulated cascode source between settled holds at +FS and -FS (`booster_range`) | at most 2 mV | 0.4738 mV | 0.6935 mV (fs_hot) | | OTA extracted, other blocks schematic |
+| Phase margin of each booster's local loop (`booster_phase_margin`) | at least 45 deg | 60.29 deg | 57.86 deg (ff_hot) | | schematic |
+| Phase margin of the common-mode loop in hold (`cm_phase_margin`) | at least 45 deg | 71.99 deg | 71.47 deg (fs_hot) | | OTA extracted, other blocks schematic |
+| Bias start-up, from VDD settled to the reference current within 1 % (`startup`) | at most 5 us | 1.735 us | 2.955 us (ss_cold ramp=1u) | | OTA extracted, other blocks schematic |
+| SFDR over fixed-seed mismatch samples (`sfdr_mismatch`) | at least 66 dB | | | 88.89 dB (tt sample 2) | OTA extracted, other blocks schematic |
+| Input-referred offset, untrimmed, standard deviation (`offset`, stretch) | reported | | | 1.248 mV (tt, sigma of 30 samples) | OTA extracted, other blocks schematic |
 | Area of the drawn OTA core (`area`, stretch) | reported |  | 3.725e+04 um2 (the bounding box of fantail_ota) | | drawn |
 | Failures of the logic's self-checking bench (`logic_checks`) | at most 0  | 0  | no corner applies | | Icarus, kit-cell netlist |
 | Unknown outputs after reset in Icarus (`logic_reset`) | at most 0  | 0  | no corner applies | | Icarus, kit-cell netlist |
-| Worst setup slack at the slow and fast corners, 5 % derate (`setup_slack`) | at least 0 ns | 48.16 ns | its own slow and fast Liberty corners | | OpenROAD, routed |
-| Worst hold slack at the slow and fast corners, 5 % derate (`hold_slack`) | at least 0 ns | 0.256 ns | its own slow and fast Liberty corners | | OpenROAD, routed |
+| Worst setup slack at the slow and fast corners, 5 % derate (`setup_slack`) | at least 0 ns | 48.17 ns | its own slow and fast Liberty corners | | OpenROAD, routed |
+| Worst hold slack at the slow and fast corners, 5 % derate (`hold_slack`) | at least 0 ns | 0.2588 ns | its own slow and fast Liberty corners | | OpenROAD, routed |
 | Violations left by the routed logic (`route_violations`) | at most 0  | 0  | its own slow and fast Liberty corners | | OpenROAD, routed |
-| Held common mode, first recorded hold against the last, after eight periods out of reset (`cm_settle`) | at most 1 mV | 0.1337 mV | 0.2691 mV (fs_hot) | | OTA extracted, other blocks schematic |
-| Held common mode less vcm over the mismatch samples, 3 sigma about the mean (`cm_mismatch`) | -40 to 40 mV | | | -20.22 mV (tt, 3sigma of 30 samples) | OTA extracted, other blocks schematic |
-| Open-loop DC gain of the drawn OTA core at 0.9 V output common mode, hold load (`dc_gain`) | at least 84 dB | 90.74 dB | 85.66 dB (fs_hot) | | extracted |
+| Held common mode, first recorded hold against the last, after eight periods out of reset (`cm_settle`) | at most 1 mV | 0.171 mV | 0.5634 mV (ff_hot) | | OTA extracted, other blocks schematic |
+| Hold settling to 0.05 % from an open-loop rail, the outputs left unshorted through the track before it (`overload_recovery`) | at most 20 ns | 9.525 ns | 14.82 ns (ss_cold) | | OTA extracted, other blocks schematic |
+| SFDR of the 64-sample record with the tone at 31/64 fs (4.84375 MHz) (`sfdr_nyquist`) | at least 66 dB | 78.25 dB | 66.48 dB (ss_cold fin=4843750.0) | | OTA extracted, other blocks schematic |
+| Held common mode less vcm over the mismatch samples, 3 sigma about the mean (`cm_mismatch`) | -40 to 40 mV | | | -11.55 mV (tt, 3sigma of 30 samples) | OTA extracted, other blocks schematic |
+| Held common mode less vcm with +-5 mV between each bias reference and its mirror (`cm_offset`) | -40 to 40 mV | -23.35 mV | -32.98 mV (ff_hot offset=5m) | | OTA extracted, other blocks schematic |
+| Held common mode over the last eight holds, with +-5 mV between each bias reference and its mirror (`cm_offset_settle`) | at most 1 mV | 0.1055 mV | 0.1925 mV (fs_hot offset=5m) | | OTA extracted, other blocks schematic |
+| Open-loop DC gain of the drawn OTA core at 0.9 V output common mode, hold load (`dc_gain`) | at least 84 dB | 89.68 dB | 84.6 dB (fs_hot) | | extracted |
 <!-- results: end -->
 
 ![Spectrum of the 64 held samples at tt](doc/sample_spectrum.png)
 
 The spectrum is the tt record of the same run, drawn by `doc/plot_spectrum.py`. The third harmonic
-sets the SFDR at four corners, and at fs_hot the fifth, 1.7 dB above the third. The third grows
-with the input frequency at ss_cold, where the input gate's resistance moves most with the signal
-(`doc/sweeps.md`). `make crossings` found no row missed at the seven crossings of the
-specification's ranges (`doc/crossings.md`).
+sets the SFDR at every corner, and it grows with the input frequency: with the tone at 31/64 fs
+(row `sfdr_nyquist`) SFDR falls to 78.25 dB at tt and 66.48 dB at ss_cold, where the input gate's
+resistance moves most with the signal. At tt, three tones on the 3 pF design of 91f8446 showed
+the same gate's tracking on top of a part of about -95 dBc that does not depend on frequency
+(`doc/design_notes.md`, What sets HD3 at tt, read on the transistors). `doc/crossings.md` (d6500c4), `doc/sweeps.md` and `doc/model_sweep.md` (0b1b727)
+are from earlier states of the design and were not rerun on this one.
 
-That run took 18 minutes 57 seconds on 8 cores. The longest simulations are `step` (430 to 481 s
-of ngspice analysis time at each corner), `sample` (226 to 310 s for each corner and mismatch
-sample) and the 30 `offset` samples (37 to 64 s each); `.ci/run` prints every run's time. The
-phase generator's hold counter and clock tree made `step` about 3.5 times and `sample` about 1.4
-times slower than before, with a faster solver already in both (`doc/design_notes.md`,
-Whole-circuit benches slowed by the routed generator).
+That run took 32 minutes 21 seconds on 8 cores, above the 30 minutes that the architecture aims at
+(`signoff/pending`). The longest simulations are `step` (498 to 599 s of ngspice analysis time at
+each corner), `sample` (332 to 492 s for each corner, tone and mismatch sample) and the 30
+`offset` samples; `.ci/run` prints every run's time. CI starts the tests as soon as `make sample`
+has built everything, so the README's first command runs on the clean checkout alongside them.
 
 Four slips of the kind a designer could make are planted as patches in `tests/faults/`, and
 `signoff run` applies each to a copy of the project and checks that it is caught:
@@ -97,7 +102,8 @@ Four slips of the kind a designer could make are planted as patches in `tests/fa
 
 Every row is met. The design targets of the architecture that no row judges, and how far each is
 missed, stand in `signoff/pending` with their best figure and the reason, and CI prints that list.
-`doc/design_notes.md` explains each miss.
+`doc/design_notes.md` explains each miss, and `doc/design_review.rst` lists the review findings
+with the test or run that covers each.
 
 ## Getting started
 
