@@ -105,7 +105,7 @@ def noise_density(spec, label, output="doc/noise_density.png"):
     folder = folders[0]
     sampled = printed(folder / "post.log", "sampled_uv")
     total = printed(folder / "post.log", "total_uv")
-    hold = np.sqrt(max(total ** 2 - sampled ** 2, 0.0))
+    hold = printed(folder / "run.log", "hold_uv")
     figure, axes = plt.subplots(figsize=SIZE)
     for name, text in (("hold_density.txt", "hold, on the next stage's capacitor"),
                        ("track_density.txt", "track, across Cs (the amplifier's part)")):

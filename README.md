@@ -78,7 +78,8 @@ Figures of `.ci/run` on a clean clone of commit 4006859 (2026-12-26, 8 cores, em
 
 The spectrum is the tt record of the same run, drawn by `doc/plot_spectrum.py`. The third harmonic
 sets the SFDR at every corner, and it grows with the input frequency: with the tone at 31/64 fs
-(row `sfdr_nyquist`) SFDR falls to 78.25 dB at tt and 66.48 dB at ss_cold, where the input gate's
+(row `sfdr_nyquist`, OTA extracted, other blocks schematic) SFDR falls to 78.25 dB at tt and 66.48
+dB at ss_cold, where the input gate's
 resistance moves most with the signal. At tt, three tones on the 3 pF design of 91f8446 showed
 the same gate's tracking on top of a part of about -95 dBc that does not depend on frequency
 (`doc/design_notes.md`, What sets HD3 at tt, read on the transistors). `doc/crossings.md` (d6500c4), `doc/sweeps.md` and `doc/model_sweep.md` (0b1b727)
@@ -140,8 +141,9 @@ The last two run outside CI and take about a quarter of an hour each on 8 cores.
 One sample period is 100 ns. While `clk` is high the T/H tracks, and while it is low the held
 value is at the outputs. The top-plate switches (p1e) open before the input switches (p1), so the
 sampling instant and its charge injection do not depend on the signal, and p2 follows p1 after a
-non-overlap gap. At tt the lead is 0.56 ns and the gaps 0.92 and 1.00 ns, and over the corners
-the lead stays between 0.47 and 0.74 ns (`sample` in the run above). The next stage should sample at the end
+non-overlap gap. At tt the lead is 0.55 ns and the gaps 1.02 and 0.95 ns, and over the corners
+the lead stays between 0.47 and 0.73 ns (`sample` in the run above, OTA extracted, other blocks
+schematic). The next stage should sample at the end
 of the low phase.
 
 | Port | Direction | Function |
@@ -187,10 +189,11 @@ cells it sees the order of the phases only, so their timing is asserted in ngspi
 against input, the OTA's static transfer and slew current, the hold loop's crossover and phase
 margin and the noise from short block simulations at the corner (`bench/model_*.sp`), so the drawn
 core enters it extracted. It then runs the 64-sample record of `sample` and a coherent record of
-4096 samples with noise from a fixed seed. In the run above it reads 84.70 dB of SFDR on the
-64-sample record at tt against 86.06 dB from the transistors, 1.36 dB apart, and 84.69 dB of SFDR
-and 69.87 dB of SNDR on the long record. Taken one mechanism at a time, the input gate's tracking
-sets its third harmonic (`doc/design_notes.md`, What the system model says sets SFDR at tt).
+4096 samples with noise from a fixed seed. In the run above it reads 88.18 dB of SFDR on the
+64-sample record at tt against 89.23 dB from the transistors (OTA extracted, other blocks
+schematic), 1.05 dB apart, and 88.16 dB of SFDR and 68.37 dB of SNDR on the long record. Its
+mechanisms were last taken one at a time at 0b1b727, where the input gate's tracking set its third
+harmonic (`doc/design_notes.md`, What the system model says sets SFDR at tt).
 `make model_sweep` records its SFDR and SNDR
 against input frequency and level in `doc/model_sweep.md`.
 
@@ -240,22 +243,22 @@ device should be folded next.
 | DRC, KLayout deck and Magic's full rules | no errors |
 | LVS against `build/fantail_ota_schematic.spice` | match |
 | Area | 173.5 x 214.7 um (37,245 um2) |
-| Extracted capacitance on the fold nodes | 180 fF each, 114 fF of it inside the device units |
-| Extracted capacitance on the PMOS cascode sources | 281 to 285 fF each, 193 fF of it inside the device units |
-| Extracted capacitance on the outputs | 152 fF each, 105 fF of it inside the device units |
+| Extracted capacitance on the fold nodes | 183.3 and 181.1 fF |
+| Extracted capacitance on the PMOS cascode sources | 294.1 and 293.6 fF |
+| Extracted capacitance on the outputs | 151.9 and 153.5 fF |
+| Extracted capacitance on the booster outputs | 173.7 and 173.0 fF (`gp`), 72.4 and 73.2 fF (`gn`) |
 
-The figures come from `signoff extract signoff/fantail_ota.toml` on the committed layout (commit
-a38d28d, unchanged since). The capacitances are the sums of the extracted capacitors on each net (the wiring, and the
-coupling between the columns, straps and gates of the devices), without the devices' own
-junction and gate capacitances. Most of what lies inside the units is coupling between the
-columns, straps and gates of the many narrow fingers (576 fingers of 2 um on each PMOS cascode
-source).
+The capacitances come from `make extract` on the layout of cfaaf69 (unchanged since), each the sum
+of the extracted capacitors on one net, p side first (the wiring, and the coupling between the
+columns, straps and gates of the devices), without the devices' own junction and gate
+capacitances. Most of it is coupling between the columns, straps and gates of the many narrow
+fingers inside the device units.
 
 `make ota_schematic` writes the schematic that LVS compares with, leaving out the estimated wire
 loads of `fantail_folded`. `make extract` writes our own extraction for the benches, in which
 `layout/merge_fingers.py` joins the parallel fingers of Magic's flat netlist into one device of
-that many fingers, as the schematic draws it. Each device gets the junction areas that the kit's
-symbols give it, because Magic hands a node's whole area to one finger. Copies made with `m` would
+that many fingers, as the schematic draws it. The core is flattened before extraction, and each
+merged device's drain and source areas and perimeters are the sums of its drawn fingers'. Copies made with `m` would
 share one mismatch draw and give a device the mismatch of a single finger, while one device of
 many fingers takes the mismatch of its whole area, as the fingers apart do. Left apart, the
 fingers simulate several times slower. `signoff extract signoff/fantail_ota.toml` writes the extracted netlist in

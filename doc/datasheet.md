@@ -28,7 +28,7 @@ otherwise.
 | Temperature | -40 to 85 C |
 | Sample rate | 10 MS/s |
 | Input signal | 1.2 Vpp differential at most, common mode 0.9 V, from up to 50 ohm per side |
-| Input frequency | up to fs/2; SFDR is at least 66.48 dB at every corner at 4.84 MHz (31/64 fs), worst at ss_cold (plotted below) |
+| Input frequency | up to fs/2; SFDR is at least 66.48 dB at every corner at 4.84 MHz (31/64 fs), worst at ss_cold (CI run of 4006859, OTA extracted, other blocks schematic; plotted below) |
 | Load | 1 pF per side, sampled at the end of the hold phase |
 | Reset | `rst_n` low until 5 us after `vdd` has settled |
 
@@ -125,8 +125,8 @@ Figures of `.ci/run` on a clean clone of commit 4006859 (2026-12-26, 8 cores, em
 Noise is an estimate, because ngspice has no periodic noise analysis and its devices are silent in
 transient. Its sampled part is kT/C of the summing nodes, read from the circuit and carried to the
 output by Cs, with the amplifier's noise across Cs in track from .noise; its hold part is .noise in
-hold on the next stage's capacitor; the two are added in power. At tt and 85 C they are 87.9 and
-155 uV, 178.5 uV in all. The offset is input-referred and
+hold on the next stage's capacitor; the two are added in power. In the CI run of 4006859 (OTA
+extracted, other blocks schematic), at tt and 85 C they are 87.9 and 155 uV, 178.5 uV in all. The offset is input-referred and
 untrimmed, the standard deviation of 30 fixed-seed mismatch samples at tt. The area is that of the
 drawn OTA core alone. The bias generator, sampler and CMFB are not drawn yet.
 

@@ -851,3 +851,15 @@ stepping with the outputs at `vcm` (0.9530 V) and `cmfb` at 0.6766 V, and a gain
 the others. The benches now also try 30 and 10 after the usual gains, so no corner that converged
 before reads a different figure, and `hold_ac` and `noise` at tt read 79.6 degrees and 174.2 uV
 (extracted core, run on the working tree of 59fac3e).
+
+## CI past its 30 minutes
+With the true step, the 31/64 fs records, `cm_hold` and `make sample` ahead of the tests, the
+clean-clone CI run of 58413e8 took 43 min 12 s. `make sample` alone held the machine for about
+7 minutes with two of eight cores busy, and `step` at tt, run beside seven others, had already
+passed its 20-minute time-out once at a 50 ps largest step. `step` now takes a 100 ps step (A
+largest step of 100 ps in step) and 30 minutes, and `.ci/run` starts the tests once `make sample`
+has built everything. The run of 4006859 took 32 min 21 s, with 210 minutes of user time on 8
+cores, so the simulations alone fill 26 minutes. A 400 ps step in `sample` took its time at tt
+from 389 to 336 s but moved SFDR from 99.82 to 99.11 dB (wide input gate, extracted core), so it
+was not kept. The remaining cuts are `make sample` running only its own tone and the two sign-off
+configurations running side by side; the miss stays in `signoff/pending`.
