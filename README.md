@@ -191,9 +191,11 @@ margin and the noise from short block simulations at the corner (`bench/model_*.
 core enters it extracted. It then runs the 64-sample record of `sample` and a coherent record of
 4096 samples with noise from a fixed seed. In the run above it reads 88.18 dB of SFDR on the
 64-sample record at tt against 89.23 dB from the transistors (OTA extracted, other blocks
-schematic), 1.05 dB apart, and 88.16 dB of SFDR and 68.37 dB of SNDR on the long record. Its
-mechanisms were last taken one at a time at 0b1b727, where the input gate's tracking set its third
-harmonic (`doc/design_notes.md`, What the system model says sets SFDR at tt).
+schematic), 1.05 dB apart, and 88.16 dB of SFDR and 68.37 dB of SNDR on the long record. Taken
+one mechanism at a time (CI run of 7913aff, the same circuit), the input gate's tracking alone
+gives 88.18 dB, the OTA's static transfer alone 127.5 dB and settling nothing measurable, so the
+tracking sets its third harmonic (`doc/design_notes.md`, What the system model says sets SFDR at
+tt).
 `make model_sweep` records its SFDR and SNDR
 against input frequency and level in `doc/model_sweep.md`.
 
