@@ -85,7 +85,8 @@ the same gate's tracking on top of a part of about -95 dBc that does not depend 
 (`doc/design_notes.md`, What sets HD3 at tt, read on the transistors). `doc/crossings.md` (d6500c4), `doc/sweeps.md` and `doc/model_sweep.md` (0b1b727)
 are from earlier states of the design and were not rerun on this one.
 
-That run took 32 minutes 21 seconds on 8 cores, above the 30 minutes that the architecture aims at
+That run took 32 minutes 21 seconds on 8 cores, above the 30 minutes that the architecture aims at,
+and a second clean-clone run of the same circuit (7913aff) took 29 minutes 17 seconds
 (`signoff/pending`). The longest simulations are `step` (498 to 599 s of ngspice analysis time at
 each corner), `sample` (332 to 492 s for each corner, tone and mismatch sample) and the 30
 `offset` samples; `.ci/run` prints every run's time. CI starts the tests as soon as `make sample`
